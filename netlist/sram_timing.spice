@@ -1,0 +1,134 @@
+* sram_timing: the access timing of sram16x16, all from CLK.
+*   CK    buffered CLK (undelayed): every falling edge of the low phase starts here (T5).
+*   CKD   CK through a delay chain, later than the registers' outputs (T1); rising edges of WLEN and WDE
+*         use it, so nothing that combines the clock with RD or WR rises before they settle (T6).
+*   WLEN  = CK & CKD & (RD | WR): opens the decoder's low predecoder.
+*   RWL   replica wordline: the decoder path (NAND3, inverter, NAND2, driver) copied with its loads and a
+*         dummy wordline carrying 32 pass-gate gates and 80 um of wire; it follows the real wordlines.
+*   RWLD  RWL delayed: later than the real wordline's 90% on the rise and its 10% on the fall.
+*   KICK  = WR & RWLD: kicks the write drivers' boost once the selected wordline is up (T4, R1, R2),
+*         and releases it once the wordline is down.
+*   WDE   = WR & ((CK & CKD) | KICK): rises with WLEN; falls only after KICK has fallen, so the boost is
+*         released and the footers conduct before the pull-down gates fall (design review 2, case 2).
+*   PRE_B = CK | RWLD | WDE: off (high) from CK rising; on again only after every wordline is down and
+*         WDE is low (T2).
+*   SAE   = RD & CK & SAED, SAED = RWL through a chain that waits for the bitline split (T3);
+*         falls with CK.
+* The wires of these nets to the columns are loads of sram16x16.
+
+.subckt tim_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tim_inv
+.subckt tim_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+xmna Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
+xmnb N1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn} ps={2*(wn+0.29)}
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tim_nand2
+.subckt tim_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+xmna Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
+xmnb N1 B N2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={wn} ps={wn}
+xmnc N2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn} ps={2*(wn+0.29)}
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends tim_nand3
+.subckt tim_nor3 A B C Y VDD VSS wn=0.42 wp=2.52
+xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa Y A P1 VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.15} pd={2*(wp+0.29)} ps={wp}
+xmpb P1 B P2 VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.15} as={wp*0.15} pd={wp} ps={wp}
+xmpc P2 C VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.15} as={wp*0.29} pd={wp} ps={2*(wp+0.29)}
+.ends tim_nor3
+* delay stage: two long-channel inverters (L 0.5 um: ~4x the delay of minimum ones for the same area);
+* they track the logic's gates over corners, supply and temperature
+.subckt tim_dly A Y VDD VSS l=0.5
+xa A M VDD VSS tim_inv wn=0.42 wp=0.84 l={l}
+xb M Y VDD VSS tim_inv wn=0.42 wp=0.84 l={l}
+.ends tim_dly
+
+.subckt sram_timing CLK RD WR WLEN PRE_B WDE KICK SAE VDD VSS
+* clock buffer: a small first stage keeps the pin's load low
+xck1 CLK CKN VDD VSS tim_inv wn=0.84 wp=1.68
+xck2 CKN CK VDD VSS tim_inv wn=1.68 wp=3.36
+* delayed clock for rising edges (T1): past the registers' clock-to-output (0.8 ns at ss, 1.4 V) and
+* the predecoders' settling, with >= 150 ps to spare
+xdc1 CK  CD1 VDD VSS tim_dly
+xdc2 CD1 CKD VDD VSS tim_dly
+* access request: ACC = RD | WR
+xacc1 RD WR VSS ACCB VDD VSS tim_nor3 wn=0.42 wp=1.68
+xacc2 ACCB ACC VDD VSS tim_inv
+* WLEN = CK & CKD & ACC; drives four predecoder NAND3s, the replica, and ~60 um of wire
+xwl1 ACC CK CKD WLENB VDD VSS tim_nand3
+xwl2 WLENB WLEN VDD VSS tim_inv wn=1.26 wp=2.52
+* replica of the decoder path: same gates and sizes as sram_decoder, with the same loads
+xr1 WLEN VDD VDD RNL VDD VSS tim_nand3
+xr2 RNL RPL VDD VSS tim_inv wn=1.0 wp=2.0
+* RPL load: three more row NAND2 inputs (as a PL line takes four) and 50 um of wire
+xrl1 RPL VSS RD1 VDD VSS tim_nand2
+xrl2 RPL VSS RD2 VDD VSS tim_nand2
+xrl3 RPL VSS RD3 VDD VSS tim_nand2
+crpl RPL VSS 7.5f
+xr3 RPL VDD RNB VDD VSS tim_nand2
+xr4 RNB RWL VDD VSS tim_inv wn=1.5 wp=4.0
+* dummy wordline: 32 pass-gate gates (nfet 0.42/0.15, channel to VSS: the largest gate load, so the
+* replica is never faster than a real row) and 80 um of wire at 0.15 fF/um
+xmrg0  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg1  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg2  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg3  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg4  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg5  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg6  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg7  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg8  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg9  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg10 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg11 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg12 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg13 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg14 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg15 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg16 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg17 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg18 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg19 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg20 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg21 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg22 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg23 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg24 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg25 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg26 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg27 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg28 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg29 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg30 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+xmrg31 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+* dummy wordline wire: 80 um at 0.15 fF/um
+crwl RWL VSS 12f
+* RWLD: a 50% detector and two delay stages; on the rise, the real wordline has passed 90% with margin
+* (and the write drivers add their own kick delay); on the fall, it is below 10%
+xrd0 RWL RWLN VDD VSS tim_inv
+xrd1 RWLN RWLB VDD VSS tim_inv
+xrd2 RWLB RWLD VDD VSS tim_dly l=0.25
+* KICK = WR & RWLD: drives 16 write drivers' KICK inputs
+xk1 WR RWLD KICKB VDD VSS tim_nand2
+xk2 KICKB KICK VDD VSS tim_inv wn=1.68 wp=3.36
+* WDE = WR & ((CK & CKD) | KICK) = NOT NAND(WR, NAND(NAND(CK, CKD), KICKB))
+xw1 CK CKD CKDB VDD VSS tim_nand2
+xw2 CKDB KICKB WY VDD VSS tim_nand2
+xw3 WR WY WDEB VDD VSS tim_nand2
+xw4 WDEB WDE VDD VSS tim_inv wn=1.68 wp=3.36
+* PRE_B = CK | RWLD | WDE; drives 48 precharge gates (about 90 fF with wire): strong final inverter
+xp1 CK RWLD WDE PREN VDD VSS tim_nor3 wn=0.84 wp=3.36
+xp2 PREN PRE_B VDD VSS tim_inv wn=3.0 wp=6.0
+* SAED: RWL delayed by the time the cell needs for the bitline split (>= 6 sigma of the SA offset)
+xs0 RWLB SD1 VDD VSS tim_dly
+xs1 SD1 SAED VDD VSS tim_dly
+* SAE = RD & CK & SAED; drives 16 sense amplifiers' tails and resets (about 100 fF with wire)
+xs3 RD CK SAED SAEB VDD VSS tim_nand3
+xs4 SAEB SAE VDD VSS tim_inv wn=3.0 wp=6.0
+.ends sram_timing
