@@ -86,10 +86,10 @@ def main(argv):
     slack = {k: [] for k in ("t1", "t2", "t3", "t4", "t5")}
     lo, hi = 0.1 * vdd, 0.9 * vdd
     for k, (me, we, addr, data) in enumerate(ops):
-        start, fall = up[k], down[k]
-        end = up[k + 1] if k + 1 < len(up) else t[-1]
         if not me:
             continue
+        start, fall = up[k], down[k]
+        end = up[k + 1] if k + 1 < len(up) else t[-1]
         wlen_on = waves.first_crossing(t, v("xdut.wlen"), lo, +1, start, fall, "wlen")
         pre_up = waves.first_crossing(t, v("xdut.pre_b"), hi, +1, start - 1e-9, fall, "pre_b")
         if wlen_on is None or pre_up is None:
@@ -107,9 +107,9 @@ def main(argv):
             if wde_on is None:
                 raise ValueError(f"cycle {k}: WDE never rose in a write")
             opens = min(opens, wde_on)
-        slack["t1"].append(opens - settled)
+        slack["t1"].append((opens - settled, f"cycle {k}: WLEN/WDE rise after the registers settle"))
         # T2: PRE_B above 90% before WLEN and WDE rise; precharge on only after every WL < 10% and WDE low
-        slack["t2"].append(opens - pre_up)
+        slack["t2"].append((opens - pre_up, f"cycle {k}: PRE_B high before WLEN/WDE rise"))
         wl = f"xdut.wl{addr}"
         wl_90 = waves.first_crossing(t, v(wl), hi, +1, start, fall, wl)
         if wl_90 is None:
@@ -120,7 +120,7 @@ def main(argv):
         pre_on = waves.first_crossing(t, v("xdut.pre_b"), hi, -1, fall, end, "pre_b")
         if pre_on is None:
             raise ValueError(f"cycle {k}: precharge never came on")
-        slack["t2"].append(pre_on - max(wl_low, wde_low))
+        slack["t2"].append((pre_on - max(wl_low, wde_low), f"cycle {k}: precharge on after every WL and WDE low"))
         # T5: low phase
         pre_half = waves.first_crossing(t, v("xdut.pre_b"), vdd / 2, -1, fall, end, "pre_b")
         done = fall
@@ -136,8 +136,10 @@ def main(argv):
             if moment is None:
                 raise ValueError(f"cycle {k}: column {b}'s bitlines never came within 10 mV of each other")
             done = max(done, moment)
-        slack["t5"].append(min(T5_WL_LOW - (wl_low - fall), T5_PRE_ON - (max(wde_low, sae_low, pre_half) - fall),
-                               T5_PRE_DONE - (done - pre_half), T5_SUM - (done - fall)))
+        slack["t5"] += [(T5_WL_LOW - (wl_low - fall), f"cycle {k}: CLK fall to every WL below 10%"),
+                        (T5_PRE_ON - (max(wde_low, sae_low, pre_half) - fall), f"cycle {k}: CLK fall to WDE, SAE low, precharge on"),
+                        (T5_PRE_DONE - (done - pre_half), f"cycle {k}: precharge complete"),
+                        (T5_SUM - (done - fall), f"cycle {k}: low-phase sum")]
         if we:
             for b in range(16):
                 memory[(addr, b)] = (data >> b) & 1
@@ -154,8 +156,11 @@ def main(argv):
                 gate_on = waves.first_crossing(t, v(gate), hi, +1, gate_off or start, end, gate)
                 if None in (kick, gate_off, release, gate_on, wl_off, wde_fall):
                     raise ValueError(f"cycle {k}: an edge of the kick, the footer, WL or WDE is missing (column {b})")
-                slack["t4"] += [kick - wl_90, kick - gate_off - FOOTER_LEAD, release - wl_off, gate_on - wl_off,
-                                wde_fall - gate_on]
+                slack["t4"] += [(kick - wl_90, f"cycle {k}: kick edge after the selected WL's 90% (column {b})"),
+                                (kick - gate_off - FOOTER_LEAD, f"cycle {k}: footer gate low 100 ps before the kick edge (column {b})"),
+                                (release - wl_off, f"cycle {k}: kick released after WL below 10% (column {b})"),
+                                (gate_on - wl_off, f"cycle {k}: footer on after WL below 10% (column {b})"),
+                                (wde_fall - gate_on, f"cycle {k}: WDE falls after the footer conducts (column {b})")]
             for b in range(16):
                 side = "bl" if not (data >> b) & 1 else "blb"
                 name = f"xdut.xcol{b}.{side}"
@@ -163,7 +168,7 @@ def main(argv):
                 kick = waves.first_crossing(t, v("xdut.xcol0.xwd.kickb"), hi, -1, start, end, "kickb")
                 if low is None:
                     raise ValueError(f"cycle {k}: the driven bitline {name} never came within 1% of VDD of VSS")
-                slack["t4"].append(kick - low)
+                slack["t4"].append((kick - low, f"cycle {k}: kick edge after {name} is within 1% of VDD of VSS"))
         else:
             sae_on = waves.first_crossing(t, v("xdut.sae"), vdd / 2, +1, start, fall, "sae")
             if sae_on is None:
@@ -195,7 +200,9 @@ def main(argv):
     print(f"split_sae_mv = {min(splits) * 1e3:.1f}")
     for key, found in slack.items():
         if found:
-            print(f"{key}_slack_ns = {min(found) * 1e9:.4f}")
+            worst, where = min(found)
+            print(f"{key}_slack_ns = {worst * 1e9:.4f}")
+            print(f"  {key} worst: {where}")
     return 0
 
 

@@ -2,7 +2,7 @@
 *   CK    buffered CLK (undelayed): every falling edge of the low phase starts here (T5).
 *   CKD   CK through a delay chain, later than the registers' outputs (T1); rising edges of WLEN and WDE
 *         use it, so nothing that combines the clock with RD or WR rises before they settle (T6).
-*   WLEN  = CK & CKD & (RD | WR): opens the decoder's low predecoder.
+*   WLEN  = CK & CKD & (WR | RD & !SAE): opens the decoder's low predecoder; a read's closes after SAE.
 *   RWL   replica wordline: the decoder path (NAND3, inverter, NAND2, driver) copied with its loads and a
 *         dummy wordline carrying 32 pass-gate gates and 80 um of wire; it follows the real wordlines.
 *   RWLD  RWL delayed: later than the real wordline's 90% on the rise and its 10% on the fall.
@@ -12,8 +12,8 @@
 *         released and the footers conduct before the pull-down gates fall (design review 2, case 2).
 *   PRE_B = CK | RWLD | WDE: off (high) from CK rising; on again only after every wordline is down and
 *         WDE is low (T2).
-*   SAE   = RD & CK & SAED, SAED = RWL through a chain that waits for the bitline split (T3);
-*         falls with CK.
+*   SAE   = RD & CK & (RWLB | SAE), RWLB = RWL through two inverters: the wait for the bitline split
+*         tracks the wordline (T3); once set it holds until CK falls.
 * The wires of these nets to the columns are loads of sram16x16.
 
 .subckt tim_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
@@ -55,13 +55,15 @@ xck1 CLK CKN VDD VSS tim_inv wn=0.84 wp=1.68
 xck2 CKN CK VDD VSS tim_inv wn=1.68 wp=3.36
 * delayed clock for rising edges (T1): past the registers' clock-to-output (0.8 ns at ss, 1.4 V) and
 * the predecoders' settling, with >= 150 ps to spare
-xdc1 CK  CD1 VDD VSS tim_dly
-xdc2 CD1 CKD VDD VSS tim_dly
-* access request: ACC = RD | WR
-xacc1 RD WR VSS ACCB VDD VSS tim_nor3 wn=0.42 wp=1.68
-xacc2 ACCB ACC VDD VSS tim_inv
-* WLEN = CK & CKD & ACC; drives four predecoder NAND3s, the replica, and ~60 um of wire
-xwl1 ACC CK CKD WLENB VDD VSS tim_nand3
+xdc1 CK  CD1 VDD VSS tim_dly l=0.5
+xdc2 CD1 CKD VDD VSS tim_dly l=0.3
+* access request: REQ = WR | (RD & !SAE). A read's wordline closes once SAE has fired, so the bitline
+* swings only as far as the sense amplifier needs (read energy); a write's stays open to CLK falling.
+xq1 RD SAEB RQB VDD VSS tim_nand2
+xq2 WR WRB VDD VSS tim_inv
+xq3 WRB RQB REQ VDD VSS tim_nand2
+* WLEN = CK & CKD & REQ; drives four predecoder NAND3s, the replica, and ~60 um of wire
+xwl1 REQ CK CKD WLENB VDD VSS tim_nand3
 xwl2 WLENB WLEN VDD VSS tim_inv wn=1.26 wp=2.52
 * replica of the decoder path: same gates and sizes as sram_decoder, with the same loads
 xr1 WLEN VDD VDD RNL VDD VSS tim_nand3
@@ -122,13 +124,17 @@ xw1 CK CKD CKDB VDD VSS tim_nand2
 xw2 CKDB KICKB WY VDD VSS tim_nand2
 xw3 WR WY WDEB VDD VSS tim_nand2
 xw4 WDEB WDE VDD VSS tim_inv wn=1.68 wp=3.36
-* PRE_B = CK | RWLD | WDE; drives 48 precharge gates (about 90 fF with wire): strong final inverter
-xp1 CK RWLD WDE PREN VDD VSS tim_nor3 wn=0.84 wp=3.36
+* PRE_B = CK | RWLD | WDED; drives 48 precharge gates (about 90 fF with wire): strong final inverter
+* WDED: WDE delayed, so that WDE is below 10% before PRE_B starts to fall (T2 with >= 150 ps)
+xpd WDE WDED VDD VSS tim_dly l=0.25
+xp1 CK RWLD WDED PREN VDD VSS tim_nor3 wn=0.84 wp=3.36
 xp2 PREN PRE_B VDD VSS tim_inv wn=3.0 wp=6.0
-* SAED: RWL delayed by the time the cell needs for the bitline split (>= 6 sigma of the SA offset)
-xs0 RWLB SD1 VDD VSS tim_dly
-xs1 SD1 SAED VDD VSS tim_dly
-* SAE = RD & CK & SAED; drives 16 sense amplifiers' tails and resets (about 100 fF with wire)
-xs3 RD CK SAED SAEB VDD VSS tim_nand3
+* SAE = RD & CK & SX: the replica wordline's 50% through two inverters and the NAND3 gives the cells
+* the time for a bitline split of >= 6 sigma of the sense amplifier's offset (T3; nbl prints the split);
+* drives 16 sense amplifiers' tails and resets (about 100 fF with wire)
+* SAE holds itself once set (SX = RWLB | SAE), so the early close of the read's wordline does not reset
+* the sense amplifier; it falls with CK.
+xs2 RWLN SAEB SX VDD VSS tim_nand2
+xs3 RD CK SX SAEB VDD VSS tim_nand3
 xs4 SAEB SAE VDD VSS tim_inv wn=3.0 wp=6.0
 .ends sram_timing

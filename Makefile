@@ -1,0 +1,66 @@
+# sram16x16: build, main job and tests. Run from the repository root. build/ and .venv/ are never committed.
+#   make march   the main job: the whole macro writes and reads a checkerboard at typical (tt, 1.8 V, 25 C)
+#                and prints the bits read back right and the read access time
+#   make test    the tests: pytest, then `signoff run` on signoff/sram16x16.toml, then the pending list
+SHELL   := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long.
+export TMPDIR := /tmp
+export TERM := xterm
+# The project's Python (numpy, scipy, pytest) comes first, for the benches' post scripts too.
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/sram16x16.toml
+
+.PHONY: setup ctrl decks march test pytest signoff logic logic-gates clean
+
+# Python environment of the project: numpy and scipy (model, post scripts), pytest (tests).
+setup: $(VENV)/.done
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy pytest
+	@touch $@
+
+# sram_ctrl: Yosys maps the RTL to sky130_fd_sc_hd, rtl/spice_ports.py writes the SPICE subcircuit.
+ctrl: build/sram_ctrl.spice
+
+build/sram_ctrl_syn.json: rtl/sram_ctrl.sv rtl/synth.tcl
+	@mkdir -p build
+	yosys -q -l build/sram_ctrl_synth.log -c rtl/synth.tcl
+	@cat build/sram_ctrl_stat.txt | grep -E 'cells|sky130_fd_sc_hd__'
+
+build/sram_ctrl.spice: build/sram_ctrl_syn.json rtl/spice_ports.py
+	python3 rtl/spice_ports.py $< $(KIT_SPICE) $@
+
+# The whole-macro and nbl decks are typed out by benches/gen_macro.py and committed; this fails when a
+# committed deck differs from what the script types now.
+decks: setup
+	python3 benches/gen_macro.py --check
+
+# Main job: the march at typical, 1.8 V, 25 C (one run of the bench through signoff's designer mode).
+march: setup ctrl decks
+	signoff sim $(CONFIG) march --corner tt --at vdd=1.8 | tee build/march_tt.txt
+	@grep -E "bits_ok|t_access_ns" build/march_tt.txt >/dev/null || { echo "march: no figures"; exit 1; }
+
+# Tests: the measurement code's and the logic netlist's cases, then the whole sign-off, then what is open.
+test: setup ctrl decks pytest signoff
+
+pytest: setup ctrl
+	python3 -m pytest -q tests
+
+signoff: setup ctrl
+	signoff run $(CONFIG)
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+# The logic benches (Icarus): the self-checking bench and the reset test.
+logic:
+	tb/run_logic.sh
+
+# The same benches on the synthesised netlist, with the kit's Verilog cell models.
+logic-gates: build/sram_ctrl_syn.json
+	tb/run_logic.sh --gates build/sram_ctrl_syn.v
+
+clean:
+	rm -rf build
