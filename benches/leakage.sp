@@ -56,6 +56,7 @@ let leak_sa_pa = -isa * 1e12
 let leak_decoder_pa = -idec * 1e12
 let leak_timing_pa = -itim * 1e12
 let leak_ctrl_pa = -ictl * 1e12
+rusage all
 print leak_cell_pa leak_precharge_pa leak_wdrv_pa leak_sa_pa leak_decoder_pa leak_timing_pa leak_ctrl_pa
 .endc
 .end

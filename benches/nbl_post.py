@@ -6,7 +6,9 @@ the precharge comes on (PRE_B below 90%); v_kick_mv, the driven bitline when the
 bottom plate KICKB below 90%); droop_mv, how far the undriven bitline fell below VDD in that window.
 For every write that flips the cell: depth_flip_mv, the driven bitline when the cell's Q and QB cross.
 For the read: split_sae_mv, the bitline split when SAE passes 50%, and read_ok (1 when Q reads the cell).
-Then held_cells: unselected cells (rows 1 to 15) that kept their data to the end.
+Then held_cells: unselected cells (rows 1 to 15) that kept their data to the end, and the worst margin of
+each ordering T1 to T5 of the architecture in ns (t1_slack_ns ... t5_slack_ns, from march_post.analyse;
+each ordering asks for >= 0.15 ns), timed here on fine timepoints with the real registers.
 Any missing file, column or edge fails. Usage: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR, $SIGNOFF_VDD.
 """
 
@@ -18,6 +20,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 
 import gen_macro  # noqa: E402
+import march_post  # noqa: E402
 from model import measure, waves  # noqa: E402
 
 
@@ -27,7 +30,8 @@ def main(argv):
     ops = gen_macro.nbl_ops()
     cells = [f"v(xcol.xc{r}.q)" for r in range(1, 16)]
     names = ["time", "v(clk)", "v(wde)", "v(pre_b)", "v(sae)", "v(q)", "v(xcol.bl)", "v(xcol.blb)",
-             "v(xcol.xc0.q)", "v(xcol.xc0.qb)", "v(xcol.xwd.kickb)"] + cells
+             "v(xcol.xc0.q)", "v(xcol.xc0.qb)", "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)", "v(wlen)", "v(rd)", "v(wr)"]
+    names += cells + [f"v(a_q{b})" for b in range(4)] + [f"v(d_q{b})" for b in range(16)] + [f"v(wl{r})" for r in range(16)]
     w = measure.read_columns(os.path.join(folder, "nbl.txt"), names)
     t = w["time"]
     up = waves.crossings(t, w["v(clk)"], vdd / 2, +1, "clk")
@@ -69,6 +73,8 @@ def main(argv):
         want = r < 8                                  # the .ic: rows 1-7 hold 1, rows 8-15 hold 0
         held += int((w[name][-1] > vdd / 2) == want and (w[name][0] > vdd / 2) == want)
     print(f"held_cells = {held}")
+    _, _, _, slack = march_post.analyse(w, ops, vdd, "", ["xcol"], ["xcol"], ["q"], lambda data, i: data & 1)
+    march_post.print_slacks(slack)
     return 0
 
 

@@ -6,8 +6,8 @@
 * about 7.5 mV a device, 11 mV for the pair, against a bitline split of >= 100 mV at SAE (T3 asks 6 sigma).
 * The input gates take -250 mV (a boosted write) without harm: the pair is simply off then.
 .subckt sram_sa BL BLB SAE Q VDD VSS
-* tail: wide enough that the pair, not the tail, sets the discharge; off in standby
-xmtail T SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: as wide as the pair, so the pair sets the discharge; off in standby; part of SAE's load (16 columns)
+xmtail T SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * input pair: long channel for matching (offset), width for speed at ss 1.4 V
 xmin1 X BL  T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmin2 Y BLB T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -17,9 +17,10 @@ xmnr OUTR OUTL Y VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.5
 * cross-coupled PMOS: restore the high side to VDD; hvt for standby leakage
 xmpl OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* reset PMOS: outputs and X/Y to VDD while SAE is low, so no memory of the last decision is left
-xmrl OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmrr OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* reset PMOS: outputs and X/Y to VDD while SAE is low, so no memory of the last decision is left;
+* minimum width: the low phase gives them nanoseconds, and SAE drives 16 columns of them
+xmrl OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrr OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrx X SAE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmry Y SAE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NAND2 SR latch: OUTL low (BL higher) sets S = 1; OUTR low resets it. Both high (reset) holds.

@@ -48,12 +48,14 @@ xmft  VNEG FG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.
 * NMOS 1 um: FG below 10% ~40 ps after KICK (ff) to ~90 ps (ss, 1.4 V, -20 C).
 xmfgp FG  KICK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfgn FG  KICK VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* T4: the kick edge starts >= 100 ps after FG is below 10% of VDD. FG at 10% to KICKB at 95%: 121 ps at ff,
-* 1.98 V, -20 C (the fastest), 403 ps at ss, 1.4 V, -20 C. Keep it short: with the footer off and before
-* the kick, a cell that resists the write charges VNEG with its pull-up current (~0.25 mV/ps).
-* stage 2: wide hvt PMOS, so K2's rise spreads little over corners
-xmd2p K2  FG  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmd2n K2  FG  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* T4: the kick edge starts >= 100 ps (plus the 150 ps margin of every ordering) after FG is below 10% of
+* VDD; the march prints the slack. Keep it short: with the footer off and before the kick, a cell that
+* resists the write charges VNEG with its pull-up current (~0.25 mV/ps).
+* stage 2: a low switching threshold (minimum hvt PMOS against a 1 um NMOS), so K2 starts to rise only
+* once FG is near VSS and the footer is off, whatever KICK's edge (on the macro's KICK net it is slower than
+* a bench buffer's; with the first cut's 1.5 um PMOS the kick started while FG was still at 60%)
+xmd2p K2  FG  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd2n K2  FG  VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stage 3, the delay: long-channel NMOS (falling transitions of nfet_01v8 spread least over corner and
 * supply, ~2.6x against ~3.5x for hvt PMOS rises); its hvt PMOS restores K3 on release
 xmd3p K3  K2  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
