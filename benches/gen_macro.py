@@ -123,8 +123,8 @@ def march():
 
 
 # Gate loads of one column on the shared nets, from its input devices' widths at about 1.5 fF per um of
-# gate (L 0.15 um): KICK 2.0 um, WDE 1.26 um, PRE_B 2.84 um, SAE 3.18 um, each wordline 0.84 um, DIN 3.18 um.
-COLUMN_LOAD_FF = {"kick": 3.0, "wde": 1.9, "pre_b": 4.3, "sae": 4.8, "wl": 1.3, "din": 4.8}
+# gate (L 0.15 um): KICK 3.0 um, WDE 1.26 um, PRE_B 2.84 um, SAE 3.18 um, each wordline 0.84 um, DIN 3.18 um.
+COLUMN_LOAD_FF = {"kick": 4.5, "wde": 1.9, "pre_b": 4.3, "sae": 4.8, "wl": 1.3, "din": 4.8}
 
 
 def nbl_ops():

@@ -9,7 +9,7 @@
 *   RWLD  RWL delayed: later than the real wordline's 90% on the rise and its 10% on the fall.
 *   KICK  = WR & RWLD: kicks the write drivers' boost once the selected wordline is up (T4, R1, R2),
 *         and releases it once the wordline is down.
-*   WDE   = WR & ((CK & CKD) | KICKD): rises before WLEN; falls only after KICK has fallen, so the boost is
+*   WDE   = WR & ((CK & CKD) | !FOOT): rises before WLEN; falls only after KICK has fallen, so the boost is
 *         released and the footers conduct before the pull-down gates fall (design review 2, case 2).
 *   PRE_B = CK | RWLD | WDE: off (high) from CK rising; on again only after every wordline is down and
 *         WDE is low (T2).
@@ -96,18 +96,18 @@ xq1 RD SAEB RQB VDD VSS tim_nand2
 xq2 WDED WDEDB VDD VSS tim_inv
 xq3 WDEDB RQB REQ VDD VSS tim_nand2
 * WLEN = CK & CKD & REQ; drives four predecoder NAND3s, the replica, and ~60 um of wire
-xwl1 REQ CK CKD WLENB VDD VSS tim_nand3_s
-xwl2 WLENB WLEN VDD VSS tim_inv wn=1.26 wp=5.0
+xwl1 REQ CK CKD WLENB VDD VSS tim_nand3_s wp=2.0
+xwl2 WLENB WLEN VDD VSS tim_inv wn=2.5 wp=5.0
 * replica of the decoder path: same gates, sizes and PMOS types as sram_decoder, with the same loads
-xr1 WLEN VDD VDD RNL VDD VSS tim_nand3_s
-xr2 RNL RPL VDD VSS tim_inv wn=1.0 wp=4.0
+xr1 WLEN VDD VDD RNL VDD VSS tim_nand3_s wp=2.0
+xr2 RNL RPL VDD VSS tim_inv wn=2.0 wp=4.0
 * RPL load: three more row NAND2 inputs (as a PL line takes four) and 50 um of wire
-xrl1 RPL VSS RD1 VDD VSS tim_nand2_s
-xrl2 RPL VSS RD2 VDD VSS tim_nand2_s
-xrl3 RPL VSS RD3 VDD VSS tim_nand2_s
+xrl1 RPL VSS RD1 VDD VSS tim_nand2_s wp=1.68
+xrl2 RPL VSS RD2 VDD VSS tim_nand2_s wp=1.68
+xrl3 RPL VSS RD3 VDD VSS tim_nand2_s wp=1.68
 crpl RPL VSS 7.5f
-xr3 RPL VDD RNB VDD VSS tim_nand2_s
-xr4 RNB RWL VDD VSS tim_inv wn=1.5 wp=4.0
+xr3 RPL VDD RNB VDD VSS tim_nand2_s wp=1.68
+xr4 RNB RWL VDD VSS tim_inv wn=3.0 wp=4.0
 * dummy wordline: 32 pass-gate gates (nfet 0.42/0.15, channel to VSS: the largest gate load, so the
 * replica is never faster than a real row) and 80 um of wire at 0.15 fF/um
 xmrg0  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
@@ -153,12 +153,20 @@ xrd2 RWLB RWLD VDD VSS tim_dly l=0.25
 xk1 WR RWLD KICKB VDD VSS tim_nand2_s
 * a sharp KICK edge: 16 write drivers' footer-gate inverters and 100 um of wire, about 65 fF
 xk2 KICKB KICK VDD VSS tim_inv wn=3.0 wp=6.0
-* WDE = WR & ((CK & CKD) | KICKD) = NOT NAND(WR, NAND(NAND(CK, CKD), KICKDB))
+* WDE = WR & ((CK & CKD) | !FOOT) = NOT NAND(WR, NAND(NAND(CK, CKD), FOOT))
 xw1 CK CKD CKDB VDD VSS tim_nand2_s
-* KICKDB: KICK's inverse, delayed, so that WDE falls only after the write drivers' footers conduct again
-* (T4; second review, case 2): the footer gate follows KICK through one inverter in sram_wdrv
-xkd KICKB KICKDB VDD VSS tim_dly l=0.5
-xw2 CKDB KICKDB WY VDD VSS tim_nand2
+* FOOT: high once the write drivers' footers conduct again, so that WDE falls only then (T4; second review,
+* case 2). A replica of sram_wdrv's footer-gate inverter (hvt PMOS 1 um, NMOS 2 um) on KICK, loaded like it
+* (the 4 um footer and the kick path's first stage, 0.42 um hvt PMOS and 1 um NMOS), and a detector with a
+* high switching threshold (2 um hvt PMOS against 0.42 um NMOS): it tracks the real footer gate over corners,
+* where a fixed delay was either short at 1.98 V or long at 1.4 V, ss, -20 C.
+xrf1 KICK RFG VDD VSS tim_inv wn=2.0 wp=1.0
+xmrl1 VSS RFG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrl2 VSS RFG VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrl3 VDD RFG VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf2 RFG RFGB VDD VSS tim_inv wn=0.42 wp=2.0
+xrf3 RFGB FOOT VDD VSS tim_inv
+xw2 CKDB FOOT WY VDD VSS tim_nand2
 xw3 WR WY WDEB VDD VSS tim_nand2_s
 xw4 WDEB WDE VDD VSS tim_inv wn=1.68 wp=6.0
 * PRE_B = CK | RWLD | WDED; drives 48 precharge gates (about 90 fF with wire): strong final inverter

@@ -45,9 +45,9 @@ xmft  VNEG FG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.
 * The footer-gate inverter discharges FG into VSS, not VNEG: dumping the footer's gate charge into VNEG
 * lifted VNEG by ~140 mV just before the kick (first cut). With FG at VSS the off footer sees
 * Vgs = -VNEG: ~24 nA at ff, 85 C, -250 mV (~0.2 fC over a 9 ns write, after the peak).
-* NMOS 1 um: FG below 10% ~40 ps after KICK (ff) to ~90 ps (ss, 1.4 V, -20 C).
+* NMOS 2 um: a fast FG fall, so the footer is off early in the kick path's delay (T4)
 xmfgp FG  KICK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfgn FG  KICK VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfgn FG  KICK VSS VSS sky130_fd_pr__nfet_01v8     w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * T4: the kick edge starts >= 100 ps (plus the 150 ps margin of every ordering) after FG is below 10% of
 * VDD; the march prints the slack. Keep it short: with the footer off and before the kick, a cell that
 * resists the write charges VNEG with its pull-up current (~0.25 mV/ps).
@@ -56,10 +56,11 @@ xmfgn FG  KICK VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 
 * a bench buffer's; with the first cut's 1.5 um PMOS the kick started while FG was still at 60%)
 xmd2p K2  FG  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd2n K2  FG  VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stage 3, the delay: long-channel NMOS (falling transitions of nfet_01v8 spread least over corner and
+* stage 3, the delay: long-channel NMOS (L 1.25 um: the footer gate is below 10% >= 250 ps before the kick at
+* ff, 1.98 V, -20 C, the fastest point) (falling transitions of nfet_01v8 spread least over corner and
 * supply, ~2.6x against ~3.5x for hvt PMOS rises); its hvt PMOS restores K3 on release
 xmd3p K3  K2  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmd3n K3  K2  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd3n K3  K2  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stage 4: wide hvt PMOS gives the kick inverter a fast rising input
 xmd4p K4  K3  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd4n K4  K3  VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

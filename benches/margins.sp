@@ -1,0 +1,196 @@
+* margins: read and write margins of one sram_cell under mismatch (one deck = one sample)
+* One instance, xcell, serves every analysis of the run, so all figures see the same mismatch draw:
+*  1. butterfly (read condition: WL, BL, BLB at VDD): Q forced, QB read; then QB forced, Q read;
+*  2. flip point: WL high, BLB at VDD, cell holding Q = 1, BL brought down from VDD to the flip, by
+*     bisection: under ngspice's HSPICE compatibility (set for sky130) every point of a .dc sweep is a cold
+*     operating point, so the 14 points of a bisection (bracket 0.5 mV at 1.4 V) cost what 14 sweep steps of 0.14 V would;
+*  3. write transient with the assist: xcell on its column (15 unselected cells, wire, precharge, write
+*     driver, sense-amplifier gate), WL and the controls from kit cells; DIN = 0 writes Q = 0, KICK fires;
+*  4. the same write without the assist: KICK never fires, the footer stays on.
+* The DC analyses cut xcell from its column and reach its nodes through forcing resistors (1 Ohm when
+* used, 1e15 Ohm otherwise); in DC the control sources take their dc values: precharge on, WL driver high,
+* WDE and KICK low. CPU time, tt_mm at 1.4 V as signoff runs it: about 4.2 s a run, most of it the models.
+* benches/margins_post.py reads the tables written here (wrdata) and prints rsnm_mv, flip_mv,
+* vlow_assist_mv, vlow_noassist_mv, wm_assist_mv = flip - vlow_assist, wm_noassist_mv = flip - vlow_noassist.
+* The driven low level is the lowest BL voltage during the write in which xcell is attached and flips
+* (design review R2), not the driver's alone.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../netlist/sram_cell.spice
+.include ../netlist/sram_precharge.spice
+.include ../netlist/sram_wdrv.spice
+.param vdd=1.8
+* kick_on = 1: write with the assist; the .control section sets 0 for the write without it
+.param kick_on=1
+.csparam vddc={vdd}
+* itl1: with the bitlines forced, the first Newton solve needs more than the default 100 iterations;
+* with fewer, ngspice falls back to gmin stepping, which drops the nodesets and leaves the cells metastable
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14 itl1=500 itl2=200
+
+* supplies: the column's, and the bench supply of the kit cells that drive the controls
+vdd vdd 0 {vdd}
+vbench vb 0 {vdd}
+
+* ---- the column of xcell (what the real column puts on the bitline pair) ----
+xcell bl_c blb_c wl_c vdd 0 sram_cell
+* xcell's ports reach its column through 1 Ohm in the transients (a short via, 0.1 mV at the 100 uA of a
+* write) and are cut from it (1e15 Ohm) in the DC analyses, where forcing sources hold them instead
+rcbl  bl_c  bl  1e15
+rcblb blb_c blb 1e15
+rcwl  wl_c  wl  1e15
+* 15 unselected cells, wordlines at VSS; all hold Q = 1 (BL side high), the case that leaks most charge
+* back into a negative BL through their pass gates
+xu1  bl blb 0 vdd 0 sram_cell
+xu2  bl blb 0 vdd 0 sram_cell
+xu3  bl blb 0 vdd 0 sram_cell
+xu4  bl blb 0 vdd 0 sram_cell
+xu5  bl blb 0 vdd 0 sram_cell
+xu6  bl blb 0 vdd 0 sram_cell
+xu7  bl blb 0 vdd 0 sram_cell
+xu8  bl blb 0 vdd 0 sram_cell
+xu9  bl blb 0 vdd 0 sram_cell
+xu10 bl blb 0 vdd 0 sram_cell
+xu11 bl blb 0 vdd 0 sram_cell
+xu12 bl blb 0 vdd 0 sram_cell
+xu13 bl blb 0 vdd 0 sram_cell
+xu14 bl blb 0 vdd 0 sram_cell
+xu15 bl blb 0 vdd 0 sram_cell
+xpre bl blb pre_b vdd sram_precharge
+xwd  bl blb din wde kick vdd 0 sram_wdrv
+* bitline wires: 80 um of met2 each at 0.15 fF/um
+cwbl  bl  0 12f
+cwblb blb 0 12f
+* sense-amplifier input gate on each bitline (StrongARM input pair, estimate)
+csabl  bl  0 2f
+csablb blb 0 2f
+
+* ---- controls: PWLs with 100 ps edges through kit cells on the bench supply ----
+* PRE_B: precharge on until 0.6 ns (the bitlines start precharged), off for the write
+vpre pre_in 0 dc 0 pwl(0 0 0.6n 0 0.7n {vdd})
+xbpre pre_in 0 0 vb vb pre_b sky130_fd_sc_hd__buf_2
+* DIN = 0 throughout: the driver pulls BL low, writing Q = 0 into a cell that holds Q = 1
+vdin din_in 0 0
+xbdin din_in 0 0 vb vb din sky130_fd_sc_hd__buf_2
+* WDE rises with the wordline (1 ns) and falls after KICK has fallen (6.6 ns)
+vwde wde_in 0 dc 0 pwl(0 0 1n 0 1.1n {vdd} 6.6n {vdd} 6.7n 0)
+xbwde wde_in 0 0 vb vb wde sky130_fd_sc_hd__buf_2
+* KICK: rises at 3 ns, 2 ns after WL and WDE start (WL past 90% and BL within 1% of VDD of VSS by
+* then; the post script checks both), falls at 6.1 ns, after WL is below 10%
+vkick kick_in 0 dc 0 pwl(0 0 3n 0 3.1n {vdd*kick_on} 6.1n {vdd*kick_on} 6.2n 0)
+xbkick kick_in 0 0 vb vb kick sky130_fd_sc_hd__buf_2
+* WL: buffer then an inverter of size 4 (the row driver); WL high from 1 ns to 5.5 ns, which leaves a
+* cell that needs the kick ~1.5 ns to flip after it
+vwl wl_in 0 dc 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 5.5n 0 5.6n {vdd})
+xbwl wl_in 0 0 vb vb wl_b sky130_fd_sc_hd__buf_2
+xdwl wl_b 0 0 vb vb wl sky130_fd_sc_hd__inv_4
+* wordline wire: 16 cells at 5 um = 80 um of met1 at 0.15 fF/um
+cwwl wl 0 12f
+* gates of the 15 other cells of the row: 0.76 fF a cell (two pass gates, charge at tt, 1.4 V)
+cgwl wl 0 11.4f
+
+* ---- forcing sources for the DC analyses (instrument, not part of the column) ----
+vfbl  fbl  0 {vdd}
+vfblb fblb 0 {vdd}
+vfwl  fwl  0 {vdd}
+vfq   fq   0 0
+vfqb  fqb  0 0
+rfbl  bl_c  fbl  1e15
+rfblb blb_c fblb 1e15
+rfwl  wl_c  fwl  1e15
+rfq  xcell.q  fq  1e15
+rfqb xcell.qb fqb 1e15
+
+* stored states: xcell and the unselected cells hold Q = 1; bitlines precharged
+.nodeset v(xcell.q)={vdd} v(xcell.qb)=0
+.ic v(xcell.q)={vdd} v(xcell.qb)=0 v(bl)={vdd} v(blb)={vdd} v(bl_c)={vdd} v(blb_c)={vdd}
+.ic v(xu1.q)={vdd} v(xu1.qb)=0 v(xu2.q)={vdd} v(xu2.qb)=0 v(xu3.q)={vdd} v(xu3.qb)=0
+.ic v(xu4.q)={vdd} v(xu4.qb)=0 v(xu5.q)={vdd} v(xu5.qb)=0 v(xu6.q)={vdd} v(xu6.qb)=0
+.ic v(xu7.q)={vdd} v(xu7.qb)=0 v(xu8.q)={vdd} v(xu8.qb)=0 v(xu9.q)={vdd} v(xu9.qb)=0
+.ic v(xu10.q)={vdd} v(xu10.qb)=0 v(xu11.q)={vdd} v(xu11.qb)=0 v(xu12.q)={vdd} v(xu12.qb)=0
+.ic v(xu13.q)={vdd} v(xu13.qb)=0 v(xu14.q)={vdd} v(xu14.qb)=0 v(xu15.q)={vdd} v(xu15.qb)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+* DC analyses: xcell cut from its column, WL, BL and BLB held at VDD (read condition)
+alter rcbl 1e15
+alter rcblb 1e15
+alter rcwl 1e15
+alter rfbl 1
+alter rfblb 1
+alter rfwl 1
+* 1. butterfly: each VTC in 80 steps from 10% below VSS to 10% above VDD, so that the stable points lie
+*    inside the sweep (the post script interpolates the curves by monotone cubics)
+let vstep = 0.015*vddc
+let vfrom = -0.1*vddc
+let vto = 1.1*vddc + 0.001*vddc
+alter rfq 1
+dc vfq $&vfrom $&vto $&vstep
+wrdata margins_vtc_qb v(fq) v(xcell.qb)
+alter rfq 1e15
+alter rfqb 1
+dc vfqb $&vfrom $&vto $&vstep
+wrdata margins_vtc_q v(fqb) v(xcell.q)
+alter rfqb 1e15
+* 2. flip point: bisection on the BL level between VDD (cell holds) and -0.4 VDD (cell written). Each
+*    point is an operating point started from the stored state Q = 1 (nodeset); the cell has flipped
+*    where that state no longer exists. The post script reads every point tried (bl, q, qb).
+*    (The loop's vectors live in the constants plot, which every op plot can see.)
+setplot const
+let nflip = 14
+let fl_bl = vector(nflip)
+let fl_q = vector(nflip)
+let fl_qb = vector(nflip)
+let hi = vddc
+let lo = -0.4*vddc
+let k = 0
+while k < nflip
+  if k = 0
+    let vtry = hi
+  else
+    if k = 1
+      let vtry = lo
+    else
+      let vtry = (lo + hi)/2
+    end
+  end
+  alter vfbl dc = $&vtry
+  op
+  let fl_bl[k] = vtry
+  let fl_q[k] = v(xcell.q)
+  let fl_qb[k] = v(xcell.qb)
+  if k > 1
+    if v(xcell.q) > v(xcell.qb)
+      let hi = vtry
+    else
+      let lo = vtry
+    end
+  end
+  let k = k + 1
+end
+setplot new
+let bl = const.fl_bl
+let q = const.fl_q
+let qb = const.fl_qb
+setscale bl
+wrdata margins_flip bl q qb
+* 3. write with the assist: xcell on its column again
+alter rfbl 1e15
+alter rfblb 1e15
+alter rfwl 1e15
+alter rcbl 1
+alter rcblb 1
+alter rcwl 1
+tran 20p 7n
+wrdata margins_tran_assist v(bl_c) v(blb_c) v(wl_c) v(kick) v(wde) v(xcell.q) v(xcell.qb)
+* 4. write without the assist (reset keeps the run's mismatch draw; it restores the deck's resistor
+*    values, so the column is reconnected again)
+alterparam kick_on=0
+reset
+alter rcbl 1
+alter rcblb 1
+alter rcwl 1
+tran 20p 7n
+wrdata margins_tran_noassist v(bl_c) v(blb_c) v(wl_c) v(kick) v(wde) v(xcell.q) v(xcell.qb)
+.endc
+.end

@@ -21,3 +21,39 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    delay stages) and the replica's delayed copy were long, so at tt, 1.8 V precharge came on 1.8 ns after
    CLK fell and SAE rose 1.4 ns after the wordline. Fix: two delay stages for CKD and SAED, one short one
    for RWLD (checked at tt first; the march prints T1 to T5 at every corner).
+7. **The write driver's footer-gate inverter dumped the footer's gate charge into VNEG** (its NMOS source on
+   VNEG): VNEG rose by 140 mV just before the kick (tt, 1.8 V). Fix: FG discharges into VSS.
+8. **With the boost MIM alone the depth spread x2 over corner and supply** (-123 mV at ff, cap low, 1.4 V;
+   -243 mV at ss, cap high, 1.98 V), against the x1.84 that -125 to -230 mV allows. Cause: on a MIM this small
+   the model's edge term moves the capacitance by about +21/-18% between cap high and low, not +-11%. Fix: four
+   MIMs of the same shape from VNEG to VSS, so that the coupling ratio follows the corner much less.
+9. **A 2 um pull-down took the driven bitline only to 83% of VNEG** (the selected cell's path to VSS held it
+   back, most at fast corners). Fix: 4 um pull-downs and footer.
+10. **The kick started while the footer gate was still at 60% of VDD** (macro at tt: the KICK net, 16 drivers
+   and 100 um of wire, has a slower edge than a bench buffer, and the kick path's first stage switched high).
+   Fix: a low switching threshold in that stage (0.42 um hvt PMOS, 1 um NMOS) and a stronger KICK driver.
+11. **Writes failed at ss, 1.4 V, -20 C** (march: words 1 and 3 kept their data). Cause: in a write the
+   undriven bitline floats at VDD (precharge off) and the selected cell, holding the opposite data, pulled it
+   down while WDE (1.2 ns edge there) had not yet brought the driven one down: both bitlines low, no write.
+   Fix: a write's wordline opens only after WDE, delayed (REQ = WDED | RD & !SAE in sram_timing).
+12. **pfet_01v8 that are off in standby leaked 0.38 uA in the decoder and 0.74 uA in the timing block** at ff,
+   85 C, 1.98 V (benches/leakage.sp): about 45 nA per um, five times the off-current in the kit notes, so the
+   macro stood at 4.5 nA a bit. Fix: pfet_01v8 only in gates whose output is high in standby (their PMOS are
+   on); wide hvt PMOS on the edges where the PMOS is off in standby. The macro is at 0.15 nA a bit.
+13. **T2: precharge came on 56 ps before WDE was below 10%** (march at tt). Fix: PRE_B takes WDE through a
+   delay stage (WDED).
+14. **T4: WDE fell before the footer gate was back above 90%** (second review, case 2). Fix: WDE's hold comes
+   from KICK through a delay stage (KICKDB).
+15. **The march's timepoints were too coarse for the orderings**: at reltol 3e-3 with steps up to 1 ns, the
+   run crossed a 0.3 ns KICK edge in two timepoints, so crossings of inner nodes were interpolations. A 100 ps
+   forced grid around every clock edge would have cost about 26 minutes a run. Fix: the orderings T1 to T5
+   are timed on the nbl bench (real registers, timing, decoder and one column; steps of at most 0.2 ns), at
+   all 20 corner, supply and temperature points; the march keeps bits, access time, power and split.
+16. **Sense-amplifier offset sigma is 34 mV** (fs, 1.4 V, 30 samples), not the ~11 mV estimated from the input
+   pair: with its inputs near VDD the StrongARM's latch devices dominate. The read path's bitline split at
+   SAE is over 1 V at every nbl point, so the rows bound the sigma at 40 mV and the split at 240 mV (6 sigma).
+17. **Open: a cell that resists the write can charge VNEG between footer-off and the kick** (write driver
+   bench: a stress cell at fs, 1.4 V, 85 C with a 0.84 um pull-up and a 0.5 um pass-gate length was not
+   written: bitline +95 mV at the kick, depth -65 mV). The nominal and the sampled cells flip during the
+   discharge, before the kick. Not fixed in the first cut; a shorter, self-timed footer-to-kick gap is the
+   likely fix.

@@ -1,0 +1,32 @@
+# Design review: findings, fixes and status
+
+The first review's findings R1 to R8 are in the shared design review; the second review's cases come from
+issue 4. For each: the fix taken, the bench and figure that show it, and its status. Figures are from the
+schematic (no block is drawn yet) and name their run; RESULTS marks the full sign-off run of the README.
+
+## First review
+
+| finding | fix taken | shown by | status |
+|---|---|---|---|
+| R1 kick on a bitline not yet discharged | KICK comes from the replica wordline (sram_timing: RWL, RWLD, KICK = WR & RWLD); the write driver turns its footer off first and kicks after an internal delay; a write's wordline opens only after WDE (REQ = WDED), so the driven bitline is on its way down before the cell is connected | nbl: v_kick_mv at all 20 points (the driven bitline is at or below VSS when the kick starts), t4_slack_ns (includes "kick after the driven bitline is within 1% of VDD of VSS") | fixed; the T4 margin as a whole is short at 1.98 V (row t4_kick, pending) |
+| R2 the selected cell drains the boost; kick not ordered against WL | KICK from the replica of the decoder path with a dummy wordline of 32 pass-gate loads; the kick starts after WL 90% (T4); the MIM is sized with the cell flipping (four more MIMs on VNEG keep the depth inside the window over the MIM corner and supply); the margins bench takes the driven low level from a transient with its cell attached and flipping | nbl: depth_mv and depth_flip_mv of writes that flip and that hold; margins: vlow_assist_mv | fixed in the first cut; a cell much weaker than the nominal one can still charge VNEG between footer-off and kick (failures, item 13) |
+| R3 the low phase could not hold the delayed edges and the precharge | every falling edge starts at CK (CLK buffered, undelayed); WDED, RWLD only order the falling edges after CK | nbl: t5_slack_ns at 20 points | open: with case 2's ordering the step to precharge-on is 5 ns (lengthened as case 2 asks) and misses it by up to 0.25 ns at 1.4 V, ss, -20 C; the low-phase sum closes (row t5_low_phase, pending) |
+| R4 precharge, write driver and data not ordered | PRE_B rises from CK; D_Q is in T1; PRE_B falls only after RWLD (wordlines down) and WDED (WDE down) | nbl: t1_slack_ns, t2_slack_ns at 20 points (met); droop_mv on holding writes | fixed: the undriven bitline does not droop in holding writes (it rises above VDD by coupling); in flipping writes the selected cell itself pulls it down before it flips, which the driver does not cause |
+| R5 the hardest write is hot | the lock's sf corner is at 85 C; the crossings outside CI (ss hot, sf cold, sf at 1.98 V, MIM high with fast devices) | - | open: the crossings have not been run (pending: crossings) |
+| R6 the macro simulated other logic than the one built | the macro simulates the Yosys netlist of rtl/sram_ctrl.sv in kit cells; the routed netlist of the stock flow belongs to the third part | nbl and march use build/sram_ctrl.spice | open: the flow is not built (pending: flow) |
+| R7 the CI budget did not close | per-bench CPU times measured in one whole run | docs/ci-budget.md | see there |
+| R8 the standby split did not add up | leakage of each block alone from one run (benches/leakage.sp, ff, 85 C, 1.98 V); every pfet_01v8 of the periphery is on in standby (so leaks nothing) except none: the ones that would be off were measured at 0.38 and 0.74 uA and replaced by wide hvt PMOS | table below; standby.na_per_bit | fixed |
+
+### Standby split (R8)
+
+From one run of benches/leakage.sp: `signoff sim signoff/sram16x16.toml leakage --corner ff` (ff, 1.98 V,
+85 C, schematic), each block alone on its own supply, averaged over the last 50 ns of 100 ns.
+
+LEAKAGE_TABLE
+
+## Second review (issue 4)
+
+| case | what was done | shown by | status |
+|---|---|---|---|
+| 1 No binding row sees sense-amplifier offset | two rows of the project's configuration: sa_offset bounds the offset's sigma (30 fixed-seed mismatch samples at every corner, 1.4 V; benches/saoffset.sp, a bisection on one amplifier) to 40 mV, and split_at_sae holds the bitline split at SAE to 6 x 40 = 240 mV at every corner, 1.4 and 1.98 V, both temperature ends (a read added to the nbl bench); T3 (t3_sense) times SAE against the moment the split reaches 240 mV | saoffset.sa_offset_mv, nbl.split_sae_mv, nbl.t3_slack_ns | fixed; the offset at 1.98 V is not measured (the rows hold the 1.98 V split to the 1.4 V bound) |
+| 2 WDE may fall while the boost still holds | WDE = WR & ((CK & CKD) \| KICKD): it falls only after KICK has fallen and a delay, so the footers conduct before the pull-down gates fall; nbl's depth window runs from WDE rising until the precharge comes on; T5's precharge-on step is lengthened to 5 ns as the case suggests | nbl: depth_mv, t4_slack_ns ("WDE falls after the footer conducts") | fixed in the circuit; the T4 margin is under 150 ps at 1.98 V (row t4_kick, pending) |
