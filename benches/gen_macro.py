@@ -83,7 +83,7 @@ def harness(title, ops, stop, saves, ics=(), extra=(), control=()):
         lines += [f"xl{bit} q{bit} 0 0 vb vb ql{bit} sky130_fd_sc_hd__inv_2", f"cl{bit} q{bit} 0 5f"]
     lines += list(extra)
     lines += list(ics)
-    lines += [".option klu reltol=3e-3", f".tran 100p {stop * 1e9:.5g}n 0 1n", ".save " + " ".join(saves)]
+    lines += [".option klu method=gear", f".tran 100p {stop * 1e9:.5g}n 0 0.2n", ".save " + " ".join(saves)]
     # rusage prints the run's CPU time and timepoints to its log (docs/ci-budget.md)
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=7", "run"]
     lines += list(control)

@@ -4,9 +4,9 @@
 Prints: bits_ok (bits read back right, of 512), t_access_ns (worst read, CLK at 50% rising to a Q crossing
 50%), active_uw (macro supply power over the read-write pairs), split_sae_mv (smallest bitline split of any
 column at SAE 50% rising). Any missing file, column or edge fails.
-The orderings T1 to T5 are timed by analyse() here too, but on the nbl bench (benches/nbl_post.py), whose
-timepoints are fine: the march's steps (reltol 3e-3, up to 1 ns, to keep a run near 7 CPU-minutes) were seen
-to cross a 0.3 ns KICK edge in two points, too coarse for 150 ps margins.
+The orderings T1 to T5 are timed by analyse() on the nbl bench (benches/nbl_post.py), whose timepoints are
+finer (steps of at most 0.2 ns with 20 ps output, a short run): the march (steps of at most 0.2 ns over
+1.3 us) keeps bits, access time, power and split.
 With the first argument `disturb` it scores the disturb bench instead (disturb.txt): cells_held, the bits of
 rows 1 to 15 read back right after row 0 was written 8 times, of 240.
 Usage: march_post.py [march|disturb] [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD.

@@ -57,3 +57,9 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    written: bitline +95 mV at the kick, depth -65 mV). The nominal and the sampled cells flip during the
    discharge, before the kick. Not fixed in the first cut; a shorter, self-timed footer-to-kick gap is the
    likely fix.
+18. **A march at tt, 1.8 V, -20 C read 392 of 512 bits: a numerical jump, not the circuit.** With reltol 3e-3
+   and steps of up to 1 ns (chosen to keep a march near 7 CPU-minutes), ngspice took one 0.41 ns step across a
+   kick and converged to another solution in which every unselected cell of the column had flipped, both
+   states at once. Fix: the whole-macro decks use gear integration, the default reltol and steps of at most
+   0.2 ns; the same cycles then flip only the written cells. A march now costs about 19 CPU-minutes, over the
+   plan's 10 (docs/ci-budget.md).

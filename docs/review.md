@@ -15,14 +15,23 @@ schematic (no block is drawn yet) and name their run; RESULTS marks the full sig
 | R5 the hardest write is hot | the lock's sf corner is at 85 C; the crossings outside CI (ss hot, sf cold, sf at 1.98 V, MIM high with fast devices) | - | open: the crossings have not been run (pending: crossings) |
 | R6 the macro simulated other logic than the one built | the macro simulates the Yosys netlist of rtl/sram_ctrl.sv in kit cells; the routed netlist of the stock flow belongs to the third part | nbl and march use build/sram_ctrl.spice | open: the flow is not built (pending: flow) |
 | R7 the CI budget did not close | per-bench CPU times measured in one whole run | docs/ci-budget.md | see there |
-| R8 the standby split did not add up | leakage of each block alone from one run (benches/leakage.sp, ff, 85 C, 1.98 V); every pfet_01v8 of the periphery is on in standby (so leaks nothing) except none: the ones that would be off were measured at 0.38 and 0.74 uA and replaced by wide hvt PMOS | table below; standby.na_per_bit | fixed |
+| R8 the standby split did not add up | leakage of each block alone from one run (benches/leakage.sp, ff, 85 C, 1.98 V); the periphery's pfet_01v8 (decoder: predecoder NAND3 and row NAND2 pull-ups; timing: the NAND pull-ups on the wordline and SAE paths, the replica's copies, the RWL inverter) all sit in gates whose output is high in standby, so they are on and leak nothing; the pfet_01v8 that were off in standby leaked 0.38 and 0.74 uA (failures, item 12) and are wide hvt PMOS now | table below; standby.na_per_bit | fixed |
 
 ### Standby split (R8)
 
 From one run of benches/leakage.sp: `signoff sim signoff/sram16x16.toml leakage --corner ff` (ff, 1.98 V,
 85 C, schematic), each block alone on its own supply, averaged over the last 50 ns of 100 ns.
 
-LEAKAGE_TABLE
+| block | one instance (pA) | instances | in the macro (nA) |
+|---|---|---|---|
+| sram_cell (one, holding 1) | 62.19 | 256 | 15.92 |
+| sram_precharge (one column, on) | 6.093e-05 | 16 | 0.00 |
+| sram_wdrv (one column, idle) | 615.8 | 16 | 9.85 |
+| sram_sa (one column, reset) | 185 | 16 | 2.96 |
+| sram_decoder | 1283 | 1 | 1.28 |
+| sram_timing | 1313 | 1 | 1.31 |
+| sram_ctrl (22 flip-flops and gates, kit cells) | 8177 | 1 | 8.18 |
+| sum | | | 39.5 (0.154 nA a bit; the standby bench's whole macro: see standby.na_per_bit) |
 
 ## Second review (issue 4)
 
@@ -30,3 +39,13 @@ LEAKAGE_TABLE
 |---|---|---|---|
 | 1 No binding row sees sense-amplifier offset | two rows of the project's configuration: sa_offset bounds the offset's sigma (30 fixed-seed mismatch samples at every corner, 1.4 V; benches/saoffset.sp, a bisection on one amplifier) to 40 mV, and split_at_sae holds the bitline split at SAE to 6 x 40 = 240 mV at every corner, 1.4 and 1.98 V, both temperature ends (a read added to the nbl bench); T3 (t3_sense) times SAE against the moment the split reaches 240 mV | saoffset.sa_offset_mv, nbl.split_sae_mv, nbl.t3_slack_ns | fixed; the offset at 1.98 V is not measured (the rows hold the 1.98 V split to the 1.4 V bound) |
 | 2 WDE may fall while the boost still holds | WDE = WR & ((CK & CKD) \| KICKD): it falls only after KICK has fallen and a delay, so the footers conduct before the pull-down gates fall; nbl's depth window runs from WDE rising until the precharge comes on; T5's precharge-on step is lengthened to 5 ns as the case suggests | nbl: depth_mv, t4_slack_ns ("WDE falls after the footer conducts") | fixed in the circuit; the T4 margin is under 150 ps at 1.98 V (row t4_kick, pending) |
+
+## Notes for the lock's owner (found here, not changed here)
+
+- In this kit's model library the section "sf" makes nfet_01v8 fast and pfet_01v8_hvt slow (Idsat at 85 C,
+  1.4 V, W 0.42 um: n 120 uA, p 18 uA, against tt 96 and 27 uA; hand runs of the margins bench), so "sf" is the
+  weakest read and "fs" the hardest write, the reverse of the lock's comments and of R5's wording. Both run at
+  85 C, so no row loses its worst case; the comments are the lock's to correct.
+- The margins bench finds the flip voltage by a 14-step bisection of operating points (0.5 mV bracket)
+  rather than a swept bitline: under ngspice's hsa mode every .dc point was a cold start and a sweep cost
+  120 to 160 s a run. The figure is the same bitline voltage at which the cell flips with the wordline high.
