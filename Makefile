@@ -40,8 +40,8 @@ decks: setup
 
 # Main job: the march at typical, 1.8 V, 25 C (one run of the bench through signoff's designer mode).
 march: setup ctrl decks
-	signoff sim $(CONFIG) march --corner tt --at vdd=1.8 | tee build/march_tt.txt
-	@grep -E "bits_ok|t_access_ns" build/march_tt.txt >/dev/null || { echo "march: no figures"; exit 1; }
+	signoff sim $(CONFIG) march --corner tt --at vdd=1.8 --at temp=25 --out build/march | tee build/march_tt.txt
+	@grep -E "bits_ok=[0-9]+, t_access_ns=" build/march_tt.txt >/dev/null || { echo "march: no figures"; exit 1; }
 
 # Tests: the measurement code's and the logic netlist's cases, then the whole sign-off, then what is open.
 test: setup ctrl decks pytest signoff

@@ -36,7 +36,37 @@ decks benches/{march,nbl,disturb,standby}.sp, which benches/gen_macro.py types o
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole sign-off run, `signoff run signoff/sram16x16.toml` (what `make test`
+runs), on the schematic: every block is a hand-written transistor netlist with estimated wire loads and the
+logic is the Yosys netlist in kit cells; nothing is drawn or extracted yet. "Where" is the worst point of the
+row; 3sigma is mean minus three sigma of fixed-seed mismatch samples. Verdict of that run: SIGNOFF OPEN once the
+misses below stand in signoff/pending (the run before the pending list was completed ended FAIL on them and on a
+stale fault patch, since regenerated).
+
+| row | limit | worst | where (corner, supply, temperature) | source | status |
+|---|---|---|---|---|---|
+| march_corners: bits read back right | 512 | 512 | every corner, 1.4 V, -20 and 85 C | schematic | met |
+| march_typical | 512 | 512 | tt, 1.8 V, 25 C | schematic | met |
+| read_access | <= 5 ns | 5.73 ns | ss, 1.4 V, -20 C (4.59 ns at 85 C) | schematic | missed (pending) |
+| rsnm, 3sigma of 100 | >= 60 mV | 183 mV | sf, 1.4 V, 85 C | schematic | met |
+| wm_assist, 3sigma of 100 | >= 100 mV | 315 mV | fs, 1.4 V, 85 C | schematic | met |
+| wm_no_assist (stretch), 3sigma of 100 | printed | 173 mV | fs, 1.4 V, 85 C | schematic | printed |
+| nbl_depth | -250 to -100 mV | -109.8 to -210.4 mV | shallowest ff, 1.4 V, -20 C | schematic | met |
+| disturb: cells held | 240 | 240 | ff, 1.98 V, 85 C | schematic | met |
+| standby_leakage | <= 5 nA a bit | 0.216 nA | ff, 1.98 V, 85 C | schematic | met |
+| active_power | <= 300 uW | 316.8 uW | tt, 1.8 V, 25 C | schematic | missed (pending) |
+| model_wm, vmin_model | +-15 mV; 1.3 V (stretch) | - | - | model not built | pending |
+| logic_bench, logic_reset | 0; 0 | 0; 0 | RTL in Icarus | RTL | met |
+| flow rows | 0 violations, slack >= 0 | - | - | flow not built | pending |
+| sa_offset (project's row) | sigma <= 40 mV | 43.5 mV | sf, 1.4 V (30 samples) | schematic | missed (pending) |
+| split_at_sae (project's row) | >= 240 mV | 1165 mV | fs, 1.4 V, 85 C | schematic | met |
+| t1_registers ... t3_sense (project's rows) | >= 0.15 ns | 0.231, 0.244, 0.208 ns | ff, 1.98 V, -20 C | schematic | met |
+| t4_kick, t5_low_phase (project's rows) | >= 0.15 ns | 0.142 ns; 0.127 ns | ff, 1.98 V, -20 C; ss, 1.4 V, -20 C | schematic | missed (pending) |
+
+Planted faults in that run: boost_half and logic_slip were caught (nbl_depth, logic_bench); kick_early's patch
+no longer applied to the revised timing block and was regenerated; on a patched copy
+(`signoff sim signoff/sram16x16.toml nbl`) nbl_depth then misses at 4 of 20 points (-89.9 mV at ff, 1.4 V,
+85 C), which is how the whole run catches it.
 
 ## Commands
 
