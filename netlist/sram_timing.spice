@@ -11,7 +11,7 @@
 *         and releases it once the wordline is down.
 *   WDE   = WR & ((CK & CKD) | !FOOT): rises before WLEN; falls only after KICK has fallen, so the boost is
 *         released and the footers conduct before the pull-down gates fall (design review 2, case 2).
-*   PRE_B = CK | RWLD | WDE: off (high) from CK rising; on again only after every wordline is down and
+*   PRE_B = CK | RWLD | WDED: off (high) from CK rising; on again only after every wordline is down and
 *         WDE is low (T2).
 *   SAE   = RD & CK & (RWLB | SAE), RWLB = RWL through two inverters: the wait for the bitline split
 *         tracks the wordline (T3); once set it holds until CK falls.
@@ -84,8 +84,8 @@ xb M Y VDD VSS tim_inv wn=0.42 wp=0.84 l={l}
 * clock buffer: a small first stage keeps the pin's load low
 xck1 CLK CKN VDD VSS tim_inv wn=0.84 wp=1.68
 xck2 CKN CK VDD VSS tim_inv wn=1.68 wp=3.36
-* delayed clock for rising edges (T1): past the registers' clock-to-output (0.8 ns at ss, 1.4 V) and
-* the predecoders' settling, with >= 150 ps to spare
+* delayed clock for rising edges (T1): past the registers' clock-to-output (1.24 ns at ss, 1.4 V, -20 C;
+* 0.44 ns at tt) and the predecoders' settling, with >= 150 ps to spare (nbl prints t1_slack_ns)
 xdc1 CK  CD1 VDD VSS tim_dly l=0.5
 xdc2 CD1 CKD VDD VSS tim_dly l=0.45
 * access request: REQ = WDED | (RD & !SAE). A write's wordline opens only after WDE (delayed), so the

@@ -36,12 +36,11 @@ decks benches/{march,nbl,disturb,standby}.sp, which benches/gen_macro.py types o
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/sram16x16.toml` (what `make test`
-runs), on the schematic: every block is a hand-written transistor netlist with estimated wire loads and the
-logic is the Yosys netlist in kit cells; nothing is drawn or extracted yet. "Where" is the worst point of the
-row; 3sigma is mean minus three sigma of fixed-seed mismatch samples. Verdict of that run: SIGNOFF OPEN once the
-misses below stand in signoff/pending (the run before the pending list was completed ended FAIL on them and on a
-stale fault patch, since regenerated).
+Every figure below comes from the CI run of the sign-off, `.ci/run` on a clean clone (it calls `make test`,
+which runs `signoff run signoff/sram16x16.toml`), on the schematic: every block is a hand-written transistor
+netlist with estimated wire loads and the logic is the Yosys netlist in kit cells; nothing is drawn or
+extracted yet. "Where" is the worst point of the row; 3sigma is mean minus three sigma of fixed-seed mismatch
+samples. Verdict of that run: SIGNOFF OPEN (every miss stands in signoff/pending), 34 minutes on 8 cores.
 
 | row | limit | worst | where (corner, supply, temperature) | source | status |
 |---|---|---|---|---|---|
@@ -63,10 +62,9 @@ stale fault patch, since regenerated).
 | t1_registers ... t3_sense (project's rows) | >= 0.15 ns | 0.231, 0.244, 0.208 ns | ff, 1.98 V, -20 C | schematic | met |
 | t4_kick, t5_low_phase (project's rows) | >= 0.15 ns | 0.142 ns; 0.127 ns | ff, 1.98 V, -20 C; ss, 1.4 V, -20 C | schematic | missed (pending) |
 
-Planted faults in that run: boost_half and logic_slip were caught (nbl_depth, logic_bench); kick_early's patch
-no longer applied to the revised timing block and was regenerated; on a patched copy
-(`signoff sim signoff/sram16x16.toml nbl`) nbl_depth then misses at 4 of 20 points (-89.9 mV at ff, 1.4 V,
-85 C), which is how the whole run catches it.
+Planted faults in that run, each caught: kick_early and boost_half (spec:nbl_depth; kick_early's depth is
+-89.9 mV at ff, 1.4 V, 85 C on a patched copy, `signoff sim signoff/sram16x16.toml nbl`), logic_slip
+(spec:logic_bench).
 
 ## Commands
 

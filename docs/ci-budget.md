@@ -1,8 +1,9 @@
 # CI budget (design review R7)
 
-One whole sign-off run, `signoff run signoff/sram16x16.toml` in the working tree on this machine (8 cores,
-shared with nothing else but the shell), 2026-12-25: 35 minutes of wall time and 227 CPU-minutes of user time
-(`time`), against the 3.5 CPU-hours (210 CPU-minutes) of R7. The run includes the three planted faults.
+One whole sign-off run, `signoff run signoff/sram16x16.toml` in the working tree on this machine (8 cores),
+2026-12-25: 35 minutes of wall time and 227 CPU-minutes of user time (`time`), against the 3.5 CPU-hours (210
+CPU-minutes) of R7; the CI run on a clean clone (`.ci/run`, set-up included) took 34 minutes and 229
+CPU-minutes. Both include the three planted faults (the faults check alone: 227 s of wall time).
 
 Per bench, from ngspice's `rusage all` in each run's log (elapsed seconds of each single-threaded run; the
 ~4 s of model loading before the analysis is not in these figures) and the timepoints of its transients:

@@ -1,8 +1,9 @@
 # Design review: findings, fixes and status
 
 The first review's findings R1 to R8 are in the shared design review; the second review's cases come from
-issue 4. For each: the fix taken, the bench and figure that show it, and its status. Figures are from the
-schematic (no block is drawn yet) and name their run; RESULTS marks the full sign-off run of the README.
+issue 4. For each: the fix taken, the bench and figure that show it, and its status. Every figure is from the
+schematic (no block is drawn yet); the rows' figures are those of the whole sign-off run in the README
+(`signoff run signoff/sram16x16.toml`), the nbl figures from that run's 20 points.
 
 ## First review
 
