@@ -2,8 +2,9 @@
 * SAE low: the latch is reset (both outputs high) and the SR latch holds Q.
 * SAE high: the input pair (gates on BL, BLB) discharges X/Y; the cross-coupled pair regenerates;
 * the side with the higher bitline pulls its output low. BL > BLB (cell Q = 1) gives Q = 1.
-* Offset: the input pair dominates (sigma Vt about 5 mV um / sqrt(W L) per device); W 1.5, L 0.3 gives
-* about 7.5 mV a device, 11 mV for the pair, against a bitline split of >= 100 mV at SAE (T3 asks 6 sigma).
+* Offset: the input pair was sized for about 11 mV (sigma Vt ~5 mV um / sqrt(W L) a device, W 1.5, L 0.3);
+* measured, the sigma is 29 to 44 mV (benches/saoffset.sp, 30 samples a corner, 1.4 V): with the inputs near
+* VDD the latch pair's mismatch dominates. The split at SAE is >= 1.1 V (nbl), over 6 sigma (T3).
 * The input gates take -250 mV (a boosted write) without harm: the pair is simply off then.
 .subckt sram_sa BL BLB SAE Q VDD VSS
 * tail: as wide as the pair, so the pair sets the discharge; off in standby; part of SAE's load (16 columns)

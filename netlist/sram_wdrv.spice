@@ -9,7 +9,8 @@
 * negative and it does not bleed the undriven bitline into the boost (with its gate at VSS a 4 um
 * pull-down would pass ~0.1 uA at ff, 85 C, VNEG -250 mV: ~1 fC a write, ~25 mV on the undriven line).
 * NMOS bodies stay on VSS (no deep n-well); their junctions on VNEG/BL are forward biased by <= 0.25 V.
-* All PMOS are pfet_01v8_hvt. Standby (WDE, KICK low, bitlines at VDD): 1.3-1.4 nA at ff, 85 C, 1.98 V.
+* All PMOS are pfet_01v8_hvt. Standby (WDE, KICK low, bitlines at VDD): 0.62 nA at ff, 85 C, 1.98 V
+* (benches/leakage.sp, DIN low, schematic).
 .subckt sram_wdrv BL BLB DIN WDE KICK VDD VSS
 
 * ---- data gating: GL = !DIN & WDE, GR = DIN & WDE, as NOR2 gates whose NMOS sit on VNEG ----
