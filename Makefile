@@ -49,10 +49,11 @@ test: setup ctrl decks pytest signoff
 pytest: setup ctrl
 	python3 -m pytest -q tests
 
+# Every configuration in signoff/ (the macro's models configuration and the drawn column's), each whole.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup ctrl
-	signoff run $(CONFIG)
-	@echo "== signoff/pending: what is not met or not built yet"
-	@cat signoff/pending
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$rc
 
 # The logic benches (Icarus): the self-checking bench and the reset test.
 logic:

@@ -2,6 +2,11 @@
 * negative-bitline boost, and the sense amplifier with its output latch.
 * Bitline wire loads (until the column is drawn): 16 cells at a 3.2 um pitch plus the periphery,
 * about 80 um of met2 per bitline at 0.15 fF/um = 12 fF each.
+* The four blocks' schematics, so that the column stands alone (its own configuration, LVS):
+.include sram_cell.spice
+.include sram_precharge.spice
+.include sram_wdrv.spice
+.include sram_sa.spice
 .subckt sram_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE KICK SAE DIN Q VDD VSS
 xc0  BL BLB WL0  VDD VSS sram_cell
 xc1  BL BLB WL1  VDD VSS sram_cell
