@@ -13,7 +13,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: setup ctrl decks march test pytest signoff logic logic-gates clean
+.PHONY: setup ctrl decks layout march test pytest signoff logic logic-gates clean
 
 # Python environment of the project: numpy and scipy (model, post scripts), pytest (tests).
 setup: $(VENV)/.done
@@ -33,25 +33,39 @@ build/sram_ctrl_syn.json: rtl/sram_ctrl.sv rtl/synth.tcl
 build/sram_ctrl.spice: build/sram_ctrl_syn.json rtl/spice_ports.py
 	python3 rtl/spice_ports.py $< $(KIT_SPICE) $@
 
+# The drawn column: each block's Magic script, then the tiling (build/layout/*.gds; nothing of it is
+# committed). Each script is run from the root and writes build/layout/. A script that fails stops make.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := sram_cell sram_precharge sram_wdrv sram_sa
+layout: build/layout/sram_column.gds
+
+build/layout/sram_column.gds: $(BLOCKS:%=layout/%.tcl) layout/sram_column.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	@for b in $(BLOCKS) sram_column; do \
+	  $(MAGIC) layout/$$b.tcl </dev/null > build/layout/$$b.log 2>&1 || { echo "layout: $$b failed (build/layout/$$b.log)"; exit 1; }; \
+	  test -s build/layout/$$b.gds || { echo "layout: $$b wrote no GDS (build/layout/$$b.log)"; exit 1; }; \
+	  grep -E "^$$b: " build/layout/$$b.log || true; \
+	done
+
 # The whole-macro and nbl decks are typed out by benches/gen_macro.py and committed; this fails when a
 # committed deck differs from what the script types now.
 decks: setup
 	python3 benches/gen_macro.py --check
 
 # Main job: the march at typical, 1.8 V, 25 C (one run of the bench through signoff's designer mode).
-march: setup ctrl decks
+march: setup ctrl decks layout
 	signoff sim $(CONFIG) march --corner tt --at vdd=1.8 --at temp=25 --out build/march | tee build/march_tt.txt
 	@grep -E "bits_ok=[0-9]+, t_access_ns=" build/march_tt.txt >/dev/null || { echo "march: no figures"; exit 1; }
 
 # Tests: the measurement code's and the logic netlist's cases, then the whole sign-off, then what is open.
-test: setup ctrl decks pytest signoff
+test: setup ctrl decks layout pytest signoff
 
 pytest: setup ctrl
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/ (the macro's models configuration and the drawn column's), each whole.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: setup ctrl
+signoff: setup ctrl layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$rc
 

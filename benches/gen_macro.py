@@ -101,15 +101,24 @@ def internal_saves():
     return nodes
 
 
+PAIRS = range(17, 49)      # the march's read-write pairs: active_uw is taken over these cycles
+HOLD_AFTER = (0, 5, 10, 14)  # final phase: a write of the word just read, so the next read sees the opposite
+
+
 def march_ops():
     """Per cycle (me, we, address, data): write the checkerboard (16), read each word and write its inverse
-    (16 pairs), read the inverse (16). Cycle 0 and the last are idle (ME low)."""
+    (16 pairs), read the inverse (16). Cycle 0 and the last are idle (ME low). In the last phase, after the
+    reads of rows 0, 5, 10 and 14, the word just read is written back unchanged: the next read (the next
+    row, the opposite word) follows a write of the opposite data and changes Q (design review C6)."""
     ops = [(0, 0, 0, 0)]                                            # cycle 0: ME low, the registers settle
     ops += [(1, 1, w, CHECKER[w]) for w in range(16)]               # cycles 1-16: write
     for w in range(16):                                             # cycles 17-48: read, write the inverse
         ops += [(1, 0, w, 0), (1, 1, w, CHECKER[w] ^ 0xFFFF)]
-    ops += [(1, 0, w, 0) for w in range(16)]                        # cycles 49-64: read the inverse
-    ops += [(0, 0, 0, 0)]                                           # cycle 65: idle, the last read settles
+    for w in range(16):                                             # read the inverse
+        ops.append((1, 0, w, 0))
+        if w in HOLD_AFTER:
+            ops.append((1, 1, w, CHECKER[w] ^ 0xFFFF))
+    ops += [(0, 0, 0, 0)]                                           # idle: the last read settles
     return ops
 
 
@@ -122,15 +131,34 @@ def march():
                    stop, saves, control=[f"wrdata march.txt {names}"])
 
 
-# Gate loads of one column on the shared nets, from its input devices' widths at about 1.5 fF per um of
-# gate (L 0.15 um): KICK 3.0 um, WDE 1.26 um, PRE_B 2.84 um, SAE 3.18 um, each wordline 0.84 um, DIN 3.18 um.
-COLUMN_LOAD_FF = {"kick": 4.5, "wde": 1.9, "pre_b": 4.3, "sae": 4.8, "wl": 1.3, "din": 4.8}
+# Loads of one column on the shared nets, for the 15 columns that the nbl bench stands in capacitors for:
+# its input devices' gates at about 1.5 fF per um (L 0.15 um): KICK 1.42 um (0.42 um of it at L 1.25),
+# WDE 1.26 um, PRE_B 2.84 um, SAE 4.68 um, each wordline 0.84 um, DIN 3.18 um; plus the net's 8 um run
+# across the drawn column, about 1.5 fF (met1 with its neighbours; the drawn column's extraction).
+COLUMN_LOAD_FF = {"kick": 3.5, "wde": 3.4, "pre_b": 5.8, "sae": 8.5, "wl": 2.8, "din": 4.8}
 
 
 def nbl_ops():
-    """Per cycle (me, we, address, data) of one column: idle; write 0 into row 0 (holding 1: flips); write 0
-    again (holds); write 1 (flips); write 1 (holds); read row 0; idle."""
-    return [(0, 0, 0, 0), (1, 1, 0, 0), (1, 1, 0, 0), (1, 1, 0, 1), (1, 1, 0, 1), (1, 0, 0, 0), (0, 0, 0, 0)]
+    """Per cycle (me, we, address, data) of one column, from the .ic of NBL_STORED (rows 0-7 hold 1, rows 8-15
+    hold 0). Each access after the first changes all four address bits (0 and 15, 5 and 10) or reads, and the
+    row it leaves holds the opposite of the data now written, so a wordline left open by a late address
+    writes the wrong row, seen by the held cells (design review C3). Every read follows a write of the
+    opposite data and changes Q (C6). Writes that flip the cell and writes that hold it (R2)."""
+    return [(0, 0, 0, 0),
+            (1, 0, 1, 0),     # read row 1 (1): Q = 1
+            (1, 1, 0, 0),     # write 0 into row 0 (holds 1): flips
+            (1, 1, 15, 1),    # write 1 into row 15 (holds 0): flips; row 0 now holds 0
+            (1, 0, 0, 0),     # read row 0 (0) after a write of 1: Q 1 -> 0
+            (1, 1, 10, 1),    # write 1 into row 10 (holds 0): flips
+            (1, 1, 5, 0),     # write 0 into row 5 (holds 1): flips; row 10 now holds 1
+            (1, 0, 10, 0),    # read row 10 (1) after a write of 0: Q 0 -> 1
+            (1, 1, 5, 0),     # write 0 into row 5 again: holds; row 10 holds 1
+            (1, 1, 10, 1),    # write 1 into row 10 again: holds; row 5 holds 0
+            (1, 0, 5, 0),     # read row 5 (0) after a write of 1: Q 1 -> 0
+            (0, 0, 0, 0)]
+
+
+NBL_STORED = [1 if r < 8 else 0 for r in range(16)]   # the .ic of the nbl bench's column, row by row
 
 
 def nbl():
@@ -166,25 +194,28 @@ def nbl():
         f"xcol {wl} pre_b wde kick sae d_q0 q vdd 0 sram_column",
         "xlq q 0 0 vb vb ql sky130_fd_sc_hd__inv_2",
         "clq q 0 5f",
-        "* wires as in sram16x16 (0.15 fF/um): wordlines 80 um, PRE_B/WDE/KICK/SAE 100 um, WLEN 60 um,",
-        "* D_Q 70 um, A_Q 30 um; plus the other 15 columns' gate loads (D_Q1-15: their write drivers' DIN)",
+        "* wires as in sram16x16 outside the columns (0.15 fF/um): wordlines 10 um, PRE_B/WDE/KICK/SAE 20 um,",
+        "* WLEN 60 um, D_Q 70 um, A_Q 30 um; plus the other 15 columns' loads (D_Q1-15: their write drivers' DIN)",
     ]
-    for net, wire in (("pre_b", 15), ("wde", 15), ("kick", 15), ("sae", 15)):
+    for net, wire in (("pre_b", 3), ("wde", 3), ("kick", 3), ("sae", 3)):
         lines.append(f"c{net} {net} 0 {wire + 15 * COLUMN_LOAD_FF[net]:.1f}f")
-    lines += [f"cwl{r} wl{r} 0 {12 + 15 * COLUMN_LOAD_FF['wl']:.1f}f" for r in range(16)]
+    lines += [f"cwl{r} wl{r} 0 {1.5 + 15 * COLUMN_LOAD_FF['wl']:.1f}f" for r in range(16)]
     lines += ["cwlen wlen 0 9f", "cdq0 d_q0 0 10.5f"] + [f"cdq{b} d_q{b} 0 {10.5 + COLUMN_LOAD_FF['din']:.1f}f" for b in range(1, 16)]
     lines += [f"caq{b} a_q{b} 0 4.5f" for b in range(4)]
-    lines.append("* stored data: row 0 holds 1; rows 1-7 hold 1 and rows 8-15 hold 0, so that both bitlines' negative"
+    lines.append("* stored data: rows 0-7 hold 1 and rows 8-15 hold 0, so that both bitlines' negative"
                  " swings meet cells that they could disturb")
-    ics = ["xcol.xc0.q={vdd}", "xcol.xc0.qb=0"]
-    for r in range(1, 16):
-        one = r < 8
+    ics = []
+    for r in range(16):
+        one = NBL_STORED[r]
         ics += [f"xcol.xc{r}.q={'{vdd}' if one else 0}", f"xcol.xc{r}.qb={0 if one else '{vdd}'}"]
     lines.append(".ic " + " ".join(f"v({x.split('=')[0]})={x.split('=')[1]}" for x in ics))
     saves = ["v(clk)", "v(wlen)", "v(wde)", "v(kick)", "v(pre_b)", "v(sae)", "v(rd)", "v(wr)", "v(q)",
-             "v(xcol.bl)", "v(xcol.blb)", "v(xcol.xc0.q)", "v(xcol.xc0.qb)", "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)",
+             "v(xcol.bl)", "v(xcol.blb)", "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)",
              "v(xcol.xwd.vneg)"] + [f"v(a_q{b})" for b in range(4)] + [f"v(d_q{b})" for b in range(16)]
-    saves += [f"v(wl{r})" for r in range(16)] + [f"v(xcol.xc{r}.q)" for r in range(1, 16)]
+    # the predecoders' settled outputs are part of T1 (C3)
+    saves += [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
+    saves += [f"v(wl{r})" for r in range(16)] + [f"v(xcol.xc{r}.q)" for r in range(16)]
+    saves += [f"v(xcol.xc{r}.qb)" for r in (0, 5, 10, 15)]
     lines += [".option klu method=gear", f".tran 20p {stop * 1e9:.4f}n 0 0.2n", ".save " + " ".join(saves),
               ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=7", "run",
               "wrdata nbl.txt " + " ".join(saves), "rusage all", ".endc", ".end"]
@@ -206,16 +237,22 @@ BACKGROUND = 0x5555   # disturb: rows 1-15 hold this; row 0 is written with its 
 
 
 def disturb_ops():
-    """Idle; row 0 written with the inverse of the background 8 times; rows 1-15 read back; idle.
+    """Idle; row 0 written with the inverse of the background 8 times; rows 1-15 read back, each read followed
+    by a read of row 0, so Q toggles on every read (design review C4); idle.
     Every column's driven bitline goes negative under 15 cells that hold the state it could disturb."""
-    ops = [(0, 0, 0, 0)] + [(1, 1, 0, BACKGROUND ^ 0xFFFF)] * 8 + [(1, 0, r, 0) for r in range(1, 16)] + [(0, 0, 0, 0)]
-    return ops
+    ops = [(0, 0, 0, 0)] + [(1, 1, 0, BACKGROUND ^ 0xFFFF)] * 8
+    for r in range(1, 16):
+        ops += [(1, 0, r, 0), (1, 0, 0, 0)]
+    return ops + [(0, 0, 0, 0)]
 
 
 def disturb():
+    """Saves the bitlines (each write's depth), the 240 unselected cells' Q nodes and the outputs."""
     ops = disturb_ops()
     stop = rise(len(ops) - 1) + 4e-9
-    saves = ["v(clk)"] + [f"v(q{b})" for b in range(16)]
+    saves = ["v(clk)", "v(xdut.wde)", "v(xdut.pre_b)"] + [f"v(q{b})" for b in range(16)]
+    saves += [f"v(xdut.xcol{b}.{s})" for b in range(16) for s in ("bl", "blb")]
+    saves += [f"v(xdut.xcol{b}.xc{r}.q)" for r in range(1, 16) for b in range(16)]
     return harness("disturb: unselected rows keep their data while row 0 is written 8 times with a negative bitline",
                    ops, stop, saves, ics=cell_ics([BACKGROUND] * 16),
                    control=["wrdata disturb.txt " + " ".join(saves)])

@@ -1,6 +1,6 @@
 * leakage: standby supply current of each block alone, each on its own supply (architecture, design review R8)
 * Standby state: CLK low (precharge on, WLEN, WDE, KICK, SAE low), ME low, bitlines at VDD, a cell holding 1.
-* Every figure is the block's supply current averaged over the last 50 ns of 100 ns, in pA (per instance).
+* Every figure is the block's supply (or bitline source's) current averaged over the last 50 ns of 100 ns, in pA (per instance).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../netlist/sram_cell.spice
@@ -12,17 +12,22 @@
 .include ../build/sram_ctrl.spice
 .param vdd=1.8
 vin vin 0 {vdd}
-* one cell holding Q = 1 on precharged bitlines, wordline low
+* one cell holding Q = 1 on precharged bitlines, wordline low; its bitlines on their own source, so the
+* current that its pass gates draw from the bitlines (in the macro, through the precharge) is reported too
+* (design review C7)
 vcell vdd_cell 0 {vdd}
-xcell vin vin 0 vdd_cell 0 sram_cell
+vcbl vdd_cbl 0 {vdd}
+xcell vdd_cbl vdd_cbl 0 vdd_cell 0 sram_cell
 * precharge of one column, on
 vpre vdd_pre 0 {vdd}
 xpre bl bl_b 0 vdd_pre sram_precharge
 cbl bl 0 12f
 cblb bl_b 0 12f
-* write driver of one column, idle, on bitlines held at VDD
+* write driver of one column, idle, on bitlines held at VDD by their own source (the off pull-downs' and
+* footer's leakage, which the precharge supplies in the macro)
 vwd vdd_wd 0 {vdd}
-xwd vin vin 0 0 0 vdd_wd 0 sram_wdrv
+vwbl vdd_wbl 0 {vdd}
+xwd vdd_wbl vdd_wbl 0 0 0 vdd_wd 0 sram_wdrv
 * sense amplifier of one column, reset, holding Q = 1
 vsa vdd_sa 0 {vdd}
 xsa vin vin 0 saq vdd_sa 0 sram_sa
@@ -45,6 +50,8 @@ run
 meas tran icell avg i(vcell) from=50n to=100n
 meas tran ipre avg i(vpre) from=50n to=100n
 meas tran iwd avg i(vwd) from=50n to=100n
+meas tran icbl avg i(vcbl) from=50n to=100n
+meas tran iwbl avg i(vwbl) from=50n to=100n
 meas tran isa avg i(vsa) from=50n to=100n
 meas tran idec avg i(vdec) from=50n to=100n
 meas tran itim avg i(vtim) from=50n to=100n
@@ -52,11 +59,13 @@ meas tran ictl avg i(vctl) from=50n to=100n
 let leak_cell_pa = -icell * 1e12
 let leak_precharge_pa = -ipre * 1e12
 let leak_wdrv_pa = -iwd * 1e12
+let leak_cell_bitlines_pa = -icbl * 1e12
+let leak_wdrv_bitlines_pa = -iwbl * 1e12
 let leak_sa_pa = -isa * 1e12
 let leak_decoder_pa = -idec * 1e12
 let leak_timing_pa = -itim * 1e12
 let leak_ctrl_pa = -ictl * 1e12
 rusage all
-print leak_cell_pa leak_precharge_pa leak_wdrv_pa leak_sa_pa leak_decoder_pa leak_timing_pa leak_ctrl_pa
+print leak_cell_pa leak_cell_bitlines_pa leak_precharge_pa leak_wdrv_pa leak_wdrv_bitlines_pa leak_sa_pa leak_decoder_pa leak_timing_pa leak_ctrl_pa
 .endc
 .end

@@ -6,7 +6,8 @@ the precharge comes on (PRE_B below 90%); v_kick_mv, the driven bitline when the
 bottom plate KICKB below 90%); droop_mv, how far the undriven bitline fell below VDD in that window.
 For every write that flips the cell: depth_flip_mv, the driven bitline when the cell's Q and QB cross.
 For the read: split_sae_mv, the bitline split when SAE passes 50%, and read_ok (1 when Q reads the cell).
-Then held_cells: unselected cells (rows 1 to 15) that kept their data to the end, and the worst margin of
+Then held_cells: the 16 cells of the column that hold at the end what the writes left (rows never written keep
+their .ic), so a wordline opened on the old row by a late address is seen, and the worst margin of
 each ordering T1 to T5 of the architecture in ns (t1_slack_ns ... t5_slack_ns, from march_post.analyse;
 each ordering asks for >= 0.15 ns), timed here on fine timepoints with the real registers.
 Any missing file, column or edge fails. Usage: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR, $SIGNOFF_VDD.
@@ -20,7 +21,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 
 import gen_macro  # noqa: E402
-import march_post  # noqa: E402
+import orderings  # noqa: E402
 from model import measure, waves  # noqa: E402
 
 
@@ -28,17 +29,21 @@ def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
     vdd = float(argv[2]) if len(argv) > 2 else float(os.environ["SIGNOFF_VDD"])
     ops = gen_macro.nbl_ops()
-    cells = [f"v(xcol.xc{r}.q)" for r in range(1, 16)]
+    rows = [f"v(xcol.xc{r}.q)" for r in range(16)]
+    flips = {r: (f"v(xcol.xc{r}.q)", f"v(xcol.xc{r}.qb)") for r in (0, 5, 10, 15)}
     names = ["time", "v(clk)", "v(wde)", "v(pre_b)", "v(sae)", "v(q)", "v(xcol.bl)", "v(xcol.blb)",
-             "v(xcol.xc0.q)", "v(xcol.xc0.qb)", "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)", "v(wlen)", "v(rd)", "v(wr)"]
-    names += cells + [f"v(a_q{b})" for b in range(4)] + [f"v(d_q{b})" for b in range(16)] + [f"v(wl{r})" for r in range(16)]
+             "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)", "v(wlen)", "v(rd)", "v(wr)"]
+    names += rows + [n[1] for n in flips.values()] + [f"v(a_q{b})" for b in range(4)]
+    names += [f"v(d_q{b})" for b in range(16)] + [f"v(wl{r})" for r in range(16)]
+    names += [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
     w = measure.read_columns(os.path.join(folder, "nbl.txt"), names)
     t = w["time"]
     up = waves.crossings(t, w["v(clk)"], vdd / 2, +1, "clk")
     if len(up) != len(ops):
         raise ValueError(f"CLK has {len(up)} rising edges; the bench drives {len(ops)} cycles")
-    stored = 1                                       # the .ic of row 0
-    for k, (me, we, _, data) in enumerate(ops):
+    stored = list(gen_macro.NBL_STORED)
+    wrong = 0
+    for k, (me, we, addr, data) in enumerate(ops):
         if not me:
             continue
         start, end = up[k], (up[k + 1] if k + 1 < len(up) else t[-1])
@@ -54,27 +59,34 @@ def main(argv):
             print(f"depth_mv = {depth * 1e3:.2f}")
             print(f"v_kick_mv = {waves.value_at(t, w[driven], kick) * 1e3:.2f}")
             print(f"droop_mv = {droop * 1e3:.2f}")
-            if data != stored:
-                gap = w["v(xcol.xc0.q)"] - w["v(xcol.xc0.qb)"]
-                flip = waves.first_crossing(t, gap, 0.0, 0, opens, closes, "q - qb")
+            if data != stored[addr]:
+                if addr not in flips:
+                    raise ValueError(f"cycle {k}: row {addr} flips but its QB is not saved")
+                q, qb = flips[addr]
+                flip = waves.first_crossing(t, w[q] - w[qb], 0.0, 0, opens, closes, "q - qb")
                 if flip is None:
-                    raise ValueError(f"cycle {k}: the cell did not flip in a write that should flip it")
+                    raise ValueError(f"cycle {k}: the cell of row {addr} did not flip in a write that should flip it")
                 print(f"depth_flip_mv = {waves.value_at(t, w[driven], flip) * 1e3:.2f}")
-                stored = data
+            stored[addr] = data
         else:
             sae = waves.first_crossing(t, w["v(sae)"], vdd / 2, +1, start, end, "sae")
             if sae is None:
                 raise ValueError(f"cycle {k}: SAE never rose in a read")
             split = abs(waves.value_at(t, w["v(xcol.bl)"], sae) - waves.value_at(t, w["v(xcol.blb)"], sae))
             print(f"split_sae_mv = {split * 1e3:.2f}")
-            print(f"read_ok = {int((waves.value_at(t, w['v(q)'], end - 1e-9) > vdd / 2) == bool(stored))}")
-    held = 0
-    for r, name in enumerate(cells, 1):
-        want = r < 8                                  # the .ic: rows 1-7 hold 1, rows 8-15 hold 0
-        held += int((w[name][-1] > vdd / 2) == want and (w[name][0] > vdd / 2) == want)
+            right = int((waves.value_at(t, w['v(q)'], end - 1e-9) > vdd / 2) == bool(stored[addr]))
+            print(f"read_ok = {right}")
+            wrong += 1 - right
+    # every row at the end holds what the writes left there, and the rows never written kept their .ic
+    held = sum(int((w[name][-1] > vdd / 2) == bool(stored[r])) for r, name in enumerate(rows))
     print(f"held_cells = {held}")
-    _, _, _, slack = march_post.analyse(w, ops, vdd, "", ["xcol"], ["xcol"], ["q"], lambda data, i: data & 1)
-    march_post.print_slacks(slack)
+    if wrong or held != len(rows):
+        # a misread or a lost cell voids the run, so every row that the bench serves fails with it
+        raise ValueError(f"{wrong} read(s) wrong and {len(rows) - held} cell(s) lost")
+    predecode = [f"xdec.ph{p}" for p in range(4)] + ["xdec.a0b", "xdec.a1b"]
+    _, _, _, slack, peaks = orderings.analyse(w, ops, vdd, "", ["xcol"], ["xcol"], ["q"], lambda data, i: data & 1,
+                                              predecode=predecode)
+    orderings.print_slacks(slack, peaks)
     return 0
 
 

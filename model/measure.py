@@ -42,10 +42,26 @@ def read_columns(path, names):
         raise ValueError(f"{path}: a value is not finite")
     columns = {}
     for name in names:
-        if name.lower() not in header:
+        found = _column_of(name.lower(), header)
+        if found is None:
             raise ValueError(f"{path}: no column {name} (has {' '.join(lines[0])})")
-        columns[name] = data[:, header.index(name.lower())]
+        columns[name] = data[:, found]
     return columns
+
+
+def _column_of(name, header):
+    """Index of a column by its name as the schematic gives it. A net inside a block that is simulated from
+    its extracted (flat) layout carries the hierarchy below that block in its own name, joined by
+    underscores: v(xcol.xwd.kickb) is written v(xcol.xwd_kickb). So where the name itself is absent, the
+    name with its last dot made an underscore is taken, and so on up to the second level."""
+    while True:
+        if name in header:
+            return header.index(name)
+        inner = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if inner is None or inner.count(".") < 2:
+            return None
+        head, tail = inner.rsplit(".", 1)
+        name = f"v({head}_{tail})"
 
 
 def _curve(first, second, label):

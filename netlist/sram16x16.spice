@@ -1,9 +1,11 @@
 * sram16x16: 16-word by 16-bit 6T SRAM macro with a negative-bitline write assist (top level).
 * Blocks: sram_ctrl (registers, synthesised from rtl/sram_ctrl.sv into build/sram_ctrl.spice),
 * sram_timing, sram_decoder and 16 sram_column. The decks include every file.
-* Wire loads of the nets between blocks (until the macro is drawn), at 0.15 fF/um:
-*   wordlines: 16 columns at a 5 um cell width, 80 um each = 12 fF
-*   PRE_B, WDE, KICK, SAE: across 16 columns plus 20 um to the timing block, 100 um = 15 fF
+* Wire loads of the nets between blocks (until the macro is drawn), at 0.15 fF/um. The columns are drawn
+* (8 um wide): the parts of the wordlines and control nets that run inside them come with the extracted
+* columns, so only the runs outside the columns are estimated here:
+*   wordlines: decoder to the first column, 10 um = 1.5 fF
+*   PRE_B, WDE, KICK, SAE: timing block to the first column, 20 um = 3 fF
 *   WLEN: timing block to the predecoder, 60 um = 9 fF
 *   D_Q: registers to the write drivers, 70 um on average = 10.5 fF; A_Q: to the decoder, 30 um = 4.5 fF
 .subckt sram16x16 CLK ME WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -29,28 +31,28 @@ xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE
 xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE KICK SAE D_Q13 Q13 VDD VSS sram_column
 xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE KICK SAE D_Q14 Q14 VDD VSS sram_column
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE KICK SAE D_Q15 Q15 VDD VSS sram_column
-* wordline wires, 80 um each
-cwl0 WL0 VSS 12f
-cwl1 WL1 VSS 12f
-cwl2 WL2 VSS 12f
-cwl3 WL3 VSS 12f
-cwl4 WL4 VSS 12f
-cwl5 WL5 VSS 12f
-cwl6 WL6 VSS 12f
-cwl7 WL7 VSS 12f
-cwl8 WL8 VSS 12f
-cwl9 WL9 VSS 12f
-cwl10 WL10 VSS 12f
-cwl11 WL11 VSS 12f
-cwl12 WL12 VSS 12f
-cwl13 WL13 VSS 12f
-cwl14 WL14 VSS 12f
-cwl15 WL15 VSS 12f
-* control wires
-cpre PRE_B VSS 15f
-cwde WDE VSS 15f
-ckick KICK VSS 15f
-csae SAE VSS 15f
+* wordline wires, decoder to the first column, 10 um each
+cwl0 WL0 VSS 1.5f
+cwl1 WL1 VSS 1.5f
+cwl2 WL2 VSS 1.5f
+cwl3 WL3 VSS 1.5f
+cwl4 WL4 VSS 1.5f
+cwl5 WL5 VSS 1.5f
+cwl6 WL6 VSS 1.5f
+cwl7 WL7 VSS 1.5f
+cwl8 WL8 VSS 1.5f
+cwl9 WL9 VSS 1.5f
+cwl10 WL10 VSS 1.5f
+cwl11 WL11 VSS 1.5f
+cwl12 WL12 VSS 1.5f
+cwl13 WL13 VSS 1.5f
+cwl14 WL14 VSS 1.5f
+cwl15 WL15 VSS 1.5f
+* control wires, timing block to the first column, 20 um each (WLEN: to the predecoder, 60 um)
+cpre PRE_B VSS 3f
+cwde WDE VSS 3f
+ckick KICK VSS 3f
+csae SAE VSS 3f
 cwlen WLEN VSS 9f
 * register output wires
 cdq0 D_Q0 VSS 10.5f

@@ -1,7 +1,7 @@
 * sram_column: one bit of sram16x16: 16 cells on a bitline pair, the precharge, the write driver with the
 * negative-bitline boost, and the sense amplifier with its output latch.
-* Bitline wire loads (until the column is drawn): 16 cells at a 3.2 um pitch plus the periphery,
-* about 80 um of met2 per bitline at 0.15 fF/um = 12 fF each.
+* Drawn (layout/sram_column.tcl): the bitline wires are the layout's, so this schematic has no wire-load
+* capacitor; the schematic alone (benches that include it) runs without them.
 * The four blocks' schematics, so that the column stands alone (its own configuration, LVS):
 .include sram_cell.spice
 .include sram_precharge.spice
@@ -27,7 +27,4 @@ xc15 BL BLB WL15 VDD VSS sram_cell
 xpre BL BLB PRE_B VDD sram_precharge
 xwd  BL BLB DIN WDE KICK VDD VSS sram_wdrv
 xsa  BL BLB SAE Q VDD VSS sram_sa
-* bitline wires: 80 um of met2 each at 0.15 fF/um
-cbl  BL  VSS 12f
-cblb BLB VSS 12f
 .ends sram_column

@@ -52,17 +52,18 @@ xia2 A2 A2B VDD VSS dec_inv wn=0.42 wp=0.84
 xia3 A3 A3B VDD VSS dec_inv wn=0.42 wp=0.84
 * low predecoder, gated by WLEN: WLEN is the last input to arrive, on the NMOS next to the output;
 * pfet_01v8 (output high in standby: no leakage) for a fast fall of the wordlines
-xnl0 WLEN A1B A0B NL0 VDD VSS dec_nand3_s wp=2.0
-xnl1 WLEN A1B A0  NL1 VDD VSS dec_nand3_s wp=2.0
-xnl2 WLEN A1  A0B NL2 VDD VSS dec_nand3_s wp=2.0
-xnl3 WLEN A1  A0  NL3 VDD VSS dec_nand3_s wp=2.0
+xnl0 WLEN A1B A0B NL0 VDD VSS dec_nand3_s wp=3.0
+xnl1 WLEN A1B A0  NL1 VDD VSS dec_nand3_s wp=3.0
+xnl2 WLEN A1  A0B NL2 VDD VSS dec_nand3_s wp=3.0
+xnl3 WLEN A1  A0  NL3 VDD VSS dec_nand3_s wp=3.0
 * PL drivers: each line takes 4 row NAND2 inputs (about 7 fF) and 50 um of wire (8 fF); hvt PMOS 4 um for
 * the wordline's rise at ss, 1.4 V, -20 C (read access): as pfet_01v8 (off in standby) 4 x 2 um leaked 0.38 uA
 * at ff, 85 C, 1.98 V (leakage bench), a third of the macro's standby budget
-xil0 NL0 PL0 VDD VSS dec_inv wn=2.0 wp=4.0
-xil1 NL1 PL1 VDD VSS dec_inv wn=2.0 wp=4.0
-xil2 NL2 PL2 VDD VSS dec_inv wn=2.0 wp=4.0
-xil3 NL3 PL3 VDD VSS dec_inv wn=2.0 wp=4.0
+* NMOS 3 um: the PL fall starts the wordlines' fall (T5: CLK fall to every WL below 10% <= 1.1 ns at ss, 1.4 V, -20 C)
+xil0 NL0 PL0 VDD VSS dec_inv wn=3.0 wp=4.0
+xil1 NL1 PL1 VDD VSS dec_inv wn=3.0 wp=4.0
+xil2 NL2 PL2 VDD VSS dec_inv wn=3.0 wp=4.0
+xil3 NL3 PL3 VDD VSS dec_inv wn=3.0 wp=4.0
 * high predecoder: static, settles during T1 before WLEN rises
 xnh0 A3B A2B NH0 VDD VSS dec_nand2
 xnh1 A3B A2  NH1 VDD VSS dec_nand2
@@ -83,39 +84,41 @@ cph2 PH2 VSS 7.5f
 cph3 PH3 VSS 7.5f
 * rows: NAND2 (PL on the output-side NMOS, the later input; pfet_01v8, on in standby) and the wordline driver
 * (hvt: 16 x 4 um of pfet_01v8 would leak 0.56 uA).
-* Driver: 36 fF of wordline (32 pass gates and 80 um of wire) in <= 0.4 ns 10-90% at ss, 1.4 V, -20 C;
-* hvt PMOS 4 um; NMOS 3 um: the fall to 10% within 1.1 ns of CLK falling at ss, 1.4 V, -20 C (T5) is the
-* end of an eight-gate chain, and the NMOS holds unselected lines low while bitlines are negative.
-xnr0  PL0 PH0 NB0  VDD VSS dec_nand2_s wp=1.68
-xdr0  NB0  WL0  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr1  PL1 PH0 NB1  VDD VSS dec_nand2_s wp=1.68
-xdr1  NB1  WL1  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr2  PL2 PH0 NB2  VDD VSS dec_nand2_s wp=1.68
-xdr2  NB2  WL2  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr3  PL3 PH0 NB3  VDD VSS dec_nand2_s wp=1.68
-xdr3  NB3  WL3  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr4  PL0 PH1 NB4  VDD VSS dec_nand2_s wp=1.68
-xdr4  NB4  WL4  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr5  PL1 PH1 NB5  VDD VSS dec_nand2_s wp=1.68
-xdr5  NB5  WL5  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr6  PL2 PH1 NB6  VDD VSS dec_nand2_s wp=1.68
-xdr6  NB6  WL6  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr7  PL3 PH1 NB7  VDD VSS dec_nand2_s wp=1.68
-xdr7  NB7  WL7  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr8  PL0 PH2 NB8  VDD VSS dec_nand2_s wp=1.68
-xdr8  NB8  WL8  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr9  PL1 PH2 NB9  VDD VSS dec_nand2_s wp=1.68
-xdr9  NB9  WL9  VDD VSS dec_inv wn=3.0 wp=4.0
-xnr10 PL2 PH2 NB10 VDD VSS dec_nand2_s wp=1.68
-xdr10 NB10 WL10 VDD VSS dec_inv wn=3.0 wp=4.0
-xnr11 PL3 PH2 NB11 VDD VSS dec_nand2_s wp=1.68
-xdr11 NB11 WL11 VDD VSS dec_inv wn=3.0 wp=4.0
-xnr12 PL0 PH3 NB12 VDD VSS dec_nand2_s wp=1.68
-xdr12 NB12 WL12 VDD VSS dec_inv wn=3.0 wp=4.0
-xnr13 PL1 PH3 NB13 VDD VSS dec_nand2_s wp=1.68
-xdr13 NB13 WL13 VDD VSS dec_inv wn=3.0 wp=4.0
-xnr14 PL2 PH3 NB14 VDD VSS dec_nand2_s wp=1.68
-xdr14 NB14 WL14 VDD VSS dec_inv wn=3.0 wp=4.0
-xnr15 PL3 PH3 NB15 VDD VSS dec_nand2_s wp=1.68
-xdr15 NB15 WL15 VDD VSS dec_inv wn=3.0 wp=4.0
+* Driver: about 45 fF of wordline (32 pass gates and 128 um of wire across the sixteen 8 um columns) in
+* <= 0.4 ns 10-90% at ss, 1.4 V, -20 C; hvt PMOS 4 um; NMOS 5 um: the fall to 10% within 1.1 ns of CLK
+* falling at ss, 1.4 V, -20 C (T5) is the end of an eight-gate chain (3 um left 2 ps of the 150 ps margin
+* with the drawn column), and the NMOS holds unselected lines low while bitlines are negative.
+* Row NAND2 pull-ups 2.5 um (pfet_01v8, on in standby): NB's rise starts the wordline's fall (T5).
+xnr0  PL0 PH0 NB0  VDD VSS dec_nand2_s wp=2.5
+xdr0  NB0  WL0  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr1  PL1 PH0 NB1  VDD VSS dec_nand2_s wp=2.5
+xdr1  NB1  WL1  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr2  PL2 PH0 NB2  VDD VSS dec_nand2_s wp=2.5
+xdr2  NB2  WL2  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr3  PL3 PH0 NB3  VDD VSS dec_nand2_s wp=2.5
+xdr3  NB3  WL3  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr4  PL0 PH1 NB4  VDD VSS dec_nand2_s wp=2.5
+xdr4  NB4  WL4  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr5  PL1 PH1 NB5  VDD VSS dec_nand2_s wp=2.5
+xdr5  NB5  WL5  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr6  PL2 PH1 NB6  VDD VSS dec_nand2_s wp=2.5
+xdr6  NB6  WL6  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr7  PL3 PH1 NB7  VDD VSS dec_nand2_s wp=2.5
+xdr7  NB7  WL7  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr8  PL0 PH2 NB8  VDD VSS dec_nand2_s wp=2.5
+xdr8  NB8  WL8  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr9  PL1 PH2 NB9  VDD VSS dec_nand2_s wp=2.5
+xdr9  NB9  WL9  VDD VSS dec_inv wn=5.0 wp=4.0
+xnr10 PL2 PH2 NB10 VDD VSS dec_nand2_s wp=2.5
+xdr10 NB10 WL10 VDD VSS dec_inv wn=5.0 wp=4.0
+xnr11 PL3 PH2 NB11 VDD VSS dec_nand2_s wp=2.5
+xdr11 NB11 WL11 VDD VSS dec_inv wn=5.0 wp=4.0
+xnr12 PL0 PH3 NB12 VDD VSS dec_nand2_s wp=2.5
+xdr12 NB12 WL12 VDD VSS dec_inv wn=5.0 wp=4.0
+xnr13 PL1 PH3 NB13 VDD VSS dec_nand2_s wp=2.5
+xdr13 NB13 WL13 VDD VSS dec_inv wn=5.0 wp=4.0
+xnr14 PL2 PH3 NB14 VDD VSS dec_nand2_s wp=2.5
+xdr14 NB14 WL14 VDD VSS dec_inv wn=5.0 wp=4.0
+xnr15 PL3 PH3 NB15 VDD VSS dec_nand2_s wp=2.5
+xdr15 NB15 WL15 VDD VSS dec_inv wn=5.0 wp=4.0
 .ends sram_decoder

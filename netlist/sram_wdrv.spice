@@ -1,8 +1,9 @@
 * sram_wdrv: write driver of one bitline pair with the negative-bitline (NBL) boost.
 * DIN=0 pulls BL low (writes 0 into Q), DIN=1 pulls BLB low, while WDE is high; WDE low: both off.
-* KICK high (writes only, after the wordline): the footer opens at once (FG falls), then the delayed kick
-* inverter takes the MIM bottom plate KICKB from VDD to 0 and pulls VNEG, and through the on pull-down the
-* driven bitline, below ground. KICK low: the footer conducts again and KICKB returns to VDD.
+* KICK high (writes only, after the wordline): after the chain's delay the footer opens (FG falls) and, one
+* stage later, the kick inverter takes the MIM bottom plate KICKB from VDD to 0 and pulls VNEG, and through
+* the on pull-down the driven bitline, below ground. KICK low: the footer conducts again, then KICKB returns
+* to VDD.
 * Depth ~ VDD x Ck / Ctot, Ctot = Ck + Cg + C_BL + C_VNEG ~ 5 x 10.5 fF + ~55 fF; plus a small pre-kick
 * (FG falling couples VNEG down through the footer's gate-drain overlap, 17-30 mV, relaxing by the kick).
 * The off pull-down's gate comes from a NOR whose low rail is VNEG, so its Vgs stays 0 while VNEG is
@@ -42,29 +43,34 @@ xmpr  BLB GR VNEG VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.
 * footer shared by both pull-downs, as wide as one: the series path stays near 1 kOhm at ss, 1.4 V
 xmft  VNEG FG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- kick path: KICK -> FG (footer gate, falls at once) -> K2 -> K3 (delay) -> K4 -> KICKB falls ----
+* ---- kick path, in series: KICK -> KD (the delay, falls) -> KDB -> FG (footer gate, falls) -> K4 -> KICKB ----
+* The footer turns off from the kick chain itself, one stage before the kick inverter's input (design review C2):
+* FG falls, and only its fall raises K4, which drives the kick edge. So FG is below 50% before KICKB starts to
+* fall, by construction, at every corner, and the footer-off-to-kick gap is two gate delays (~0.1 ns at ss,
+* 1.4 V) rather than the first cut's 0.4 to 0.7 ns, in which a cell that resisted the write charged the
+* floating VNEG and driven bitline by ~0.25 mV/ps and was not written (docs/failures.md, item 17).
 * The footer-gate inverter discharges FG into VSS, not VNEG: dumping the footer's gate charge into VNEG
 * lifted VNEG by ~140 mV just before the kick (first cut). With FG at VSS the off footer sees
 * Vgs = -VNEG: ~24 nA at ff, 85 C, -250 mV (~0.2 fC over a 9 ns write, after the peak).
-* NMOS 2 um: a fast FG fall, so the footer is off early in the kick path's delay (T4)
-xmfgp FG  KICK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfgn FG  KICK VSS VSS sky130_fd_pr__nfet_01v8     w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* T4: the kick edge starts >= 100 ps (plus the 150 ps margin of every ordering) after FG is below 10% of
-* VDD; the march prints the slack. Keep it short: with the footer off and before the kick, a cell that
-* resists the write charges VNEG with its pull-up current (~0.25 mV/ps).
-* stage 2: a low switching threshold (minimum hvt PMOS against a 1 um NMOS), so K2 starts to rise only
-* once FG is near VSS and the footer is off, whatever KICK's edge (on the macro's KICK net it is slower than
-* a bench buffer's; with the first cut's 1.5 um PMOS the kick started while FG was still at 60%)
-xmd2p K2  FG  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmd2n K2  FG  VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stage 3, the delay: long-channel NMOS (L 1.25 um: the footer gate is below 10% >= 250 ps before the kick at
-* ff, 1.98 V, -20 C, the fastest point) (falling transitions of nfet_01v8 spread least over corner and
-* supply, ~2.6x against ~3.5x for hvt PMOS rises); its hvt PMOS restores K3 on release
-xmd3p K3  K2  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmd3n K3  K2  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stage 4: wide hvt PMOS gives the kick inverter a fast rising input
-xmd4p K4  K3  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd4n K4  K3  VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 1, the delay: long-channel NMOS (L 1.25 um) sets the wait from KICK (the replica wordline) to the kick,
+* so the kick starts once the bitline is discharged (T4); falling transitions of nfet_01v8 spread least over
+* corner and supply (~2.6x against ~3.5x for hvt PMOS rises). Its 1 um hvt PMOS restores KD at release,
+* which starts the footer's turn-on and so WDE's fall (T5: a minimum PMOS here cost 0.45 ns of the low phase).
+xmd1p KD  KICK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd1n KD  KICK VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stage 2: a high switching threshold (2 um hvt PMOS against a 1 um NMOS) turns KD's slow fall into a fast
+* KDB rise for the footer-gate inverter; the NMOS drops KDB at release
+xmd2p KDB KD  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2n KDB KD  VSS VSS sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 3, the footer gate: NMOS 3 um pulls FG (the 4 um footer and K4's 5 um of gates, ~13 fF) down in
+* ~30 ps at ss, 1.4 V (with 2 um, FG led the kick by only 4 ps at sf, 1.98 V, -20 C); the 2 um hvt PMOS turns
+* the footer back on at release (WDE falls only after it, T4)
+xmfgp FG  KDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfgn FG  KDB VSS VSS sky130_fd_pr__nfet_01v8     w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* stage 4: wide hvt PMOS for a fast K4 rise into the kick inverter's 5 um of gates; against the 1.5 um NMOS
+* its switching point is below VDD/2, so K4 rises only once FG is past the middle of its fall
+xmd4p K4  FG  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmd4n K4  FG  VSS VSS sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * kick inverter: the 4 um NMOS makes the kick edge, 10-90% <= ~50 ps at ss, 1.4 V, -20 C into Ck in
 * series with VNEG's ~95 fF (the cell path's time constant is 0.2-0.7 ns with this Ctot);
 * the hvt PMOS only restores KICKB after the write

@@ -185,6 +185,17 @@ def test_read_columns_missing_column_fails():
         measure.read_columns(CASES / "wrdata_ok.data", ["v(fq)", "v(xcell.q)"])
 
 
+def test_read_columns_finds_a_net_of_an_extracted_block(tmp_path):
+    # the drawn column is simulated flat: its inner nets are written with the lower levels joined by "_"
+    path = tmp_path / "run.txt"
+    path.write_text("time v(xcol.bl) v(xcol.xwd_kickb) v(xdut.xcol3.xc0_q)\n0 1 2 3\n1 4 5 6\n")
+    got = measure.read_columns(path, ["v(xcol.bl)", "v(xcol.xwd.kickb)", "v(xdut.xcol3.xc0.q)"])
+    assert got["v(xcol.xwd.kickb)"] == pytest.approx([2, 5])
+    assert got["v(xdut.xcol3.xc0.q)"] == pytest.approx([3, 6])
+    with pytest.raises(ValueError):
+        measure.read_columns(path, ["v(xcol.xwd.fg)"])
+
+
 # ---- the post script of the margins bench, on tables made here ----
 
 def table(path, names, columns):
