@@ -13,7 +13,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: setup ctrl decks layout march test pytest signoff logic logic-gates clean
+.PHONY: setup ctrl decks layout march test pytest signoff crossings logic logic-gates clean
 
 # Python environment of the project: numpy and scipy (model, post scripts), pytest (tests).
 setup: $(VENV)/.done
@@ -68,6 +68,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup ctrl layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$rc
+
+# The crossings of design review R5, once and outside CI: each block's shortest bench at the corners of
+# crossings/crossings.toml; docs/crossings.md records the figures of build/crossings.txt.
+crossings: setup ctrl layout
+	signoff sim crossings/crossings.toml nbl column margins saoffset stress --out build/crossings 2>&1 | tee build/crossings.txt
 
 # The logic benches (Icarus): the self-checking bench and the reset test.
 logic:

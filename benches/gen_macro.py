@@ -31,6 +31,14 @@ INCLUDES = [
 CHECKER = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(16)]   # a checkerboard in the array
 
 
+def inner(column, path):
+    """A net inside column b of the macro, as the macro decks must name it. The columns are simulated from
+    their extraction, a flat subcircuit whose inner nets carry the lower levels joined by "_" (xc3.q is
+    xc3_q); signoff renames such probes only where the drawn cell is instantiated in the deck itself (nbl),
+    not inside sram16x16, so these decks name them as the extraction does."""
+    return f"v(xdut.xcol{column}.{path.replace('.', '_')})"
+
+
 def rise(cycle):
     return T0 + cycle * PERIOD
 
@@ -97,7 +105,7 @@ def internal_saves():
     nodes += [f"v(xdut.a_q{b})" for b in range(4)] + [f"v(xdut.d_q{b})" for b in range(16)]
     nodes += [f"v(xdut.wl{r})" for r in range(16)]
     nodes += [f"v(xdut.xcol{b}.{s})" for b in range(16) for s in ("bl", "blb")]
-    nodes += [f"v(xdut.xcol{b}.xwd.{s})" for b in (0, 15) for s in ("fg", "kickb")]
+    nodes += [inner(b, f"xwd.{s}") for b in (0, 15) for s in ("fg", "kickb")]
     return nodes
 
 
@@ -133,9 +141,9 @@ def march():
 
 # Loads of one column on the shared nets, for the 15 columns that the nbl bench stands in capacitors for:
 # its input devices' gates at about 1.5 fF per um (L 0.15 um): KICK 1.42 um (0.42 um of it at L 1.25),
-# WDE 1.26 um, PRE_B 2.84 um, SAE 4.68 um, each wordline 0.84 um, DIN 3.18 um; plus the net's 8 um run
+# WDE 1.26 um, PRE_B 2.84 um, SAE 3.18 um, each wordline 0.84 um, DIN 3.18 um; plus the net's 8 um run
 # across the drawn column, about 1.5 fF (met1 with its neighbours; the drawn column's extraction).
-COLUMN_LOAD_FF = {"kick": 3.5, "wde": 3.4, "pre_b": 5.8, "sae": 8.5, "wl": 2.8, "din": 4.8}
+COLUMN_LOAD_FF = {"kick": 3.5, "wde": 3.4, "pre_b": 5.8, "sae": 6.3, "wl": 2.8, "din": 4.8}
 
 
 def nbl_ops():
@@ -228,8 +236,8 @@ def cell_ics(words):
     for r, word in enumerate(words):
         for b in range(16):
             one = (word >> b) & 1
-            ics += [f"v(xdut.xcol{b}.xc{r}.q)={{vdd}}" if one else f"v(xdut.xcol{b}.xc{r}.q)=0",
-                    f"v(xdut.xcol{b}.xc{r}.qb)=0" if one else f"v(xdut.xcol{b}.xc{r}.qb)={{vdd}}"]
+            q, qb = inner(b, f"xc{r}.q"), inner(b, f"xc{r}.qb")
+            ics += [f"{q}={{vdd}}" if one else f"{q}=0", f"{qb}=0" if one else f"{qb}={{vdd}}"]
     return [".ic " + " ".join(ics[i:i + 8]) for i in range(0, len(ics), 8)]
 
 
@@ -252,7 +260,7 @@ def disturb():
     stop = rise(len(ops) - 1) + 4e-9
     saves = ["v(clk)", "v(xdut.wde)", "v(xdut.pre_b)"] + [f"v(q{b})" for b in range(16)]
     saves += [f"v(xdut.xcol{b}.{s})" for b in range(16) for s in ("bl", "blb")]
-    saves += [f"v(xdut.xcol{b}.xc{r}.q)" for r in range(1, 16) for b in range(16)]
+    saves += [inner(b, f"xc{r}.q") for r in range(1, 16) for b in range(16)]
     return harness("disturb: unselected rows keep their data while row 0 is written 8 times with a negative bitline",
                    ops, stop, saves, ics=cell_ics([BACKGROUND] * 16),
                    control=["wrdata disturb.txt " + " ".join(saves)])
@@ -263,7 +271,7 @@ def standby():
     checkerboard stored by .ic; the macro's supply current averaged over the last 50 ns of 200 ns."""
     ops = [(0, 0, 0, 0)] * 2
     ics = cell_ics(CHECKER)
-    ics += [".ic " + " ".join(f"v(xdut.xcol{b}.xsa.s)={{vdd}} v(xdut.xcol{b}.xsa.r)=0" for b in range(i, i + 4))
+    ics += [".ic " + " ".join(f"{inner(b, 'xsa.s')}={{vdd}} {inner(b, 'xsa.r')}=0" for b in range(i, i + 4))
             for i in range(0, 16, 4)]
     text = harness("standby: macro supply current per bit, clock stopped low, ME low, bitlines precharged",
                    ops, 200e-9, ["i(vdd)"], ics=ics,

@@ -16,12 +16,13 @@
 # ---------------------------------------------------------------- sizes (um)
 set CW      8.00    ;# column width
 set MX      4.00    ;# mirror axis
-set W_TAIL  3.0  ;  set L_TAIL 0.15   ;# drawn as two halves of W_TAIL/2
+set W_TAIL  1.5  ;  set L_TAIL 0.15   ;# drawn as two halves of W_TAIL/2
 set W_IN    3.0  ;  set L_IN   0.3
 set W_NL    2.0  ;  set L_NL   0.15   ;# cross-coupled NMOS
 set W_PL    1.0  ;  set L_PL   0.15   ;# cross-coupled PMOS (hvt)
 set W_RST   0.42 ;  set L_RST  0.15   ;# reset PMOS (hvt)
-set W_SRP   0.84 ;  set W_SRN  1.0  ;  set L_SR 0.15
+set W_SRP   0.84 ;  set W_SRN  1.0  ;  set L_SR 0.15   ;# SR latch: outer PMOS (hvt) and NMOS
+set W_SRP1  1.0  ;  set L_SRP1 0.18  ;# SR latch PMOS gated by OUTL/OUTR (mps1/mpr1): regular Vt, no hvtp
 set W_QN    1.5  ;  set W_QP   3.0  ;  set L_Q  0.15
 # floorplan tracks (met2, full height)
 set TRACKS {VSS 0.00 0.40  BL 1.50 1.80  VDD 3.80 4.20  BLB 6.20 6.50  VSS 7.60 8.00}
@@ -92,7 +93,8 @@ proc mkdef {type w l pad} {
     select top cell
     set bb [box values]
     select clear
-    select area [expr {[string match *nfet* $type] ? "nmos" : "pmoshvt"}]
+    # channel layer of the def: nmos, pmoshvt, or pmos (regular-Vt pfet_01v8)
+    select area [expr {[string match *nfet* $type] ? "nmos" : ([string match *hvt* $type] ? "pmoshvt" : "pmos")}]
     lassign [select bbox] cx1 cy1 cx2 cy2
     select clear
     select area polycont
@@ -141,6 +143,7 @@ load sram_sa
 units internal
 set NF sky130_fd_pr__nfet_01v8
 set PF sky130_fd_pr__pfet_01v8_hvt
+set PR sky130_fd_pr__pfet_01v8          ;# regular Vt (SR latch mps1/mpr1 only)
 
 # ---------------------------------------------------------------- vertical budget
 set y_vss1 [expr {$KO + 0.05}]                               ;# bottom VSS rail
@@ -158,8 +161,8 @@ set y_vdd1 [expr {$y_pl + $W_PL / 2.0 + $DG}]                ;# VDD rail bottom
 set y_rst  [expr {$y_vdd1 + $RH + $DG + $W_RST / 2.0}]
 set y_sae2 [expr {$y_rst + [padoff $PF $W_RST $L_RST top]}]
 set y_vdd2 [expr {$y_sae2 + 0.16 + $G}]
-set y_srpt [expr {$y_vdd2 + $RH + $DG + max($W_QP, $W_SRP)}] ;# SR PMOS channel tops (aligned)
-set y_srpp [expr {$y_srpt - $W_SRP / 2.0 + [padoff $PF $W_SRP $L_SR top]}]
+set y_srpt [expr {$y_vdd2 + $RH + $DG + max($W_QP, $W_SRP, $W_SRP1)}] ;# SR PMOS channel tops (aligned)
+set y_srpp [expr {$y_srpt + max([padoff $PF $W_SRP $L_SR top] - $W_SRP / 2.0, [padoff $PR $W_SRP1 $L_SRP1 top] - $W_SRP1 / 2.0)}]  ;# SR PMOS pads (top of the two)
 set y_s    [expr {$y_srpp + 0.16 + $G + 0.16}]              ;# S crossing
 set y_r    [expr {$y_s + 0.16 + $G + 0.16}]                  ;# R crossing
 set y_srnp [expr {$y_r + 0.16 + $G + 0.115}]
@@ -265,17 +268,22 @@ tapstrip n 1.00 $y_vdd2 [mir 1.00] [expr {$y_vdd2 + $RH}]
 via1 $MX [expr {$y_vdd2 + $RH / 2}]
 
 # ---------------------------------------------------------------- SR latch (NAND2 pair) and output inverter
-set xg1 $OX                         ;# mps1/mns1 (gate OUTL) on OUTL's met2
 set xg2 [expr {$OX - $PITCH}]       ;# mps2/mns2 (gate R)
+# mps1/mns1 (gate OUTL) on OUTL's met2, or just right of it if the wider regular-Vt mps1 needs it to keep
+# its diffusion 0.27 um from mps2's (diffusion edge = strip centre + 0.145); OUTL's via stays on OX
+set xg1 [expr {max($OX, $xg2 + [stripoff $PF $W_SRP $L_SR top] + [stripoff $PR $W_SRP1 $L_SRP1 top] + 0.29 + 0.27)}]
+puts "SR inner column at [format %.3f $xg1] (OUTL met2 at $OX)"
 set xq  [expr {$xg2 - $PITCH}]      ;# inverter (gate R), Q on its outer strip near the left edge
-set sx1 [expr {($xg1 + $xg2) / 2}]  ;# S met2
+set sx1 [expr {($OX + $xg2) / 2}]   ;# S met2
 foreach side {0 1} {
     set L [expr {$side ? "R" : "S"}]
     set yp [expr {$y_srpt - $W_SRP / 2.0}]
     set yn [expr {$y_srnb + $W_SRN / 2.0}]
     # PMOS: outer device (gate R/S) [VDD | S], inner device (gate OUTL/OUTR) [S | VDD]
     lassign [dev mp${L}2 $PF $W_SRP $L_SR top [at $side $xg2] $yp $side] a2 b2 yb2 yt2 px2 pp2
-    lassign [dev mp${L}1 $PF $W_SRP $L_SR top [at $side $xg1] $yp $side] a1 b1 yb1 yt1 px1 pp1
+    # inner PMOS (gate OUTL/OUTR, the read's edge) is regular Vt: its channel top is aligned with the hvt
+    # neighbour's, so the gate pads stay on one line; its gate keeps 0.67 um from mps2's hvtp (hvtp.4: 0.18)
+    lassign [dev mp${L}1 $PR $W_SRP1 $L_SRP1 top [at $side $xg1] [expr {$y_srpt - $W_SRP1 / 2.0}] $side] a1 b1 yb1 yt1 px1 pp1
     # NMOS: outer device [VSS | NS], inner device [NS | S]
     lassign [dev mn${L}2 $NF $W_SRN $L_SR bot [at $side $xg2] $yn $side] c2 d2 nb2 nt2 nx2 np2
     lassign [dev mn${L}1 $NF $W_SRN $L_SR bot [at $side $xg1] $yn $side] c1 d1 nb1 nt1 nx1 np1
@@ -284,7 +292,7 @@ foreach side {0 1} {
     set no2 [expr {$side ? $d2 : $c2}] ; set ni2 [expr {$side ? $c2 : $d2}]
     set no1 [expr {$side ? $d1 : $c1}] ; set ni1 [expr {$side ? $c1 : $d1}]
     # VDD strips down to rail 2, VSS strip up to the top rail
-    foreach v [list $o2 $i1] { wire met1 [expr {$v-0.115}] [expr {$y_vdd2 + $RH - 0.1}] [expr {$v+0.115}] [expr {$yb2 + 0.1}] }
+    foreach {v yb} [list $o2 $yb2 $i1 $yb1] { wire met1 [expr {$v-0.115}] [expr {$y_vdd2 + $RH - 0.1}] [expr {$v+0.115}] [expr {$yb + 0.1}] }
     wire met1 [expr {$no2-0.115}] [expr {$nt2 - 0.1}] [expr {$no2+0.115}] [expr {$y_vss2 + 0.1}]
     # S: the two PMOS drains bridged; NS: the NMOS series node bridged
     wire met1 $i2 [expr {$yp - 0.16}] $o1 [expr {$yp + 0.16}]
@@ -299,10 +307,11 @@ foreach side {0 1} {
     # OUTL/OUTR met2 ends on the inner device's PMOS gate pad
     set ox [at $side $OX]
     via1 $ox $pp1
+    puts "SR PMOS pads: outer [format %.3f $pp2] inner [format %.3f $pp1]"
     # gate lines (li1): PMOS pad to NMOS pad
-    foreach g [list [at $side $xg2] [at $side $xg1]] {
-        wire li [expr {$g-0.085}] $pp2 [expr {$g+0.085}] $np2
-        padfill $g $pp2
+    foreach {g pp} [list [at $side $xg2] $pp2 [at $side $xg1] $pp1] {
+        wire li [expr {$g-0.085}] $pp [expr {$g+0.085}] $np2
+        padfill $g $pp
         padfill $g $np2
     }
 }

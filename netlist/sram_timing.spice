@@ -199,6 +199,12 @@ xmr3n RFG  RKDB VSS VSS sky130_fd_pr__nfet_01v8     w=3.0 l=0.15 ad=0.87 as=0.87
 xmrl1 VSS RFG VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrl2 VSS RFG VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmrl3 VDD RFG VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* the drawn write driver's wires on these nets (its extraction: KD 2.3 fF, KDB 3.1 fF, FG 6.6 fF, the FG
+* lane running down to the footer); without them WDE fell 0.10 ns after the drawn footer conducted at ff,
+* 1.98 V, -20 C (T4 asks 0.15 ns)
+crkd RKD VSS 2.3f
+crkdb RKDB VSS 3.1f
+crfg RFG VSS 6.6f
 xrf2 RFG RFGB VDD VSS tim_inv wn=0.42 wp=2.0
 * two more inverters: WDE falls >= 150 ps after the real footer conducts, at ff, 1.98 V, -20 C too
 xrf3 RFGB RF1 VDD VSS tim_inv
@@ -235,10 +241,12 @@ xmsp1 SAEB RD  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.
 xmsp2 SAEB CK  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsp3 SAEB RWS SP1 VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=1.68
 xmsp4 SP1  SAE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.252 as=0.4872 pd=1.68 ps=3.94
-* SAE driver: 16 sense amplifiers' tails and resets and 100 um of wire (about 100 fF). Its pull-up is a
+* SAE driver: 16 sense amplifiers' tails and resets and 128 um of wire (about 150 fF). Its pull-up is a
 * regular-threshold pfet_01v8 (design review C1: a strong last stage; an hvt PMOS of 12 um took ~0.3 ns at
-* ss, 1.4 V, -20 C). SAE is low in standby, so this PMOS is off there and leaks ~70 nA at ff, 85 C, 1.98 V
+* ss, 1.4 V, -20 C) at L 0.18 um: off in standby (SAE low), where pfet_01v8 at L 0.15 um leaks 57 nA per um
+* at ff, 85 C, 1.98 V and at L 0.18 um 1.4 nA per um, for 70% of the drive (43 against 61 uA per um at ss,
+* 1.4 V, -20 C; hvt at L 0.15 um: 33 uA, 0.09 nA); 14 um matches 8 um at L 0.15 um. About 20 nA here
 * (design review R8 lists it).
 xmsdn SAE SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsdp SAE SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsdp SAE SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=14.0 l=0.18 ad=4.06 as=4.06 pd=28.58 ps=28.58
 .ends sram_timing

@@ -1,0 +1,58 @@
+"""Known-answer cases for benches/nbl_post.py (design review C5): a synthetic nbl run (tests/synth.py) written
+as ngspice's wrdata would, with a known dip, known orderings, and a missing column that must fail."""
+
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [HERE, os.path.join(os.path.dirname(HERE), "benches")]
+
+import gen_macro  # noqa: E402
+import nbl_post  # noqa: E402
+import synth  # noqa: E402
+
+NAMES = (["time", "v(clk)", "v(wlen)", "v(wde)", "v(kick)", "v(pre_b)", "v(sae)", "v(rd)", "v(wr)", "v(q)",
+          "v(xcol.bl)", "v(xcol.blb)", "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)"]
+         + [f"v(a_q{b})" for b in range(4)] + [f"v(d_q{b})" for b in range(16)]
+         + [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
+         + [f"v(wl{r})" for r in range(16)] + [f"v(xcol.xc{r}.q)" for r in range(16)]
+         + [f"v(xcol.xc{r}.qb)" for r in (0, 5, 10, 15)])
+
+
+def run(tmp_path, capsys, names=NAMES, **kw):
+    w = synth.macro(gen_macro.nbl_ops(), stored=gen_macro.NBL_STORED, step=20e-12, **kw)
+    synth.write_table(tmp_path / "nbl.txt", w, names)
+    nbl_post.main(["nbl_post.py", str(tmp_path), "1.4"])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if "=" in line and not line.startswith(" "):
+            name, value = line.split("=")
+            figures.setdefault(name.strip(), []).append(float(value))
+    return figures
+
+
+def test_known_dip_and_orderings(tmp_path, capsys):
+    f = run(tmp_path, capsys)
+    assert len(f["depth_mv"]) == 6                     # six writes
+    assert f["depth_mv"] == pytest.approx([-150.0] * 6, abs=0.5)
+    assert f["split_sae_mv"] == pytest.approx([300.0] * 4, abs=6)
+    assert f["held_cells"] == [16]
+    assert f["footer_lead_ns"][0] == pytest.approx(0.16, abs=0.02)
+    assert f["t3_slack_ns"][0] == pytest.approx(0.20, abs=0.02)
+
+
+def test_shallower_dip_is_printed(tmp_path, capsys):
+    f = run(tmp_path, capsys, depth=-0.08)
+    assert max(f["depth_mv"]) == pytest.approx(-80.0, abs=0.5)
+
+
+def test_kick_before_footer_is_negative(tmp_path, capsys):
+    f = run(tmp_path, capsys, fg_at=2.7e-9)
+    assert f["footer_lead_ns"][0] < 0
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    with pytest.raises(ValueError, match="no column"):
+        run(tmp_path, capsys, names=[n for n in NAMES if n != "v(xcol.xwd.fg)"])

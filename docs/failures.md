@@ -63,3 +63,30 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    states at once. Fix: the whole-macro decks use gear integration, the default reltol and steps of at most
    0.2 ns; the same cycles then flip only the written cells. A march now costs about 19 CPU-minutes, over the
    plan's 10 (docs/ci-budget.md).
+19. **The footer-to-kick gap of the first cut let a resisting cell undo the assist** (design review C2; item
+   17). Fix: the footer's gate is taken from the kick chain itself, one stage before the kick inverter's input
+   (sram_wdrv: KICK -> KD -> KDB -> FG -> K4 -> KICKB), so it is below 50% before KICKB starts to fall at
+   every point (nbl: footer_lead_ns 0.02 to 0.10 ns). Its release path first took 0.45 ns more of the low
+   phase (T5 missed): the release devices were widened.
+20. **Even with the footer turned off at the kick, a cell whose unassisted flip voltage is below 0 V is not
+   written** (benches/stress.sp, fs, 1.4 V, 85 C): the boost is a floating charge; the cell's pull-up current
+   through its pass gate recharges the bitline at ~0.2 mV/ps, so the bitline stays below a -44 mV flip
+   point for ~0.3 ns, too short for a cell that close to its trip point. A cell with a +22 mV flip point was
+   not written within the 2.5 ns of the write either. Open: docs/attempts/write_stress.md.
+21. **The stress cell's flip voltage by operating points was wrong near the trip point**: a cold operating
+   point started from the held state landed on the flipped state while the held state still existed (a
+   cell reported at +52 mV held at +9 mV in a transient). Fix: benches/stress.sp ramps the bitline slowly
+   (400 ns) instead.
+22. **SAE four gates after the replica wordline fired on 1.2 to 1.9 V of split** (C1). Shortened to one
+   complex gate and a pfet_01v8 driver, the split fell to 0.62 V, but T3 (SAE 150 ps after the 240 mV split)
+   then failed at 1.98 V (0.11 ns), where the bitline falls ~6 mV/ps. Two more inverters met T3 but cost
+   0.2 ns of read access at ss, 1.4 V (gate delays scale about 4x between those points). Fix: a poly-resistor
+   delay (res_high_po, ~40 ps at every corner) and one inverter pair; the same device gives T1's margin.
+23. **Long-channel delay chain for CKD did not track the registers**: T1 slack 1.1 ns at 1.4 V and 0.10 ns at
+   1.98 V once the predecoders were timed (C3). Fix: CKD from a replica register (a toggle flip-flop behind
+   its own clkbuf_4 with the tree's load, a latch and an XOR), a copy of the static predecoder and an RC.
+24. **A wider cross-coupled PMOS pair or 0.3 um latch devices raised the sense offset** (saoffset at sf,
+   1.4 V: 46 to 54 mV against 43.5 mV). Fix: input pair 3 um and latch NMOS 2 um (24.8 mV).
+25. **Half of the boost MIM is below the kit's MIM minimum**, and once the column is simulated from its layout
+   a schematic-only fault no longer reaches the simulation: the planted fault boost_half was replaced by
+   reservoir_on_kick (layout and schematic alike).

@@ -1,9 +1,11 @@
 # Design review: findings, fixes and status
 
 The first review's findings R1 to R8 are in the shared design review; the second review's cases come from
-issue 4. For each: the fix taken, the bench and figure that show it, and its status. Every figure is from the
-schematic (no block is drawn yet); the rows' figures are those of the whole sign-off run in the README
-(`signoff run signoff/sram16x16.toml`), the nbl figures from that run's 20 points.
+issue 4; the review of the first circuit (C1 to C7) is in the shared design review too. For each: the fix
+taken, the bench and figure that show it, and its status. The first two tables were written before the
+column was drawn (schematic figures); the third, after (macro benches on 16 extracted columns, with the
+decoder, timing block and logic as schematics). Row figures are those of the clean-clone CI run in the
+README.
 
 ## First review
 
@@ -40,6 +42,18 @@ From one run of benches/leakage.sp: `signoff sim signoff/sram16x16.toml leakage 
 |---|---|---|---|
 | 1 No binding row sees sense-amplifier offset | two rows of the project's configuration: sa_offset bounds the offset's sigma (30 fixed-seed mismatch samples at every corner, 1.4 V; benches/saoffset.sp, a bisection on one amplifier) to 40 mV, and split_at_sae holds the bitline split at SAE to 6 x 40 = 240 mV at every corner, 1.4 and 1.98 V, both temperature ends (a read added to the nbl bench); T3 (t3_sense) times SAE against the moment the split reaches 240 mV | saoffset.sa_offset_mv, nbl.split_sae_mv, nbl.t3_slack_ns | fixed; the offset at 1.98 V is not measured (the rows hold the 1.98 V split to the 1.4 V bound) |
 | 2 WDE may fall while the boost still holds | WDE = WR & ((CK & CKD) \| KICKD): it falls only after KICK has fallen and a delay, so the footers conduct before the pull-down gates fall; nbl's depth window runs from WDE rising until the precharge comes on; T5's precharge-on step is lengthened to 5 ns as the case suggests | nbl: depth_mv, t4_slack_ns ("WDE falls after the footer conducts") | fixed in the circuit; the T4 margin is under 150 ps at 1.98 V (row t4_kick, pending) |
+
+## Review of the first circuit (C1 to C7)
+
+| finding | failing case | fix taken | shown by | status |
+|---|---|---|---|---|
+| C1 SAE waits for a full-swing bitline | ss, 1.4 V, -20 C: split at SAE 1.37 V, read access 5.73 ns, 316.8 uW | SAE = RD & CK & (RWS \| SAE) in one complex gate and a strong pfet_01v8 driver (L 0.18 um, 14 um) off the replica wordline, with a poly-resistor delay for T3's 150 ps at 1.98 V; CKD from a replica register (toggle flip-flop, latch, XOR, a copy of the static predecoder, an RC) in place of the long-channel chain; the StrongARM's input pair 3 um and latch NMOS 2 um; the SR latch's read-edge PMOS pfet_01v8 at L 0.18 um | rows split_at_sae, t3_sense, sa_offset, read_access, active_power (README) | split, T3 and sa_offset met; read_access and active_power: see the README and docs/attempts/ |
+| C2 the assist rescues no write that needs it | fs, 1.4 V, 85 C: a resisting cell charged VNEG for 0.4 to 0.7 ns before the kick | the footer gate is driven from the kick chain itself, one stage before the kick inverter's input (KICK -> KD -> KDB -> FG -> K4 -> KICKB), so FG is below 50% before KICKB starts to fall by construction; the fixed footer lead of T4 is replaced by the project row t4_footer_first (>= 0 ns); a project row write_stress with benches/stress.sp (a stress cell, flip voltage -44 mV at fs, 1.4 V, 85 C) and write_stress_needs_assist | rows t4_kick, t4_footer_first, write_stress, write_stress_needs_assist | footer ordering met; write_stress missed at fs (three attempts: docs/attempts/write_stress.md); not written without the assist where its flip voltage is below 0 V: met |
+| C3 T1 without an address change; no bound on a wrong-row pulse | nbl accessed address 0 only | nbl toggles all four address bits (0 and 15, 5 and 10) with opposite data in the row it leaves; T1 includes the predecoder outputs (PH0-3, A0B, A1B); the peak of every unselected wordline in every cycle is printed (wl_peak_mv) | rows t1_registers, wl_unselected (project row, 50 mV); held_cells must be 16 or the nbl run fails; tests/test_orderings.py (a late predecoder, a wrong-row pulse) | met |
+| C4 the disturb row can pass with no negative bitline | disturb saved only CLK and Q | the deck saves every bitline and the 240 unselected cells; the post fails the run unless every write's driven bitline goes below -100 mV (prints disturb_depth_mv); cells_held counts a cell only when its node held and its read was right; reads alternate with row 0 (the inverse) so Q toggles on each | row disturb | see the README |
+| C5 the post scripts have no tests | - | the orderings moved to benches/orderings.py; tests/test_orderings.py (known slacks, a kick before the footer gives a negative slack, a late predecoder, a wrong-row pulse, the worst access in either order, one flipped bit, a missing edge and a missing net fail), tests/test_march_post.py and tests/test_nbl_post.py (a known dip, a doubled and a reversed supply current, a missing column) on synthetic runs (tests/synth.py) | pytest | met |
+| C6 the worst read nearly absent | 30 of 32 march reads followed a same-data write or a read | march: after the reads of rows 0, 5, 10 and 14 of its last phase the word just read is written back, so the next read follows a write of the opposite data and changes Q (bits_ok still counts 512 bits); nbl: every read follows a write of the opposite data and changes Q | rows march_corners, read_access; nbl read_ok | see the README |
+| C7 the standby split leaves out the bitlines | the leakage bench tied the bitlines to an unreported source | the cell's and the write driver's bitlines have their own sources, reported as leak_cell_bitlines_pa and leak_wdrv_bitlines_pa | benches/leakage.sp; the split below | see the split |
 
 ## Notes for the lock's owner (found here, not changed here)
 
