@@ -206,16 +206,23 @@ crkd RKD VSS 2.3f
 crkdb RKDB VSS 3.1f
 crfg RFG VSS 6.6f
 xrf2 RFG RFGB VDD VSS tim_inv wn=0.42 wp=2.0
-* two more inverters: WDE falls >= 150 ps after the real footer conducts, at ff, 1.98 V, -20 C too
-xrf3 RFGB RF1 VDD VSS tim_inv
-xrf4 RF1 RF2 VDD VSS tim_inv
-xrf5 RF2 FOOT VDD VSS tim_inv
+* then a poly-resistor RC (as in the CKD path) and the inverter: WDE falls >= 150 ps after the real footer
+* conducts at ff, 1.98 V, -20 C too; two more inverters did that but cost 0.25 ns of the low phase at ss,
+* 1.4 V, -20 C (T5)
+xrfr RFGB RFGD VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xmrfc VSS RFGD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf3 RFGD FOOT VDD VSS tim_inv
 xw2 CKDB FOOT WY VDD VSS tim_nand2
 xw3 WR WY WDEB VDD VSS tim_nand2_s
 xw4 WDEB WDE VDD VSS tim_inv wn=1.68 wp=6.0
 * PRE_B = CK | RWLD | WDED; drives 48 precharge gates (about 90 fF with wire): strong final inverter
-* WDED: WDE delayed, so that WDE is below 10% before PRE_B starts to fall (T2 with >= 150 ps)
-xpd WDE WDED VDD VSS tim_dly l=0.35
+* WDED: WDE delayed, so that WDE is below 10% before PRE_B starts to fall (T2 with >= 150 ps): two minimum
+* inverters around a poly-resistor RC, whose delay holds at 1.98 V where the long-channel pair it replaces
+* was slowest against 1.4 V (T5)
+xpd1 WDE WDEN VDD VSS tim_inv
+xpdr WDEN WDENR VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xmpdc VSS WDENR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpd2 WDENR WDED VDD VSS tim_inv
 xp1 CK RWLD WDED PREN VDD VSS tim_nor3_s wn=0.84 wp=3.36
 xp2 PREN PRE_B VDD VSS tim_inv wn=3.0 wp=6.0
 * SAE = RD & CK & (RWS | SAE): the replica wordline's 50% through two inverters, a complex gate and an inverter gives
