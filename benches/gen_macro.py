@@ -93,7 +93,9 @@ def harness(title, ops, stop, saves, ics=(), extra=(), control=()):
     lines += list(ics)
     lines += [".option klu method=gear", f".tran 100p {stop * 1e9:.5g}n 0 0.2n", ".save " + " ".join(saves)]
     # rusage prints the run's CPU time and timepoints to its log (docs/ci-budget.md)
-    lines += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=7", "run"]
+    # numdgt 12: with 7 digits two timepoints under 1 ps apart late in a 1.4 us run print as one time,
+    # which the post scripts refuse (failures, item 26)
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "run"]
     lines += list(control)
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -225,7 +227,7 @@ def nbl():
     saves += [f"v(wl{r})" for r in range(16)] + [f"v(xcol.xc{r}.q)" for r in range(16)]
     saves += [f"v(xcol.xc{r}.qb)" for r in (0, 5, 10, 15)]
     lines += [".option klu method=gear", f".tran 20p {stop * 1e9:.4f}n 0 0.2n", ".save " + " ".join(saves),
-              ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=7", "run",
+              ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "run",
               "wrdata nbl.txt " + " ".join(saves), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

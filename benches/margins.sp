@@ -1,9 +1,9 @@
 * margins: read and write margins of one sram_cell under mismatch (one deck = one sample)
 * One instance, xcell, serves every analysis of the run, so all figures see the same mismatch draw:
 *  1. butterfly (read condition: WL, BL, BLB at VDD): Q forced, QB read; then QB forced, Q read;
-*  2. flip point: WL high, BLB at VDD, cell holding Q = 1, BL brought down from VDD to the flip, by
-*     bisection: under ngspice's HSPICE compatibility (set for sky130) every point of a .dc sweep is a cold
-*     operating point, so the 14 points of a bisection (bracket 0.5 mV at 1.4 V) cost what 14 sweep steps of 0.14 V would;
+*  2. flip point: WL high, BLB at VDD, cell holding Q = 1, BL ramped slowly down from VDD to the flip (a
+*     transient: under ngspice's HSPICE compatibility every .dc point is a cold operating point, which can
+*     land on the metastable point);
 *  3. write transient with the assist: xcell on its column (15 unselected cells, wire, precharge, write
 *     driver, sense-amplifier gate), WL and the controls from kit cells; DIN = 0 writes Q = 0, KICK fires;
 *  4. the same write without the assist: KICK never fires, the footer stays on.
@@ -132,47 +132,18 @@ alter rfqb 1
 dc vfqb $&vfrom $&vto $&vstep
 wrdata margins_vtc_q v(fqb) v(xcell.q)
 alter rfqb 1e15
-* 2. flip point: bisection on the BL level between VDD (cell holds) and -0.4 VDD (cell written). Each
-*    point is an operating point started from the stored state Q = 1 (nodeset); the cell has flipped
-*    where that state no longer exists. The post script reads every point tried (bl, q, qb).
-*    (The loop's vectors live in the constants plot, which every op plot can see.)
-setplot const
-let nflip = 14
-let fl_bl = vector(nflip)
-let fl_q = vector(nflip)
-let fl_qb = vector(nflip)
-let hi = vddc
-let lo = -0.4*vddc
-let k = 0
-while k < nflip
-  if k = 0
-    let vtry = hi
-  else
-    if k = 1
-      let vtry = lo
-    else
-      let vtry = (lo + hi)/2
-    end
-  end
-  alter vfbl dc = $&vtry
-  op
-  let fl_bl[k] = vtry
-  let fl_q[k] = v(xcell.q)
-  let fl_qb[k] = v(xcell.qb)
-  if k > 1
-    if v(xcell.q) > v(xcell.qb)
-      let hi = vtry
-    else
-      let lo = vtry
-    end
-  end
-  let k = k + 1
-end
-setplot new
-let bl = const.fl_bl
-let q = const.fl_q
-let qb = const.fl_qb
-setscale bl
+* 2. flip point: BL ramped slowly from VDD to -0.4 VDD in 100 ns (after 1 ns at VDD), WL high, BLB at VDD,
+*    the cell starting from the stored state Q = 1; the post script takes the BL level where Q and QB cross.
+*    A ramp, not operating points: a cold operating point could land on the metastable point (Q = QB) even
+*    at BL = VDD (seen at ff, 1.4 V, one mismatch sample; and at ss, 85 C nominal), or on the held state
+*    after it had ceased to exist. At 20 mV/ns the ramp lags the static flip by about the cell's regeneration
+*    time (~0.1 ns), 2 mV (conservative); steps of at most 0.5 ns keep the run's cost near the bisection's.
+let vlow = -0.4*vddc
+alter vfbl pwl = [ 0 $&vddc 1n $&vddc 101n $&vlow ]
+tran 0.5n 101n 0 0.5n
+let bl = v(fbl)
+let q = v(xcell.q)
+let qb = v(xcell.qb)
 wrdata margins_flip bl q qb
 * 3. write with the assist: xcell on its column again
 alter rfbl 1e15

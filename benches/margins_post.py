@@ -81,12 +81,12 @@ def main():
     a = read_columns(os.path.join(folder, "margins_vtc_qb"), ["v(fq)", "v(xcell.qb)"])
     b = read_columns(os.path.join(folder, "margins_vtc_q"), ["v(fqb)", "v(xcell.q)"])
     flip = read_columns(os.path.join(folder, "margins_flip"), ["bl", "q", "qb"])
-    vdd = float(flip["bl"][0])  # the bisection's first point is BL at VDD
+    vdd = float(flip["bl"][0])  # the ramp starts with BL at VDD
     told = os.environ.get("SIGNOFF_VDD")
     if told and abs(float(told) - vdd) > 1e-3:
         raise ValueError(f"the flip record starts at {vdd} V, not at the corner's VDD {told} V")
     butterfly = butterfly_rsnm(a["v(fq)"], a["v(xcell.qb)"], b["v(fqb)"], b["v(xcell.q)"])
-    order = np.argsort(-flip["bl"], kind="stable")  # the points tried, as a sweep from VDD down
+    order = np.argsort(-flip["bl"], kind="stable")  # the ramp, as a sweep from VDD down
     v_flip = flip_point(flip["bl"][order], flip["q"][order], flip["qb"][order])
     assist = write_figures(os.path.join(folder, "margins_tran_assist"), vdd, True)
     plain = write_figures(os.path.join(folder, "margins_tran_noassist"), vdd, False)

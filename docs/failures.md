@@ -90,3 +90,6 @@ What failed on the way, its cause and its fix; one short note each, newest last.
 25. **Half of the boost MIM is below the kit's MIM minimum**, and once the column is simulated from its layout
    a schematic-only fault no longer reaches the simulation: the planted fault boost_half was replaced by
    reservoir_on_kick (layout and schematic alike).
+26. **A march at sf, 1.4 V, -20 C gave no figures: "time does not increase"** (clean-clone CI run): the decks
+   wrote their tables with 7 significant digits, so two timepoints less than 1 ps apart near 1.1 us printed
+   as the same time, which the post scripts refuse. Fix: the decks write 12 digits (benches/gen_macro.py).
