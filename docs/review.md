@@ -20,21 +20,29 @@ README.
 | R7 the CI budget did not close | per-bench CPU times measured in one whole run | docs/ci-budget.md | see there |
 | R8 the standby split did not add up | leakage of each block alone from one run (benches/leakage.sp, ff, 85 C, 1.98 V); the periphery's pfet_01v8 (decoder: predecoder NAND3 and row NAND2 pull-ups; timing: the NAND pull-ups on the wordline and SAE paths, the replica's copies, the RWL inverter) all sit in gates whose output is high in standby, so they are on and leak nothing; the pfet_01v8 that were off in standby leaked 0.38 and 0.74 uA (failures, item 12) and are wide hvt PMOS now | table below; standby.na_per_bit | fixed |
 
-### Standby split (R8)
+### Standby split (R8, C7)
 
 From one run of benches/leakage.sp: `signoff sim signoff/sram16x16.toml leakage --corner ff` (ff, 1.98 V,
-85 C, schematic), each block alone on its own supply, averaged over the last 50 ns of 100 ns.
+85 C), each block's schematic alone on its own supply, averaged over the last 50 ns of 100 ns. Since C7 the
+cell's and the write driver's bitlines sit on sources of their own, so the current that the bitlines draw
+(through the precharge, in the macro) is a line of the split.
 
 | block | one instance (pA) | instances | in the macro (nA) |
 |---|---|---|---|
 | sram_cell (one, holding 1) | 62.19 | 256 | 15.92 |
-| sram_precharge (one column, on) | 6.093e-05 | 16 | 0.00 |
-| sram_wdrv (one column, idle) | 615.8 | 16 | 9.85 |
-| sram_sa (one column, reset) | 185 | 16 | 2.96 |
-| sram_decoder | 1283 | 1 | 1.28 |
-| sram_timing | 1313 | 1 | 1.31 |
-| sram_ctrl (22 flip-flops and gates, kit cells) | 8177 | 1 | 8.18 |
-| sum | | | 39.5 (0.154 nA a bit; the standby bench's whole macro: see standby.na_per_bit) |
+| its bitlines (the pass gates' leakage) | 17.48 | 256 | 4.48 |
+| sram_precharge (one column, on) | 6.0e-05 | 16 | 0.00 |
+| sram_wdrv (one column, idle) | 684.1 | 16 | 10.95 |
+| its bitlines (the off pull-downs and footer) | 740.4 | 16 | 11.85 |
+| sram_sa (one column, reset; the SR latch's pfet_01v8 at L 0.18 um) | 2782.9 | 16 | 44.53 |
+| sram_decoder | 1283.4 | 1 | 1.28 |
+| sram_timing (with the SAE driver's pfet_01v8 at L 0.18 um) | 4821.5 | 1 | 4.82 |
+| sram_ctrl (22 flip-flops and gates, kit cells) | 8177.3 | 1 | 8.18 |
+| sum | | | 102.0 (0.398 nA a bit) |
+
+The standby bench, on the whole macro with 16 extracted columns, gives 0.398 nA a bit (standby.na_per_bit in
+the clean-clone CI run, ff, 1.98 V, 85 C): the split adds up to the whole within its rounding. The split
+before C7 (39.5 nA against the macro's 55.3 nA) lacked the two bitline lines.
 
 ## Second review (issue 4)
 
@@ -47,13 +55,13 @@ From one run of benches/leakage.sp: `signoff sim signoff/sram16x16.toml leakage 
 
 | finding | failing case | fix taken | shown by | status |
 |---|---|---|---|---|
-| C1 SAE waits for a full-swing bitline | ss, 1.4 V, -20 C: split at SAE 1.37 V, read access 5.73 ns, 316.8 uW | SAE = RD & CK & (RWS \| SAE) in one complex gate and a strong pfet_01v8 driver (L 0.18 um, 14 um) off the replica wordline, with a poly-resistor delay for T3's 150 ps at 1.98 V; CKD from a replica register (toggle flip-flop, latch, XOR, a copy of the static predecoder, an RC) in place of the long-channel chain; the StrongARM's input pair 3 um and latch NMOS 2 um; the SR latch's read-edge PMOS pfet_01v8 at L 0.18 um | rows split_at_sae, t3_sense, sa_offset, read_access, active_power (README) | split, T3 and sa_offset met; read_access and active_power: see the README and docs/attempts/ |
+| C1 SAE waits for a full-swing bitline | ss, 1.4 V, -20 C: split at SAE 1.37 V, read access 5.73 ns, 316.8 uW | SAE = RD & CK & (RWS \| SAE) in one complex gate and a strong pfet_01v8 driver (L 0.18 um, 14 um) off the replica wordline, with a poly-resistor delay for T3's 150 ps at 1.98 V; CKD from a replica register (toggle flip-flop, latch, XOR, a copy of the static predecoder, an RC) in place of the long-channel chain; the StrongARM's input pair 3 um and latch NMOS 2 um; the SR latch's read-edge PMOS pfet_01v8 at L 0.18 um | rows split_at_sae, t3_sense, sa_offset, read_access, active_power (README) | split (705 mV least), T3 (0.156 ns) and sa_offset (25.9 mV) met; read_access 5.83 ns and active_power 489.8 uW missed (pending; docs/attempts/) |
 | C2 the assist rescues no write that needs it | fs, 1.4 V, 85 C: a resisting cell charged VNEG for 0.4 to 0.7 ns before the kick | the footer gate is driven from the kick chain itself, one stage before the kick inverter's input (KICK -> KD -> KDB -> FG -> K4 -> KICKB), so FG is below 50% before KICKB starts to fall by construction; the fixed footer lead of T4 is replaced by the project row t4_footer_first (>= 0 ns); a project row write_stress with benches/stress.sp (a stress cell, flip voltage -44 mV at fs, 1.4 V, 85 C) and write_stress_needs_assist | rows t4_kick, t4_footer_first, write_stress, write_stress_needs_assist | footer ordering met; write_stress missed at fs (three attempts: docs/attempts/write_stress.md); not written without the assist where its flip voltage is below 0 V: met |
 | C3 T1 without an address change; no bound on a wrong-row pulse | nbl accessed address 0 only | nbl toggles all four address bits (0 and 15, 5 and 10) with opposite data in the row it leaves; T1 includes the predecoder outputs (PH0-3, A0B, A1B); the peak of every unselected wordline in every cycle is printed (wl_peak_mv) | rows t1_registers, wl_unselected (project row, 50 mV); held_cells must be 16 or the nbl run fails; tests/test_orderings.py (a late predecoder, a wrong-row pulse) | met |
-| C4 the disturb row can pass with no negative bitline | disturb saved only CLK and Q | the deck saves every bitline and the 240 unselected cells; the post fails the run unless every write's driven bitline goes below -100 mV (prints disturb_depth_mv); cells_held counts a cell only when its node held and its read was right; reads alternate with row 0 (the inverse) so Q toggles on each | row disturb | see the README |
+| C4 the disturb row can pass with no negative bitline | disturb saved only CLK and Q | the deck saves every bitline and the 240 unselected cells; the post fails the run unless every write's driven bitline goes below -100 mV (prints disturb_depth_mv); cells_held counts a cell only when its node held and its read was right; reads alternate with row 0 (the inverse) so Q toggles on each | row disturb | met: 240 cells held, every write's driven bitline at -181 mV or deeper, ff, 1.98 V, 85 C |
 | C5 the post scripts have no tests | - | the orderings moved to benches/orderings.py; tests/test_orderings.py (known slacks, a kick before the footer gives a negative slack, a late predecoder, a wrong-row pulse, the worst access in either order, one flipped bit, a missing edge and a missing net fail), tests/test_march_post.py and tests/test_nbl_post.py (a known dip, a doubled and a reversed supply current, a missing column) on synthetic runs (tests/synth.py) | pytest | met |
-| C6 the worst read nearly absent | 30 of 32 march reads followed a same-data write or a read | march: after the reads of rows 0, 5, 10 and 14 of its last phase the word just read is written back, so the next read follows a write of the opposite data and changes Q (bits_ok still counts 512 bits); nbl: every read follows a write of the opposite data and changes Q | rows march_corners, read_access; nbl read_ok | see the README |
-| C7 the standby split leaves out the bitlines | the leakage bench tied the bitlines to an unreported source | the cell's and the write driver's bitlines have their own sources, reported as leak_cell_bitlines_pa and leak_wdrv_bitlines_pa | benches/leakage.sp; the split below | see the split |
+| C6 the worst read nearly absent | 30 of 32 march reads followed a same-data write or a read | march: after the reads of rows 0, 5, 10 and 14 of its last phase the word just read is written back, so the next read follows a write of the opposite data and changes Q (bits_ok still counts 512 bits); nbl: every read follows a write of the opposite data and changes Q | rows march_corners, read_access; nbl read_ok | met: 512 bits at every corner; every nbl read right |
+| C7 the standby split leaves out the bitlines | the leakage bench tied the bitlines to an unreported source | the cell's and the write driver's bitlines have their own sources, reported as leak_cell_bitlines_pa and leak_wdrv_bitlines_pa | benches/leakage.sp; the split below | met: the split adds to 0.398 nA a bit, as the whole macro does |
 
 ## Notes for the lock's owner (found here, not changed here)
 
