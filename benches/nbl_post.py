@@ -8,8 +8,9 @@ For every write that flips the cell: depth_flip_mv, the driven bitline when the 
 For the read: split_sae_mv, the bitline split when SAE passes 50%, and read_ok (1 when Q reads the cell).
 Then held_cells: the 16 cells of the column that hold at the end what the writes left (rows never written keep
 their .ic), so a wordline opened on the old row by a late address is seen, and the worst margin of
-each ordering T1 to T5 of the architecture in ns (t1_slack_ns ... t5_slack_ns, from march_post.analyse;
-each ordering asks for >= 0.15 ns), timed here on fine timepoints with the real registers.
+each ordering T1 to T5 of the architecture in ns (t1_slack_ns ... t5_slack_ns, from orderings.analyse; each
+asks for >= 0.15 ns), the footer's lead on the kick edge (footer_lead_ns) and the highest unselected wordline
+(wl_peak_mv), timed here on fine timepoints with the real registers. A wrong read or a lost cell fails the run.
 Any missing file, column or edge fails. Usage: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR, $SIGNOFF_VDD.
 """
 

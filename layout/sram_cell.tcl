@@ -35,58 +35,8 @@ set TRACKS {VSS 0.00 0.40 BL 1.50 1.80 VDD 3.80 4.20 BLB 6.20 6.50 VSS 7.60 8.00
 set VBL    1.52   ;# left edge of the 0.26 via1 area on the BL track (BLB: mirrored)
 set VVSS   0.07   ;# the same on the left VSS track, 0.07 (half the met1 spacing) from the edge
 
-# ---- helpers -----------------------------------------------------------------------------------
-proc u {x} { return [expr {round($x * 200)}] }   ;# um -> internal units (5 nm)
-proc mx {x} { return [expr {2 * $::XM - $x}] }   ;# mirror about the centre line
-
-# paint one rectangle (um)
-proc rect {layer x1 y1 x2 y2} {
-    box [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-# paint a rectangle and its mirror image about XM (the cell's symmetry)
-proc mrect {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [mx $x2] $y1 [mx $x1] $y2
-}
-
-# place a kit device so that the centre of its diffusion is at (cx, cy); the generated cell is first
-# made at a free spot, its diffusion read back, then moved
-proc dev {name type diff cx cy args} {
-    box -40000 -40000 -40000 -40000
-    magic::gencell sky130::$type $name nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 {*}$args
-    select cell $name
-    lassign [box values] bx1 by1
-    box values -60000 -60000 -20000 -20000
-    select clear
-    select area $diff
-    lassign [select bbox] dx1 dy1 dx2 dy2
-    select clear
-    select cell $name
-    move to [expr {$bx1 + [u $cx] - ($dx1 + $dx2) / 2}] [expr {$by1 + [u $cy] - ($dy1 + $dy2) / 2}]
-    select clear
-}
-# li1 columns of a device's source/drain contacts (diffusion centre cx): left and right
-proc colL {cx} { return [list [expr {$cx - 0.305}] [expr {$cx - 0.135}]] }
-proc colR {cx} { return [list [expr {$cx + 0.135}] [expr {$cx + 0.305}]] }
-
-# li1 -> met1 contact, 0.17 square, with its met1 (0.03 / 0.06 enclosure)
-proc mcon {x1 y1} {
-    rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x1 + 0.23}] [expr {$y1 + 0.20}]
-    rect mcon $x1 $y1 [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
-}
-# met1 -> met2 via: a 0.26 square via1 area (one 0.15 cut) with met1 reaching 0.03 further in y
-# (0.085 end enclosure, via.5a); met2 is the track itself
-proc via1 {x1 y1} {
-    rect metal1 $x1 [expr {$y1 - 0.03}] [expr {$x1 + 0.26}] [expr {$y1 + 0.29}]
-    rect via1 $x1 $y1 [expr {$x1 + 0.26}] [expr {$y1 + 0.26}]
-}
-# poly contact at (cx, cy): 0.17 licon, poly pad 0.33 square, li1 pad 0.33 x 0.17
-proc pcon {cx cy} {
-    rect poly [expr {$cx - 0.165}] [expr {$cy - 0.165}] [expr {$cx + 0.165}] [expr {$cy + 0.165}]
-    rect li   [expr {$cx - 0.165}] [expr {$cy - 0.085}] [expr {$cx + 0.165}] [expr {$cy + 0.085}]
-    rect polycont [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
-}
+# ---- helpers: layout/draw.tcl ---------------------------------------------------------------------
+source layout/draw.tcl
 
 # ---- drawing -----------------------------------------------------------------------------------
 units internal
@@ -187,20 +137,11 @@ mrect li $a $yt $b $YB
 property MASKHINTS_HVTP "[u [lindex $NW 0]] 0 [u [lindex $NW 1]] [u $H]"
 
 # ports: WL at the left edge on met1; supplies and bitlines on their met2 tracks
-proc port_label {name layer x y} {
-    box [u $x] [u $y] [u $x] [u $y]
-    label $name c $layer
-    port make
-}
 port_label WL metal1 0.10 [expr {$ywl + 0.085}]
 foreach {net x1 x2} $TRACKS { port_label $net metal2 [expr {($x1 + $x2) / 2}] [expr {$H - 0.10}] }
 
 # internal nets: plain labels (no port) on li1 of the storage rows, so that the names survive extraction
 # and benches can probe q and qb; mirrored, each on its li1 row between pass gate and pull-up (no metal above)
-proc net_label {name layer x y} {
-    box [u $x] [u $y] [u $x] [u $y]
-    label $name c $layer
-}
 set xql [expr {floor(($XPG + $XPU) * 100) / 200.0}]   ;# midway, on the 5 nm grid
 set yql [expr {($YQ1 + $YQ2) / 2}]
 net_label Q  li $xql      $yql

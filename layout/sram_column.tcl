@@ -4,7 +4,7 @@
 # Reads build/layout/{sram_sa,sram_wdrv,sram_cell,sram_precharge}.mag; writes build/layout/sram_column.mag
 # and build/layout/sram_column.gds.
 #
-# Floorplan (layout/floorplan in each block script): every block is 8.00 um wide and carries the same five
+# Floorplan (the same in every block script): every block is 8.00 um wide and carries the same five
 # vertical met2 tracks (VSS, BL, VDD, BLB, VSS), so the blocks join by abutment, bottom to top:
 #   sense amplifier (xsa), write driver (xwd), 16 cells (xc0 next to the driver ... xc15), precharge (xpre).
 # Odd rows are the cell flipped in y, so each pair shares the rail at its common edge (architecture,

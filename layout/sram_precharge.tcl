@@ -35,47 +35,8 @@ set YG  [expr {$YB + $WEQ + ([lindex $PAD 0] + [lindex $PAD 1]) / 2}]   ;# centr
 set YT  [expr {$YA + $WPRE + 0.27}]             ;# ntap bottom (diffusion spacing 0.27)
 set H   [expr {$YT + [lindex $TAP 0] + $EDGE}]  ;# block height
 
-# ---- helpers (as in sram_cell.tcl) ---------------------------------------------------------------
-proc u {x} { return [expr {round($x * 200)}] }
-proc mx {x} { return [expr {2 * $::XM - $x}] }
-proc rect {layer x1 y1 x2 y2} {
-    box [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-proc mrect {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [mx $x2] $y1 [mx $x1] $y2
-}
-# place a kit device with the centre of its diffusion at (cx, cy): made at a free spot, read back, moved
-proc dev {name type diff cx cy args} {
-    box -40000 -40000 -40000 -40000
-    magic::gencell sky130::$type $name nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 {*}$args
-    select cell $name
-    lassign [box values] bx1 by1
-    box values -60000 -60000 -20000 -20000
-    select clear
-    select area $diff
-    lassign [select bbox] dx1 dy1 dx2 dy2
-    select clear
-    select cell $name
-    move to [expr {$bx1 + [u $cx] - ($dx1 + $dx2) / 2}] [expr {$by1 + [u $cy] - ($dy1 + $dy2) / 2}]
-    select clear
-}
-proc colL {cx} { return [list [expr {$cx - 0.305}] [expr {$cx - 0.135}]] }
-proc colR {cx} { return [list [expr {$cx + 0.135}] [expr {$cx + 0.305}]] }
-proc mcon {x1 y1} {
-    rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x1 + 0.23}] [expr {$y1 + 0.20}]
-    rect mcon $x1 $y1 [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
-}
-proc via1 {x1 y1} {
-    rect metal1 $x1 [expr {$y1 - 0.03}] [expr {$x1 + 0.26}] [expr {$y1 + 0.29}]
-    rect via1 $x1 $y1 [expr {$x1 + 0.26}] [expr {$y1 + 0.26}]
-}
-proc port_label {name layer x y} {
-    box [u $x] [u $y] [u $x] [u $y]
-    label $name c $layer
-    port make
-}
+# ---- helpers: layout/draw.tcl ---------------------------------------------------------------------
+source layout/draw.tcl
 
 # ---- drawing -----------------------------------------------------------------------------------
 units internal
