@@ -49,7 +49,7 @@ Magic DRC, netgen LVS, extraction, and its row column_nbl_depth on the extractio
 
 (docs/plots/column_layout.py draws it from build/layout/sram_column.gds.)
 
-Area (signoff's sram_column.area_um2): 693.2 um2, 8.00 x 86.65 um. The macro's area is estimated, not drawn:
+Area (signoff's sram_column.area_um2, clean-clone CI run): 693.2 um2, 8.00 x 86.65 um (drawn). The macro's area is estimated, not drawn:
 16 columns 11,090 um2, the decoder beside them (16 rows at the 2.245 um cell pitch, about 15 um wide, and the
 predecoders) about 750 um2, the timing block about 400 um2 and the logic (25 kit cells, 460 um2 of cell area
 in Yosys's report) about 600 um2 placed: about 12,900 um2 (0.013 mm2) before routing between the blocks.

@@ -93,3 +93,22 @@ What failed on the way, its cause and its fix; one short note each, newest last.
 26. **A march at sf, 1.4 V, -20 C gave no figures: "time does not increase"** (clean-clone CI run): the decks
    wrote their tables with 7 significant digits, so two timepoints less than 1 ps apart near 1.1 us printed
    as the same time, which the post scripts refuse. Fix: the decks write 12 digits (benches/gen_macro.py).
+27. **T4 missed on the extracted column (0.10 ns at ff, 1.98 V, -20 C)**: WDE fell too soon after the drawn
+   footer gate conducted, because the replica of the footer gate in sram_timing had no wire on its nodes while
+   the drawn FG runs a 6.6 fF lane to the footer. Fix: the replica carries the extraction's wire loads (KD
+   2.3 fF, KDB 3.1 fF, FG 6.6 fF).
+28. **T5 then missed (-0.10 ns at ss, 1.4 V, -20 C)**: the later WDE, two inverters of margin after the footer
+   detector and the long-channel WDED pushed the precharge past 5 ns after CLK fell. Fix: the footer
+   detector's margin and WDED are poly-resistor RC delays, which hold at 1.98 V without costing four times
+   as much at 1.4 V (T5 0.223 ns, T4 0.162 ns, T2 0.177 ns).
+29. **The sense offset rose to 41.3 mV (sf, 1.4 V) when the StrongARM's tail was widened to 3 um** for speed:
+   the pair integrates the split for less time before the latch decides. Fix: the tail back to 1.5 um
+   (25.9 mV at worst).
+30. **The standby bench failed with ".ic syntax error" on the extracted columns**: signoff renames probes of
+   a drawn cell's inner nets only where that cell is instantiated in the deck, not inside sram16x16, so
+   v(xdut.xcol0.xc0.q) named no net. Fix: the macro decks name those nets as the flat extraction does
+   (xc0_q; gen_macro.inner), and read_columns accepts either name.
+31. **The margins bench gave no figures for one mismatch sample (ff, 1.4 V) in the clean-clone CI run**: its
+   flip search by operating points found Q = QB at its first point (bitline at VDD), a cold operating point
+   that converged to the metastable solution (the same fault as item 21, and at ss, 85 C in the crossings).
+   Fix: the flip point comes from a 100 ns bitline ramp started from the stored state (benches/margins.sp).
