@@ -13,7 +13,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: setup ctrl decks layout march test pytest signoff crossings logic logic-gates clean
+.PHONY: setup ctrl decks layout march test pytest signoff crossings input-timing plots logic logic-gates clean
 
 # Python environment of the project: numpy and scipy (model, post scripts), pytest (tests).
 setup: $(VENV)/.done
@@ -73,6 +73,29 @@ signoff: setup ctrl layout
 # crossings/crossings.toml; docs/crossings.md records the figures of build/crossings.txt.
 crossings: setup ctrl layout
 	signoff sim crossings/crossings.toml nbl column margins saoffset stress --out build/crossings 2>&1 | tee build/crossings.txt
+
+# Setup and hold at the pins (design review R6), once and outside CI: the inputs bench at the two crossings
+# where they are worst (ff, 1.98 V, -20 C: hold; ss, 1.4 V, 85 C: setup); docs/datasheet.md records them.
+input-timing: setup ctrl
+	@rm -f build/input_timing_*.txt
+	signoff sim $(CONFIG) inputs --corner ff --at vdd=1.98 --at temp=-20 --out build/inputs_ff > build/input_timing_ff.txt 2>&1 & \
+	signoff sim $(CONFIG) inputs --corner ss --at vdd=1.4 --at temp=85 --out build/inputs_ss > build/input_timing_ss.txt 2>&1 & \
+	wait
+	@cat build/input_timing_ff.txt build/input_timing_ss.txt
+	@grep -q "setup_ns=" build/input_timing_ff.txt && grep -q "setup_ns=" build/input_timing_ss.txt || { echo "input-timing: no figures"; exit 1; }
+
+# The datasheet's plots (docs/plots/*.png), outside CI, each from data that a bench wrote here: the butterfly
+# at the corner of the least read margin, one assisted write of the nbl bench, and the column's layout.
+# matplotlib draws them; it is installed only for this target.
+PLOTS := build/plots
+plots: setup ctrl layout
+	$(VENV)/bin/pip install -q matplotlib
+	@mkdir -p $(PLOTS)
+	signoff sim $(CONFIG) margins --corner sf --at vdd=1.4 --samples 0 --out $(PLOTS)/margins_sf | tail -2
+	signoff sim $(CONFIG) nbl --corner fs --at vdd=1.4 --at temp=85 --out $(PLOTS)/nbl_fs | tail -1
+	python3 docs/plots/butterfly.py docs/plots/butterfly.png "sram_cell, sf, 1.4 V, 85 C (schematic)" $(PLOTS)/margins_sf/spec/margins/sf_vdd_1.4
+	python3 docs/plots/nbl_write.py docs/plots/nbl_write.png "write of 0 into row 0 with the assist: fs, 1.4 V, 85 C (nbl bench, extracted column)" $(PLOTS)/nbl_fs/spec/nbl/fs_temp_85.0_vdd_1.4
+	$(PYTHON_EXE) docs/plots/column_layout.py
 
 # The logic benches (Icarus): the self-checking bench and the reset test.
 logic:

@@ -1,0 +1,179 @@
+"""Post script of the input-timing bench (benches/input_timing.sp, typed out by benches/gen_macro.py).
+
+The deck ran one transient for each offset of TIMING_OFFSETS_PS: every input changes at that offset from
+its cycle's CLK edge, through the words of TIMING_WORDS. For each edge and each input that changes there,
+this script times the change at the pin (the input buffer's output crossing VDD/2, less CLK's crossing) and
+classifies what the register behind it took:
+    new   its output holds the word applied at this edge, 9 ns after the edge, and, when that edge starts an
+          access, no wordline but the addressed one rose above 50 mV in the cycle (design review R6: no
+          unaddressed word may change; 50 mV is the decoder's budget and the row wl_unselected);
+    old   the same with the previous word (the change came after the register had closed);
+    bad   anything else (a level between 10% and 90% of VDD, or, for the address and control pins, another
+          wordline rose).
+Setup at a pin is the least lead before the edge from which every earlier change was taken as new; hold is
+the least delay after the edge from which every later change was left out (old). Both are on the sweep's
+25 ps grid, rounded towards the safe side; a negative hold means the input may change that long before the
+edge. Prints setup_ns and hold_ns (worst over every pin), then setup_<group>_ns and hold_<group>_ns for the
+groups a, d, we, me. Exits non-zero, printing no figure, when a table is missing or garbled, or when the
+sweep does not reach a clean 'new' before the edge and a clean 'old' after it for every pin.
+Run: SIGNOFF_DIR=<run folder> SIGNOFF_VDD=<supply> python3 benches/input_timing_post.py
+"""
+
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
+sys.path.insert(0, HERE)
+from gen_macro import PERIOD, TIMING_OFFSETS_PS, TIMING_WORDS, rise  # noqa: E402
+from model.measure import read_columns  # noqa: E402
+from model.waves import first_crossing, value_at  # noqa: E402
+
+WL_LIMIT = 0.050      # V: an unselected wordline's highest allowed level
+SAMPLE_AFTER = 9e-9   # s after the edge at which the registers' outputs are read
+
+
+def pin_levels(word):
+    """Pin name -> level (0/1) of one word (me, we, address, data)."""
+    me, we, address, data = word
+    levels = {"me": me, "we": we}
+    levels.update({f"a{b}": (address >> b) & 1 for b in range(4)})
+    levels.update({f"d{b}": (data >> b) & 1 for b in range(16)})
+    return levels
+
+
+def register_levels(word):
+    """Register output name -> level that the word should leave in it."""
+    me, we, address, data = word
+    levels = {"rd": int(me and not we), "wr": int(me and we)}
+    levels.update({f"a_q{b}": (address >> b) & 1 for b in range(4)})
+    levels.update({f"d_q{b}": (data >> b) & 1 for b in range(16)})
+    return levels
+
+
+# which register outputs each input feeds
+FEEDS = {"me": ("rd", "wr"), "we": ("rd", "wr")}
+FEEDS.update({f"a{b}": (f"a_q{b}",) for b in range(4)})
+FEEDS.update({f"d{b}": (f"d_q{b}",) for b in range(16)})
+
+
+def group_of(pin):
+    return pin if pin in ("me", "we") else pin[0]
+
+
+def logic_level(voltage, vdd):
+    """1 above 90% of VDD, 0 below 10%, None between."""
+    if voltage >= 0.9 * vdd:
+        return 1
+    if voltage <= 0.1 * vdd:
+        return 0
+    return None
+
+
+def classify_edge(wave, cycle, vdd):
+    """For the edge of this cycle: {pin: (offset at the pin in s, 'new' | 'old' | 'bad')} for each pin that
+    changes there. wave: the columns of one transient (time, v(clk), the pins, the registers, v(wl0..15))."""
+    time = wave["time"]
+    edge = first_crossing(time, wave["v(clk)"], vdd / 2, +1, rise(cycle) - 1e-9, rise(cycle) + 1e-9, "CLK")
+    if edge is None:
+        raise ValueError(f"CLK does not rise near {rise(cycle):.3g} s")
+    new_word, old_word = TIMING_WORDS[cycle], TIMING_WORDS[cycle - 1]
+    new_pins, old_pins = pin_levels(new_word), pin_levels(old_word)
+    new_regs, old_regs = register_levels(new_word), register_levels(old_word)
+    sample = edge + SAMPLE_AFTER
+    held = {name: logic_level(value_at(time, wave[f"v({name})"], sample, name), vdd) for name in new_regs}
+    # the access this edge starts, as the registers took it: only its wordline may rise
+    if held["rd"] is None or held["wr"] is None or None in (held[f"a_q{b}"] for b in range(4)):
+        access_clean = False
+    else:
+        addressed = sum(held[f"a_q{b}"] << b for b in range(4)) if (held["rd"] or held["wr"]) else None
+        window = (time >= edge) & (time <= edge + PERIOD - 0.5e-9)
+        access_clean = all(np.max(wave[f"v(wl{r})"][window]) <= WL_LIMIT for r in range(16) if r != addressed)
+    result = {}
+    for pin in new_pins:
+        if new_pins[pin] == old_pins[pin]:
+            continue
+        crossing = first_crossing(time, wave[f"v({pin})"], vdd / 2, +1 if new_pins[pin] else -1,
+                                  edge - 1e-9, edge + 1e-9, pin)
+        if crossing is None:
+            raise ValueError(f"{pin} does not change within 1 ns of the edge at {edge:.4g} s")
+        outputs = [o for o in FEEDS[pin] if new_regs[o] != old_regs[o]]
+        if not outputs:      # e.g. WE with ME low: the change reaches no register output, so it says nothing
+            continue
+        if group_of(pin) != "d" and not access_clean:
+            verdict = "bad"   # the address and the controls decide which wordline rises
+        elif all(held[o] == new_regs[o] for o in outputs):
+            verdict = "new"
+        elif all(held[o] == old_regs[o] for o in outputs):
+            verdict = "old"
+        else:
+            verdict = "bad"
+        result[pin] = (crossing - edge, verdict)
+    return result
+
+
+def setup_hold(points, label="pin"):
+    """points: (offset in s, verdict) of one pin at one edge, over the sweep, in any order.
+    Returns (setup, hold) in s: setup = -(the latest offset up to which every change was taken as new),
+    hold = the earliest offset from which every change was left out as old. Raises ValueError when the
+    earliest offset is not 'new' or the latest not 'old' (the sweep does not bracket the window)."""
+    if len(points) < 2:
+        raise ValueError(f"{label}: fewer than two offsets")
+    points = sorted(points)
+    verdicts = [v for _, v in points]
+    if verdicts[0] != "new" or verdicts[-1] != "old":
+        raise ValueError(f"{label}: the sweep does not bracket the window (first {verdicts[0]}, last {verdicts[-1]})")
+    last_new = 0
+    while last_new + 1 < len(points) and verdicts[last_new + 1] == "new":
+        last_new += 1
+    first_old = len(points) - 1
+    while first_old - 1 >= 0 and verdicts[first_old - 1] == "old":
+        first_old -= 1
+    return -points[last_new][0], points[first_old][0]
+
+
+def offset_of(tag):
+    """Offset in ps from a table's tag: m100 -> -100, p25 -> 25."""
+    if len(tag) < 2 or tag[0] not in "mp" or not tag[1:].isdigit():
+        raise ValueError(f"bad offset tag {tag!r}")
+    return (-1 if tag[0] == "m" else 1) * int(tag[1:])
+
+
+def main():
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise ValueError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    vdd = float(vdd)
+    pins = list(pin_levels(TIMING_WORDS[0]))
+    regs = list(register_levels(TIMING_WORDS[0]))
+    names = ["time", "v(clk)"] + [f"v({p})" for p in pins] + [f"v({r})" for r in regs] + [f"v(wl{r})" for r in range(16)]
+    points = {}   # (pin, cycle) -> [(offset, verdict)]
+    for offset in TIMING_OFFSETS_PS:
+        tag = f"m{-offset}" if offset < 0 else f"p{offset}"
+        wave = read_columns(os.path.join(folder, f"input_timing_{tag}.txt"), names)
+        for cycle in range(1, len(TIMING_WORDS)):
+            for pin, point in classify_edge(wave, cycle, vdd).items():
+                points.setdefault((pin, cycle), []).append(point)
+    worst = {}
+    for (pin, cycle), pts in sorted(points.items()):
+        setup, hold = setup_hold(pts, f"{pin} at edge {cycle}")
+        for key, value in ((("setup", group_of(pin))), setup), ((("hold", group_of(pin))), hold):
+            worst[key] = max(worst.get(key, -np.inf), value)
+    missing = {group_of(p) for p in pins} - {g for _, g in worst}
+    if missing:
+        raise ValueError(f"no edge changes the pins of {' '.join(sorted(missing))}")
+    print(f"setup_ns = {max(v for (k, _), v in worst.items() if k == 'setup') * 1e9:.3f}")
+    print(f"hold_ns = {max(v for (k, _), v in worst.items() if k == 'hold') * 1e9:.3f}")
+    for (kind, group), value in sorted(worst.items()):
+        print(f"{kind}_{group}_ns = {value * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, FileNotFoundError) as error:
+        print(f"input_timing_post: {error}", file=sys.stderr)
+        sys.exit(1)
