@@ -22,16 +22,29 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install -q numpy scipy pytest
 	@touch $@
 
-# sram_ctrl: Yosys maps the RTL to sky130_fd_sc_hd, rtl/spice_ports.py writes the SPICE subcircuit.
+# sram_ctrl: the stock OpenROAD flow (flow/run_flow.sh: ORFS on sky130hd, its DRC, OpenSTA at the slow and
+# fast corners) routes the RTL into build/flow; Yosys reads the routed netlist (6_final.v) and
+# rtl/spice_ports.py writes it as the SPICE subcircuit that every macro deck includes (design review R6).
+# Cells only: the routed wires inside the block are not in it.
 ctrl: build/sram_ctrl.spice
 
+FLOW_V := build/flow/orfs/results/sky130hd/sram_ctrl/base/6_final.v
+TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+$(FLOW_V): rtl/sram_ctrl.sv flow/run_flow.sh flow/config.mk flow/sram_ctrl.sdc flow/post_cts.tcl flow/sta.tcl
+	flow/run_flow.sh build/flow
+
+build/sram_ctrl_routed.json: $(FLOW_V)
+	yosys -q -p "read_liberty -lib $(TT_LIB); read_verilog $<; hierarchy -check -top sram_ctrl; write_json $@"
+
+build/sram_ctrl.spice: build/sram_ctrl_routed.json rtl/spice_ports.py
+	python3 rtl/spice_ports.py $< $(KIT_SPICE) $@ \
+	  "the routed netlist of the stock OpenROAD flow (flow/run_flow.sh, 6_final.v)"
+
+# Yosys's own mapping (rtl/synth.tcl), for the gate-level logic benches (logic-gates).
 build/sram_ctrl_syn.json: rtl/sram_ctrl.sv rtl/synth.tcl
 	@mkdir -p build
 	yosys -q -l build/sram_ctrl_synth.log -c rtl/synth.tcl
 	@cat build/sram_ctrl_stat.txt | grep -E 'cells|sky130_fd_sc_hd__'
-
-build/sram_ctrl.spice: build/sram_ctrl_syn.json rtl/spice_ports.py
-	python3 rtl/spice_ports.py $< $(KIT_SPICE) $@
 
 # The drawn column: each block's Magic script, then the tiling (build/layout/*.gds; nothing of it is
 # committed). Each script is run from the root and writes build/layout/. A script that fails stops make.
@@ -101,9 +114,10 @@ plots: setup ctrl layout
 logic:
 	tb/run_logic.sh
 
-# The same benches on the synthesised netlist, with the kit's Verilog cell models.
-logic-gates: build/sram_ctrl_syn.json
+# The same benches on the synthesised and on the routed netlist, with the kit's Verilog cell models.
+logic-gates: build/sram_ctrl_syn.json $(FLOW_V)
 	tb/run_logic.sh --gates build/sram_ctrl_syn.v
+	tb/run_logic.sh --gates $(FLOW_V)
 
 clean:
 	rm -rf build

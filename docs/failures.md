@@ -112,3 +112,20 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    flip search by operating points found Q = QB at its first point (bitline at VDD), a cold operating point
    that converged to the metastable solution (the same fault as item 21, and at ss, 85 C in the crossings).
    Fix: the flip point comes from a 100 ns bitline ramp started from the stored state (benches/margins.sp).
+32. **The stock flow built a two-level clock tree for 22 flip-flops** (a clkbuf_4 root driving two clkbuf_4
+   leaves, 1.05 ns to the clock pins at ss_n40C_1v40 against the Yosys netlist's one clkbuf_4), and hung a
+   clkinv_1 dummy load on it. Cause: TritonCTS's H-tree splits every net of more than 15 sinks (a fixed
+   leaf limit that no option of clock_tree_synthesis sets), and balances the split with a dummy load.
+   Fix: CTS builds clkbuf_8 without dummy loads, and flow/post_cts.tcl moves the leaves' sinks to the
+   root buffer and deletes the leaves before the setup and hold repair (SKIP_CTS_REPAIR_TIMING).
+33. **The stock flow put a buffer on every port** (buffer_ports: a buf_2/buf_6 after each flip-flop, 0.4 ns
+   at ss_n40C_1v40 on T1's path, and a delay buffer on each input). Fix: DONT_BUFFER_PORTS = 1; the repair
+   sizes the flip-flops (dfxtp_2, one dfxtp_4) for the decoder's and the write drivers' loads.
+34. **ORFS read the SDC's clock period as "$period"** (its sed scan of create_clock for ABC). Fix:
+   ABC_CLOCK_PERIOD_IN_PS = 20000 in flow/config.mk.
+35. **flow_setup_slack is -0.80 ns (ss_n40C_1v40) and -0.28 ns (ss_100C_1v40)** on A_Q2/A_Q3, whose
+   required times (flow/sram_ctrl.sdc) come from the nbl bench in SPICE at ss, 1.4 V, -20 C. Cause: the
+   kit's ss Liberty is far slower than the kit's ss SPICE models at the same supply and temperature: on the
+   Yosys netlist CLK to A_Q2 rising is 2.26 ns in OpenSTA at ss_n40C_1v40 (no wires) and 1.30 ns in the nbl
+   bench at ss, 1.4 V, -40 C; the macro's own T1 with the routed netlist keeps 0.53 ns at ss, 1.4 V, -20 C
+   and 0.17 ns at ff, 1.98 V, -20 C (nbl bench). Fix: open (signoff/pending).
