@@ -64,6 +64,7 @@ build/layout/sram_column.gds: $(BLOCKS:%=layout/%.tcl) layout/sram_column.tcl
 # committed deck differs from what the script types now.
 decks: setup
 	python3 benches/gen_macro.py --check
+	python3 benches/model_gen.py --check
 
 # Main job: the march at typical, 1.8 V, 25 C (one run of the bench through signoff's designer mode).
 march: setup ctrl decks layout
