@@ -79,8 +79,15 @@ pytest: setup ctrl
 
 # Every configuration in signoff/ (the macro's models configuration and the drawn column's), each whole.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The first configuration runs in the foreground; the others at the same time in the background (the drawn
+# column's takes a few minutes of a core), each into build/signoff_NAME.log, printed whole once it ends.
 signoff: setup ctrl layout
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	@rc=0; first=$(firstword $(CONFIGS)); rest="$(wordlist 2,99,$(CONFIGS))"; \
+	for c in $$rest; do n=$$(basename $$c .toml); rm -f build/signoff_$$n.rc; \
+	  ( signoff run $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & done; \
+	echo "== signoff run $$first"; signoff run $$first || rc=1; wait; \
+	for c in $$rest; do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff_$$n.log; \
+	  [ "$$(cat build/signoff_$$n.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$c failed"; rc=1; }; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$rc
 
 # The crossings of design review R5, once and outside CI: each block's shortest bench at the corners of

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Draws docs/plots/pbit.png: the model's bit-failure probability P_bit and the sense amplifier's failure
+probability P_sense against supply, one curve a corner, from the table model_pbit.csv that the model bench
+(model/run_model.py) wrote in each corner's run folder; the model's lines are fitted at 1.4 and 1.98 V, so
+the curves below 1.4 V are extrapolated (drawn dashed).
+Usage (make plots): python3 docs/plots/pbit.py OUT.png RUN_FOLDER [RUN_FOLDER ...]  (folder name = corner)
+"""
+
+import csv
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+FIT_LOW = 1.4
+
+
+def table(folder):
+    path = os.path.join(folder, "model_pbit.csv")
+    with open(path) as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        sys.exit(f"{path}: empty")
+    try:
+        return {k: np.array([float(r[k]) for r in rows]) for k in ("vdd_v", "p_bit", "p_sense", "yield")}
+    except (KeyError, ValueError) as error:
+        sys.exit(f"{path}: garbled ({error})")
+
+
+def main(out, folders):
+    if not folders:
+        sys.exit("pbit.py: no run folder given")
+    fig, ax = plt.subplots(figsize=(6.0, 4.2), dpi=110)
+    floor = 1e-80
+    for k, folder in enumerate(folders):
+        corner = os.path.basename(os.path.normpath(folder)).split("_")[0]
+        t = table(folder)
+        for name, style in (("p_bit", "-"), ("p_sense", ":")):
+            y = np.maximum(t[name], floor)
+            fitted = t["vdd_v"] >= FIT_LOW - 1e-9
+            ax.semilogy(t["vdd_v"][fitted], y[fitted], style, color=f"C{k}",
+                        label=f"{corner} {'P_bit' if name == 'p_bit' else 'P_sense'}")
+            ax.semilogy(t["vdd_v"][~fitted], y[~fitted], "--" if name == "p_bit" else ":", color=f"C{k}",
+                        alpha=0.5)
+    # the yield target: (1 - P)^256 >= 0.999 asks P_bit <= about 3.9e-6
+    ax.axhline(1 - 0.999 ** (1 / 256), color="0.3", lw=0.8)
+    ax.text(1.005, 1 - 0.999 ** (1 / 256) * 1.0, " P_bit for 99.9% yield", fontsize=7, va="bottom")
+    ax.axvline(FIT_LOW, color="0.6", lw=0.6, ls="--")
+    ax.set_ylim(floor, 1)
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("probability")
+    ax.set_title("model: bit and sense failure probability against supply\n(fitted at 1.4 and 1.98 V; below 1.4 V extrapolated)", fontsize=9)
+    ax.legend(fontsize=6, ncol=2, loc="upper right")
+    ax.grid(True, lw=0.3, which="major")
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2:])
