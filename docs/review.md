@@ -15,8 +15,8 @@ README.
 | R2 the selected cell drains the boost; kick not ordered against WL | KICK from the replica of the decoder path with a dummy wordline of 32 pass-gate loads; the kick starts after WL 90% (T4); the MIM is sized with the cell flipping (four more MIMs on VNEG keep the depth inside the window over the MIM corner and supply); the margins bench takes the driven low level from a transient with its cell attached and flipping | nbl: depth_mv and depth_flip_mv of writes that flip and that hold; margins: vlow_assist_mv | fixed in the first cut; a cell much weaker than the nominal one can still charge VNEG between footer-off and kick (failures, item 13) |
 | R3 the low phase could not hold the delayed edges and the precharge | every falling edge starts at CK (CLK buffered, undelayed); WDED, RWLD only order the falling edges after CK | nbl: t5_slack_ns at 20 points | open: with case 2's ordering the step to precharge-on is 5 ns (lengthened as case 2 asks) and misses it by up to 0.25 ns at 1.4 V, ss, -20 C; the low-phase sum closes (row t5_low_phase, pending) |
 | R4 precharge, write driver and data not ordered | PRE_B rises from CK; D_Q is in T1; PRE_B falls only after RWLD (wordlines down) and WDED (WDE down) | nbl: t1_slack_ns, t2_slack_ns at 20 points (met); droop_mv on holding writes | fixed: the undriven bitline does not droop in holding writes (it rises above VDD by coupling); in flipping writes the selected cell itself pulls it down before it flips, which the driver does not cause |
-| R5 the hardest write is hot | the lock's sf corner is at 85 C; the crossings outside CI (ss hot, sf cold, sf at 1.98 V, MIM high with fast devices) | - | open: the crossings have not been run (pending: crossings) |
-| R6 the macro simulated other logic than the one built | the macro simulates the Yosys netlist of rtl/sram_ctrl.sv in kit cells; the routed netlist of the stock flow belongs to the third part | nbl and march use build/sram_ctrl.spice | open: the flow is not built (pending: flow) |
+| R5 the hardest write is hot | the lock's sf corner is at 85 C; the crossings outside CI (ss hot, ff cold at 1.4 V, sf cold, sf and fs at 1.98 V at both ends, MIM high with fast devices and low with slow devices), `make crossings`; the margins bench rerun at all nine after it took the bitline ramp; the model prints P_bit from 1.0 to 1.98 V at every corner (docs/datasheet.md, section 9) | docs/crossings.md | met: every block held its rows at the nine crossings (their nbl, column, saoffset and stress figures predate the routed logic) |
+| R6 the macro simulated other logic than the one built | flow/run_flow.sh runs the stock OpenROAD flow on sram_ctrl (one clock-buffer level, no port buffers); `make ctrl` writes build/sram_ctrl.spice from its routed netlist, which every macro bench simulates; flow/sram_ctrl.sdc loads each output with its next stage and sets output delays from T1; the pins' setup and hold come from a sweep across the edge at ff, 1.98 V, -20 C and ss, 1.4 V, 85 C (`make input-timing`) | t1_registers on the routed netlist (nbl); flow.setup_slack_ns; docs/datasheet.md, section 4 | T1 met on transistors; flow_setup_slack missed (-0.80 ns at ss_n40C_1v40: the kit's ss Liberty is about 1.7 times its ss SPICE; pending, docs/attempts/flow_setup_slack.md) |
 | R7 the CI budget did not close | per-bench CPU times measured in one whole run | docs/ci-budget.md | see there |
 | R8 the standby split did not add up | leakage of each block alone from one run (benches/leakage.sp, ff, 85 C, 1.98 V); the periphery's pfet_01v8 (decoder: predecoder NAND3 and row NAND2 pull-ups; timing: the NAND pull-ups on the wordline and SAE paths, the replica's copies, the RWL inverter) all sit in gates whose output is high in standby, so they are on and leak nothing; the pfet_01v8 that were off in standby leaked 0.38 and 0.74 uA (failures, item 12) and are wide hvt PMOS now | table below; standby.na_per_bit | fixed |
 
