@@ -106,7 +106,8 @@ input-timing: setup ctrl
 	@grep -q "setup_ns=" build/input_timing_ff.txt && grep -q "setup_ns=" build/input_timing_ss.txt || { echo "input-timing: no figures"; exit 1; }
 
 # The datasheet's plots (docs/plots/*.png), outside CI, each from data that a bench wrote here: the butterfly
-# at the corner of the least read margin, one assisted write of the nbl bench, and the column's layout.
+# at the corner of the least read margin, one assisted write of the nbl bench, the model's P_bit and
+# P_sense against supply at every corner, and the column's layout.
 # matplotlib draws them; it is installed only for this target.
 PLOTS := build/plots
 plots: setup ctrl layout
@@ -116,6 +117,9 @@ plots: setup ctrl layout
 	signoff sim $(CONFIG) nbl --corner fs --at vdd=1.4 --at temp=85 --out $(PLOTS)/nbl_fs | tail -1
 	python3 docs/plots/butterfly.py docs/plots/butterfly.png "sram_cell, sf, 1.4 V, 85 C (schematic)" $(PLOTS)/margins_sf/spec/margins/sf_vdd_1.4
 	python3 docs/plots/nbl_write.py docs/plots/nbl_write.png "write of 0 into row 0 with the assist: fs, 1.4 V, 85 C (nbl bench, extracted column)" $(PLOTS)/nbl_fs/spec/nbl/fs_temp_85.0_vdd_1.4
+	signoff sim $(CONFIG) model -j 3 --out $(PLOTS)/model | tail -2
+	python3 docs/plots/pbit.py docs/plots/pbit.png $(PLOTS)/model/spec/model/tt $(PLOTS)/model/spec/model/ss \
+	  $(PLOTS)/model/spec/model/ff $(PLOTS)/model/spec/model/sf $(PLOTS)/model/spec/model/fs
 	$(PYTHON_EXE) docs/plots/column_layout.py
 
 # The logic benches (Icarus): the self-checking bench and the reset test.
