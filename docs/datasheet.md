@@ -110,7 +110,26 @@ crossing of VDD/2. A negative hold means the input may change that long before t
   - the register took it cleanly at every edge of the sweep, and
   - no wordline but the addressed one rose above 50 mV in that access (design review R6).
 
-INPUT_TIMING_TABLE
+| pin group | setup, ff 1.98 V -20 C (ns) | setup, ss 1.4 V 85 C (ns) | hold, ff 1.98 V -20 C (ns) | hold, ss 1.4 V 85 C (ns) |
+|---|---|---|---|---|
+| A[3:0] | -0.022 | -0.072 | 0.078 | 0.193 |
+| D[15:0] | -0.022 | -0.072 | 0.078 | 0.193 |
+| WE | 0.075 | 0.252 | 0.027 | -0.051 |
+| ME | 0.046 | 0.253 | 0.027 | -0.052 |
+| every pin (datasheet figure) | | **0.253** | | **0.193** |
+
+Commands (`make input-timing` runs both; 2026-12-25, on the design of the commit that records them, with the
+routed logic):
+- `signoff sim signoff/sram16x16.toml inputs --corner ff --at vdd=1.98 --at temp=-20 --out build/inputs_ff`
+- `signoff sim signoff/sram16x16.toml inputs --corner ss --at vdd=1.4 --at temp=85 --out build/inputs_ss`
+
+Reading the table:
+- The address and data pins go straight to flip-flops behind the clock buffer. Their setup is negative and
+  their hold positive: the clock reaches the flip-flops after the pin.
+- ME and WE pass a gate (RD = ME & !WE, WR = ME & WE) before their flip-flops.
+- Figures are on the sweep's 25 ps grid at the PWL sources, read at the pins; both are rounded to the safe side.
+- With the margin the benches use (inputs change 5 ns before CLK and hold 15 ns), every pin is inside its
+  window by more than 4.7 ns.
 
 ## 5. Area
 
