@@ -62,8 +62,9 @@ def clock(cycles, tail):
     return " ".join(f"{t * 1e9:.4f}n {{vdd}}" if v else f"{t * 1e9:.4f}n 0" for t, v in points)
 
 
-def harness(title, ops, stop, saves, ics=(), extra=(), control=()):
-    """ops: per cycle a tuple (me, we, addr, data). Returns the deck's text."""
+def harness(title, ops, stop, saves, ics=(), extra=(), control=(), method="gear"):
+    """ops: per cycle a tuple (me, we, addr, data); method: ngspice's integration method. Returns the deck's
+    text."""
     pins = {"me": [o[0] for o in ops], "we": [o[1] for o in ops]}
     for bit in range(4):
         pins[f"a{bit}"] = [(o[2] >> bit) & 1 for o in ops]
@@ -91,7 +92,7 @@ def harness(title, ops, stop, saves, ics=(), extra=(), control=()):
         lines += [f"xl{bit} q{bit} 0 0 vb vb ql{bit} sky130_fd_sc_hd__inv_2", f"cl{bit} q{bit} 0 5f"]
     lines += list(extra)
     lines += list(ics)
-    lines += [".option klu method=gear", f".tran 100p {stop * 1e9:.5g}n 0 0.2n", ".save " + " ".join(saves)]
+    lines += [f".option klu method={method}", f".tran 100p {stop * 1e9:.5g}n 0 0.2n", ".save " + " ".join(saves)]
     # rusage prints the run's CPU time and timepoints to its log (docs/ci-budget.md)
     # numdgt 12: with 7 digits two timepoints under 1 ps apart late in a 1.4 us run print as one time,
     # which the post scripts refuse (failures, item 26)
@@ -137,8 +138,13 @@ def march():
     stop = rise(len(ops) - 1) + 4e-9
     saves = internal_saves() + ["i(vdd)"]
     names = " ".join(saves)
+    # Trapezoidal integration (architecture: cheaper timepoints where a fine-step run agrees within 10 ps on
+    # t_access): at ss, 1.4 V, -20 C it took 10,956 timepoints against gear's 17,048 (861 s against 1,214 s)
+    # and gave t_access 5.8158 ns against gear's 5.8061 ns (+9.7 ps), bits_ok 512 in both (docs/ci-budget.md).
+    # Only the march: on the disturb bench (ff, 1.98 V, 85 C) it moved the writes' least depth from -180.7 to
+    # -158.1 mV, so disturb, standby and nbl keep gear.
     return harness("march: sram16x16 writes a checkerboard and its inverse and reads both back at 50 MHz", ops,
-                   stop, saves, control=[f"wrdata march.txt {names}"])
+                   stop, saves, control=[f"wrdata march.txt {names}"], method="trap")
 
 
 # Loads of one column on the shared nets, for the 15 columns that the nbl bench stands in capacitors for:

@@ -1,6 +1,6 @@
 * leakage: standby supply current of each block alone, each on its own supply (architecture, design review R8)
-* Standby state: CLK low (precharge on, WLEN, WDE, KICK, SAE low), ME low, bitlines at VDD, a cell holding 1.
-* Every figure is the block's supply (or bitline source's) current averaged over the last 50 ns of 100 ns, in pA (per instance).
+* Standby state: CLK low (the logic's clock after two pulses), precharge on, WLEN, WDE, KICK, SAE low, ME low, bitlines at VDD, a cell holding 1.
+* Every figure is the block's supply (or bitline source's) current averaged over the last 50 ns of 200 ns, in pA (per instance).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../netlist/sram_cell.spice
@@ -35,27 +35,31 @@ csaq saq 0 5f
 * decoder, WLEN low
 vdec vdd_dec 0 {vdd}
 xdec 0 0 0 0 0 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd_dec 0 sram_decoder
-* timing block, CLK low, no access
+* timing block, no access; its CLK pulses twice with the logic's (below), then stays low
 vtim vdd_tim 0 {vdd}
-xtim 0 0 0 t1 t2 t3 t4 t5 vdd_tim 0 sram_timing
-* control logic (kit cells), CLK and inputs low
+xtim ckc 0 0 t1 t2 t3 t4 t5 vdd_tim 0 sram_timing
+* control logic (kit cells), inputs low; CLK pulses twice, as in the standby bench's two idle cycles, so that
+* its flip-flops and the timing block's replica register hold their standby state; the window starts 110 ns
+* after the last edge, as the standby bench's does (50 ns after it, the clocked blocks still drew decaying
+* currents of several nA)
+vckc ckc 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0)
 vctl vdd_ctl 0 {vdd}
-xctl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+xctl ckc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 rd wr vdd_ctl 0 sram_ctrl
 .ic v(xcell.q)={vdd} v(xcell.qb)=0 v(xsa.s)={vdd} v(xsa.r)=0
 .option klu
-.tran 1n 100n
+.tran 20p 200n 0 0.5n
 .control
 run
-meas tran icell avg i(vcell) from=50n to=100n
-meas tran ipre avg i(vpre) from=50n to=100n
-meas tran iwd avg i(vwd) from=50n to=100n
-meas tran icbl avg i(vcbl) from=50n to=100n
-meas tran iwbl avg i(vwbl) from=50n to=100n
-meas tran isa avg i(vsa) from=50n to=100n
-meas tran idec avg i(vdec) from=50n to=100n
-meas tran itim avg i(vtim) from=50n to=100n
-meas tran ictl avg i(vctl) from=50n to=100n
+meas tran icell avg i(vcell) from=150n to=200n
+meas tran ipre avg i(vpre) from=150n to=200n
+meas tran iwd avg i(vwd) from=150n to=200n
+meas tran icbl avg i(vcbl) from=150n to=200n
+meas tran iwbl avg i(vwbl) from=150n to=200n
+meas tran isa avg i(vsa) from=150n to=200n
+meas tran idec avg i(vdec) from=150n to=200n
+meas tran itim avg i(vtim) from=150n to=200n
+meas tran ictl avg i(vctl) from=150n to=200n
 let leak_cell_pa = -icell * 1e12
 let leak_precharge_pa = -ipre * 1e12
 let leak_wdrv_pa = -iwd * 1e12

@@ -158,7 +158,8 @@ wordlines low, bitlines precharged.
 
 Standby split, block by block. Source: benches/leakage.sp, run by
 `signoff sim signoff/sram16x16.toml leakage --corner ff` (ff, 1.98 V, 85 C). Each block's schematic sits
-alone on its own supply, and the current is averaged over the last 50 ns of 100 ns:
+alone on its own supply; the logic's and the timing block's clock pulses twice, as in the standby bench, and
+the current is averaged over the last 50 ns of 200 ns:
 
 | block | one instance (pA) | instances | in the macro (nA) |
 |---|---|---|---|
@@ -169,9 +170,11 @@ alone on its own supply, and the current is averaged over the last 50 ns of 100 
 | its bitlines (the off pull-downs and footer) | 740.4 | 16 | 11.85 |
 | sram_sa (one column, reset) | 2783 | 16 | 44.53 |
 | sram_decoder | 1283 | 1 | 1.28 |
-| sram_timing | 4822 | 1 | 4.82 |
-| sram_ctrl (routed netlist: 22 flip-flops, gates, clock buffer, kit cells) | 9318 | 1 | 9.32 |
-| sum | | | 103.1 (0.403 nA a bit) |
+| sram_timing (clocked twice) | 5684 | 1 | 5.68 |
+| sram_ctrl (routed netlist: 22 flip-flops, gates, clock buffer, kit cells; clocked twice) | 9496 | 1 | 9.50 |
+| sum | | | 104.2 (0.407 nA a bit) |
+
+STANDBY_RECONCILE
 
 ## 8. Sense amplifier offset (untrimmed)
 

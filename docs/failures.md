@@ -129,3 +129,11 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    Yosys netlist CLK to A_Q2 rising is 2.26 ns in OpenSTA at ss_n40C_1v40 (no wires) and 1.30 ns in the nbl
    bench at ss, 1.4 V, -40 C; the macro's own T1 with the routed netlist keeps 0.53 ns at ss, 1.4 V, -20 C
    and 0.17 ns at ff, 1.98 V, -20 C (nbl bench). Fix: open (signoff/pending).
+36. **The standby split stopped adding up once the macro simulated the routed logic**: the blocks sum to
+   103.1 nA (benches/leakage.sp at ff, 1.98 V, 85 C) against the standby bench's 116.5 nA (0.455 nA a bit,
+   clean-clone CI run of 4898806); with the Yosys netlist the two agreed (102.0 and 101.9 nA). Found so far:
+   the leakage bench never clocked the logic or the timing block's replica register, and measured only
+   50 ns after the start; clocked twice, as the standby bench does, and read 110 ns after the last edge, the
+   logic gives 9.5 nA and the timing block 5.7 nA (a window 10 ns after the edges still held several nA of
+   decaying current). The split is then 104.2 nA; the remaining 12 nA is not found (signoff/pending,
+   standby_split).

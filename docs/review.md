@@ -44,6 +44,9 @@ The standby bench, on the whole macro with 16 extracted columns, gives 0.398 nA 
 the clean-clone CI run, ff, 1.98 V, 85 C): the split adds up to the whole within its rounding. The split
 before C7 (39.5 nA against the macro's 55.3 nA) lacked the two bitline lines.
 
+That table is from the Yosys netlist of the logic. With the routed logic (issue 7) the split is in
+docs/datasheet.md, section 7, and no longer adds up to the whole (pending: standby_split).
+
 ## Second review (issue 4)
 
 | case | what was done | shown by | status |
@@ -61,7 +64,7 @@ before C7 (39.5 nA against the macro's 55.3 nA) lacked the two bitline lines.
 | C4 the disturb row can pass with no negative bitline | disturb saved only CLK and Q | the deck saves every bitline and the 240 unselected cells; the post fails the run unless every write's driven bitline goes below -100 mV (prints disturb_depth_mv); cells_held counts a cell only when its node held and its read was right; reads alternate with row 0 (the inverse) so Q toggles on each | row disturb | met: 240 cells held, every write's driven bitline at -181 mV or deeper, ff, 1.98 V, 85 C |
 | C5 the post scripts have no tests | - | the orderings moved to benches/orderings.py; tests/test_orderings.py (known slacks, a kick before the footer gives a negative slack, a late predecoder, a wrong-row pulse, the worst access in either order, one flipped bit, a missing edge and a missing net fail), tests/test_march_post.py and tests/test_nbl_post.py (a known dip, a doubled and a reversed supply current, a missing column) on synthetic runs (tests/synth.py) | pytest | met |
 | C6 the worst read nearly absent | 30 of 32 march reads followed a same-data write or a read | march: after the reads of rows 0, 5, 10 and 14 of its last phase the word just read is written back, so the next read follows a write of the opposite data and changes Q (bits_ok still counts 512 bits); nbl: every read follows a write of the opposite data and changes Q | rows march_corners, read_access; nbl read_ok | met: 512 bits at every corner; every nbl read right |
-| C7 the standby split leaves out the bitlines | the leakage bench tied the bitlines to an unreported source | the cell's and the write driver's bitlines have their own sources, reported as leak_cell_bitlines_pa and leak_wdrv_bitlines_pa | benches/leakage.sp; the split below | met: the split adds to 0.398 nA a bit, as the whole macro does |
+| C7 the standby split leaves out the bitlines | the leakage bench tied the bitlines to an unreported source | the cell's and the write driver's bitlines have their own sources, reported as leak_cell_bitlines_pa and leak_wdrv_bitlines_pa | benches/leakage.sp; the split below | met with the Yosys netlist of the logic (the split 0.398 nA a bit, as the whole macro); open since the routed logic: the split adds to 0.407 nA a bit against the macro's 0.455 (pending: standby_split; failures, item 36) |
 
 ## Notes for the lock's owner (found here, not changed here)
 
