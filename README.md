@@ -63,43 +63,64 @@ in Yosys's report) about 600 um2 placed: about 12,900 um2 (0.013 mm2) before rou
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of this issue's last commit (`.ci/run`, which calls
-`make test`: `signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 57.9 minutes on 8 cores.
-Source: "extracted" means the macro's benches with 16 extracted columns and the decoder, timing block and
-logic (the Yosys netlist in kit cells) as transistor-level schematics, with estimated wires between the
-blocks; "schematic" means a bench of one block's schematic (margins: one cell with its column's write path;
-saoffset: one sense amplifier; stress: one stress cell with the write path). signoff prints every macro row as
-"on the schematic", since not every block is drawn. 3sigma is mean minus three sigma of fixed-seed mismatch
-samples. Verdicts: SIGNOFF OPEN for sram16x16 (every miss stands in signoff/pending), SIGNOFF PASS for
+Every figure below comes from the clean-clone CI run of commit b56c448 (`.ci/run`, which calls `make test`:
+pytest, then `signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 59.5 minutes and 372
+CPU-minutes on 8 cores. docs/datasheet.md, section 6, holds the same table.
+
+Sources:
+- extracted: the macro's benches with 16 extracted columns, and with the decoder, the timing block and the
+  logic as transistor-level schematics. The logic is the routed netlist of the stock flow, in kit cells.
+  Estimated wires join the blocks.
+- schematic: a bench of one block's schematic.
+- model: the Python model.
+- flow: OpenSTA on the routed logic.
+
+signoff prints every macro row as "on the schematic", since not every block is drawn.
+
+Verdicts: SIGNOFF OPEN for sram16x16, where every miss stands in signoff/pending; SIGNOFF PASS for
 sram_column.
+
+In that run the march integrated by the trapezoidal rule. That moved read access at ss, 1.4 V, 85 C from
+4.913 ns (gear, the CI run of 4898806) to 5.051 ns, outside the architecture's 10 ps for cheaper timepoints.
+The march goes back to gear (pending: march_timestep).
 
 | row | limit | worst | where (corner, supply, temperature) | source | status |
 |---|---|---|---|---|---|
-| march_corners: bits read back right | 512 | 512 | every corner, 1.4 V, -20 and 85 C | extracted | met |
-| march_typical | 512 | 512 | tt, 1.8 V, 25 C | extracted | met |
-| read_access | <= 5 ns | 5.83 ns | ss, 1.4 V, -20 C (4.92 ns at 85 C) | extracted | missed (pending, 3 attempts) |
-| rsnm, 3sigma of 100 | >= 60 mV | 183.2 mV | sf, 1.4 V, 85 C | schematic | met |
-| wm_assist, 3sigma of 100 | >= 100 mV | 313.3 mV | fs, 1.4 V, 85 C | schematic | met |
-| wm_no_assist (stretch), 3sigma of 100 | printed | 158.5 mV (least) | - | schematic | printed |
-| nbl_depth | -250 to -100 mV | -112.1 to -227.2 mV | shallowest ff, 1.4 V, -20 C | extracted | met |
-| disturb: cells held | 240 | 240 | ff, 1.98 V, 85 C | extracted | met |
-| standby_leakage | <= 5 nA a bit | 0.398 nA | ff, 1.98 V, 85 C | extracted | met |
-| active_power | <= 300 uW | 489.8 uW | tt, 1.8 V, 25 C | extracted | missed (pending) |
-| model_wm, vmin_model | +-15 mV; 1.3 V (stretch) | - | - | model not built | pending |
-| logic_bench, logic_reset | 0; 0 | 0; 0 | RTL in Icarus | RTL | met |
-| flow rows | 0 violations, slack >= 0 | - | - | flow not built | pending |
-| column_nbl_depth (sram_column) | -250 to -100 mV | -119.1 to -224.6 mV | shallowest ff, 1.4 V, -20 C | extracted column alone | met |
-| sa_offset (project's row) | sigma <= 40 mV | 25.9 mV | tt, 1.4 V (30 samples) | schematic | met |
-| split_at_sae (project's row) | >= 240 mV | 705.2 mV | fs, 1.4 V, 85 C | extracted | met |
-| t1_registers, t2_precharge, t3_sense (project's rows) | >= 0.15 ns | 0.151, 0.177, 0.156 ns | ff, 1.98 V (-20, 85, -20 C) | extracted | met |
-| t4_kick, t5_low_phase (project's rows) | >= 0.15 ns | 0.162 ns; 0.223 ns | ff, 1.98 V, -20 C; ss, 1.4 V, -20 C | extracted | met |
-| t4_footer_first (project's row, C2) | >= 0 ns | 0.038 ns | sf, 1.98 V, -20 C | extracted | met |
-| wl_unselected (project's row, C3) | <= 50 mV | 0.93 mV | ff, 1.98 V, 85 C | extracted | met |
-| write_stress (project's row, C2) | 1 | 0 | fs, 1.4 V, -20 and 85 C | schematic | missed (pending, 3 attempts) |
-| write_stress_needs_assist (project's row, C2) | 0 | 0 | every corner, 1.4 V | schematic | met |
+| march_corners: checkerboard and inverse written and read back (16 words x 16 bits x 2), every corner, both temperature ends, 1.4 V | >= 512, <= 512 bits | 512 bits | tt temp=-20 vdd=1.4 | extracted | met |
+| march_typical: checkerboard and inverse written and read back at the typical corner | >= 512, <= 512 bits | 512 bits | tt | extracted | met |
+| read_access: read access, clock edge to latched output, worst bit of every read; extracted column once drawn | <= 5 ns | 5.8158 ns (5.0512 to 5.8158) | ss temp=-20 vdd=1.4 | extracted | missed |
+| rsnm: read static noise margin (butterfly), mean minus three sigma of 100 mismatch samples, 1.4 V | >= 60 mV | 183.15 mV (183.15 to 415.22) | sf vdd=1.4, 3sigma of 100 samples | schematic | met |
+| wm_assist: write margin with the assist (flip bitline voltage less the driven low level), mean minus three sigma, 1.4 V | >= 100 mV | 313.31 mV (313.31 to 887.33) | fs vdd=1.4, 3sigma of 100 samples | schematic | met |
+| wm_no_assist (stretch): write margin without the assist, printed beside wm_assist | printed (stretch) | 298.34 mV (158.53 to 733.61) | tt vdd=1.4, 3sigma of 100 samples | schematic | measured (stretch) |
+| nbl_depth: lowest bitline voltage while a write drives it, every corner, supply and temperature | >= -250, <= -100 mV | -117.82 mV (-224.02 to -117.82) | ff temp=-20 vdd=1.4 | extracted | met |
+| disturb: cells of the 15 unselected rows that keep their data while writes drive their bitlines negative | >= 240, <= 240 cells | 240 cells | ff temp=85 vdd=1.98 | extracted | met |
+| standby_leakage: macro supply current per bit, clock stopped, wordlines low, bitlines precharged | <= 5 nA | 0.45488 nA | ff temp=85 vdd=1.98 | extracted | met |
+| active_power: macro supply power while reads and writes alternate at 50 MHz | <= 300 uW | 504.26 uW | tt | extracted | missed |
+| model_wm: model's predicted write-margin mean at 1.6 V less that of 100 transistor samples | >= -15, <= 15 mV | -3.6166 mV (-3.6166 to -1.0294) | fs | model | met |
+| vmin_model (stretch): model's lowest supply for 99.9% macro yield | <= 1.3 V | 1 V | tt | model | met (stretch) |
+| logic_bench: self-checking bench of the control logic around a behavioural model of the array | <= 0 errors | 0 errors | no corner (RTL run once) | RTL (Icarus) | met |
+| logic_reset: logic outputs still unknown in Icarus after the reset sequence | <= 0 outputs | 0 outputs | no corner (RTL run once) | RTL (Icarus) | met |
+| flow_violations: routing, DRC and antenna violations of the logic after the stock OpenROAD flow | <= 0 violations | 0 violations | no corner (three Liberty corners) | flow (OpenSTA, routed) | met |
+| flow_setup_slack: worst setup slack of the routed logic at the slow and fast corners with a 5% derate | >= 0 ns | -0.8025 ns | no corner (three Liberty corners) | flow (OpenSTA, routed) | missed |
+| flow_hold_slack: worst hold slack of the routed logic at the slow and fast corners with a 5% derate | >= 0 ns | 0.3485 ns | no corner (three Liberty corners) | flow (OpenSTA, routed) | met |
+| sa_offset: sense-amplifier input offset, sigma of 30 fixed-seed mismatch samples, 1.4 V | <= 40 mV | 25.939 mV (18.037 to 25.939) | tt vdd=1.4, sigma of 30 samples | schematic | met |
+| split_at_sae: bitline split when SAE rises, at least 6 x the 40 mV bound on the offset sigma (row sa_offset) | >= 240 mV | 706.66 mV (706.66 to 1501.1) | fs temp=85 vdd=1.4 | extracted | met |
+| t1_registers: T1: registers' outputs settled before WLEN and WDE rise | >= 0.15 ns | 0.1735 ns (0.1735 to 0.5537) | ff temp=-20 vdd=1.98 | extracted | met |
+| t2_precharge: T2: PRE_B high before WLEN and WDE rise; precharge on only after every wordline is down and WDE low | >= 0.15 ns | 0.1776 ns (0.1776 to 0.74) | ff temp=85 vdd=1.98 | extracted | met |
+| t3_sense: T3: SAE rises once the bitline split is 6 sigma of the sense offset (240 mV) | >= 0.15 ns | 0.1558 ns (0.1558 to 0.4318) | ff temp=-20 vdd=1.98 | extracted | met |
+| t4_kick: T4: kick after WL 90% and the bitline discharged; release and footer on after WL below 10%, then WDE falls | >= 0.15 ns | 0.163 ns (0.163 to 0.5747) | ff temp=-20 vdd=1.98 | extracted | met |
+| t4_footer_first: T4: the footer gate below 50% of VDD before the kick edge starts (KICKB below 90%) | >= 0 ns | 0.0373 ns (0.0373 to 0.1687) | ss temp=85 vdd=1.98 | extracted | met |
+| wl_unselected: highest voltage of any unselected wordline in any cycle, with all four address bits changing | <= 50 mV | 0.99 mV (0.36 to 0.99) | ff temp=85 vdd=1.98 | extracted | met |
+| t5_low_phase: T5: WL down <= 1.1 ns, WDE/SAE low and precharge on <= 5 ns, precharge <= 4 ns, sum <= 9.55 ns | >= 0.15 ns | 0.2178 ns (0.2178 to 0.8044) | ss temp=-20 vdd=1.4 | extracted | met |
+| write_stress: a stress cell (flip voltage -44 mV at fs, 1.4 V, 85 C) written with the assist, every corner, 1.4 V | >= 1, <= 1 cells | 0 cells (0 to 1) | fs temp=-20 vdd=1.4 | schematic | missed |
+| write_stress_needs_assist: the stress cell, where its flip voltage is below 0 V, is not written without the assist | >= 0, <= 0 cells | 0 cells | tt temp=-20 vdd=1.4 | schematic | met |
+| model_nbl_1v4: model's negative-bitline depth at 1.4 V: -VDD Ck / (Ck + Cg + Cx), MIMs from the netlist, Cx simulated | >= -250, <= -100 mV | -129.6 mV (-151.82 to -129.6) | ff | model | met |
+| model_nbl_1v98: model's negative-bitline depth at 1.98 V: -VDD Ck / (Ck + Cg + Cx), MIMs from the netlist, Cx simulated | >= -250, <= -100 mV | -214.29 mV (-214.29 to -182.55) | ss | model | met |
+| column_nbl_depth: lowest bitline voltage while the drawn column's write driver drives a write, extracted column | >= -250, <= -100 mV | -119.1 mV (-224.62 to -119.1) | ff temp=-20 vdd=1.4 | extracted column alone | met |
 
 Planted faults in that run, each caught: kick_early (spec:nbl_depth), logic_slip (spec:logic_bench),
-column_open (lvs of sram_column) and reservoir_on_kick (spec:column_nbl_depth); reservoir_on_kick replaces
+reservoir_on_kick_model (spec:model_nbl_1v4), column_open (lvs of sram_column) and reservoir_on_kick
+(spec:column_nbl_depth); reservoir_on_kick replaces
 the first cut's boost_half, which a column simulated from its layout can no longer see (docs/failures.md,
 item 25). The drawn column's wiring capacitance is 180 fF (sram_column.wiring_fF).
 

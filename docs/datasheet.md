@@ -146,7 +146,50 @@ Reading the table:
 
 ## 6. Characteristics
 
-CHARACTERISTICS_TABLE
+Source of this table: the clean-clone CI run of commit b56c448 (`.ci/run`, 2026-12-26: `make test`, then
+`signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 59.5 minutes on 8 cores. Verdicts: SIGNOFF
+OPEN for sram16x16, where everything that failed stands in signoff/pending; SIGNOFF PASS for sram_column.
+signoff prints every macro row "on the schematic", since not every block is drawn; the source column says what
+each bench simulates. 3sigma is the mean less three sigma of fixed-seed mismatch samples.
+
+In that run the march integrates by the trapezoidal rule. At ss, 1.4 V, 85 C that moved read access from
+4.913 ns (gear, the CI run of 4898806) to 5.051 ns (+138 ps), and active power from 495.1 to 504.3 uW. At
+-20 C it moved read access by only 9.7 ps. The gear figures are the reference (docs/ci-budget.md; pending:
+march_timestep).
+
+| row | limit | worst | where (corner, supply, temperature) | source | status |
+|---|---|---|---|---|---|
+| march_corners: checkerboard and inverse written and read back (16 words x 16 bits x 2), every corner, both temperature ends, 1.4 V | >= 512, <= 512 bits | 512 bits | tt temp=-20 vdd=1.4 | extracted | met |
+| march_typical: checkerboard and inverse written and read back at the typical corner | >= 512, <= 512 bits | 512 bits | tt | extracted | met |
+| read_access: read access, clock edge to latched output, worst bit of every read; extracted column once drawn | <= 5 ns | 5.8158 ns (5.0512 to 5.8158) | ss temp=-20 vdd=1.4 | extracted | missed |
+| rsnm: read static noise margin (butterfly), mean minus three sigma of 100 mismatch samples, 1.4 V | >= 60 mV | 183.15 mV (183.15 to 415.22) | sf vdd=1.4, 3sigma of 100 samples | schematic | met |
+| wm_assist: write margin with the assist (flip bitline voltage less the driven low level), mean minus three sigma, 1.4 V | >= 100 mV | 313.31 mV (313.31 to 887.33) | fs vdd=1.4, 3sigma of 100 samples | schematic | met |
+| wm_no_assist (stretch): write margin without the assist, printed beside wm_assist | printed (stretch) | 298.34 mV (158.53 to 733.61) | tt vdd=1.4, 3sigma of 100 samples | schematic | measured (stretch) |
+| nbl_depth: lowest bitline voltage while a write drives it, every corner, supply and temperature | >= -250, <= -100 mV | -117.82 mV (-224.02 to -117.82) | ff temp=-20 vdd=1.4 | extracted | met |
+| disturb: cells of the 15 unselected rows that keep their data while writes drive their bitlines negative | >= 240, <= 240 cells | 240 cells | ff temp=85 vdd=1.98 | extracted | met |
+| standby_leakage: macro supply current per bit, clock stopped, wordlines low, bitlines precharged | <= 5 nA | 0.45488 nA | ff temp=85 vdd=1.98 | extracted | met |
+| active_power: macro supply power while reads and writes alternate at 50 MHz | <= 300 uW | 504.26 uW | tt | extracted | missed |
+| model_wm: model's predicted write-margin mean at 1.6 V less that of 100 transistor samples | >= -15, <= 15 mV | -3.6166 mV (-3.6166 to -1.0294) | fs | model | met |
+| vmin_model (stretch): model's lowest supply for 99.9% macro yield | <= 1.3 V | 1 V | tt | model | met (stretch) |
+| logic_bench: self-checking bench of the control logic around a behavioural model of the array | <= 0 errors | 0 errors | no corner (RTL run once) | RTL (Icarus) | met |
+| logic_reset: logic outputs still unknown in Icarus after the reset sequence | <= 0 outputs | 0 outputs | no corner (RTL run once) | RTL (Icarus) | met |
+| flow_violations: routing, DRC and antenna violations of the logic after the stock OpenROAD flow | <= 0 violations | 0 violations | no corner (three Liberty corners) | flow (OpenSTA, routed) | met |
+| flow_setup_slack: worst setup slack of the routed logic at the slow and fast corners with a 5% derate | >= 0 ns | -0.8025 ns | no corner (three Liberty corners) | flow (OpenSTA, routed) | missed |
+| flow_hold_slack: worst hold slack of the routed logic at the slow and fast corners with a 5% derate | >= 0 ns | 0.3485 ns | no corner (three Liberty corners) | flow (OpenSTA, routed) | met |
+| sa_offset: sense-amplifier input offset, sigma of 30 fixed-seed mismatch samples, 1.4 V | <= 40 mV | 25.939 mV (18.037 to 25.939) | tt vdd=1.4, sigma of 30 samples | schematic | met |
+| split_at_sae: bitline split when SAE rises, at least 6 x the 40 mV bound on the offset sigma (row sa_offset) | >= 240 mV | 706.66 mV (706.66 to 1501.1) | fs temp=85 vdd=1.4 | extracted | met |
+| t1_registers: T1: registers' outputs settled before WLEN and WDE rise | >= 0.15 ns | 0.1735 ns (0.1735 to 0.5537) | ff temp=-20 vdd=1.98 | extracted | met |
+| t2_precharge: T2: PRE_B high before WLEN and WDE rise; precharge on only after every wordline is down and WDE low | >= 0.15 ns | 0.1776 ns (0.1776 to 0.74) | ff temp=85 vdd=1.98 | extracted | met |
+| t3_sense: T3: SAE rises once the bitline split is 6 sigma of the sense offset (240 mV) | >= 0.15 ns | 0.1558 ns (0.1558 to 0.4318) | ff temp=-20 vdd=1.98 | extracted | met |
+| t4_kick: T4: kick after WL 90% and the bitline discharged; release and footer on after WL below 10%, then WDE falls | >= 0.15 ns | 0.163 ns (0.163 to 0.5747) | ff temp=-20 vdd=1.98 | extracted | met |
+| t4_footer_first: T4: the footer gate below 50% of VDD before the kick edge starts (KICKB below 90%) | >= 0 ns | 0.0373 ns (0.0373 to 0.1687) | ss temp=85 vdd=1.98 | extracted | met |
+| wl_unselected: highest voltage of any unselected wordline in any cycle, with all four address bits changing | <= 50 mV | 0.99 mV (0.36 to 0.99) | ff temp=85 vdd=1.98 | extracted | met |
+| t5_low_phase: T5: WL down <= 1.1 ns, WDE/SAE low and precharge on <= 5 ns, precharge <= 4 ns, sum <= 9.55 ns | >= 0.15 ns | 0.2178 ns (0.2178 to 0.8044) | ss temp=-20 vdd=1.4 | extracted | met |
+| write_stress: a stress cell (flip voltage -44 mV at fs, 1.4 V, 85 C) written with the assist, every corner, 1.4 V | >= 1, <= 1 cells | 0 cells (0 to 1) | fs temp=-20 vdd=1.4 | schematic | missed |
+| write_stress_needs_assist: the stress cell, where its flip voltage is below 0 V, is not written without the assist | >= 0, <= 0 cells | 0 cells | tt temp=-20 vdd=1.4 | schematic | met |
+| model_nbl_1v4: model's negative-bitline depth at 1.4 V: -VDD Ck / (Ck + Cg + Cx), MIMs from the netlist, Cx simulated | >= -250, <= -100 mV | -129.6 mV (-151.82 to -129.6) | ff | model | met |
+| model_nbl_1v98: model's negative-bitline depth at 1.98 V: -VDD Ck / (Ck + Cg + Cx), MIMs from the netlist, Cx simulated | >= -250, <= -100 mV | -214.29 mV (-214.29 to -182.55) | ss | model | met |
+| column_nbl_depth: lowest bitline voltage while the drawn column's write driver drives a write, extracted column | >= -250, <= -100 mV | -119.1 mV (-224.62 to -119.1) | ff temp=-20 vdd=1.4 | extracted column alone | met |
 
 ## 7. Power
 
@@ -174,7 +217,9 @@ the current is averaged over the last 50 ns of 200 ns:
 | sram_ctrl (routed netlist: 22 flip-flops, gates, clock buffer, kit cells; clocked twice) | 9496 | 1 | 9.50 |
 | sum | | | 104.2 (0.407 nA a bit) |
 
-STANDBY_RECONCILE
+The standby bench on the whole macro (row standby_leakage) gives 0.455 nA a bit, 116.5 nA. The split above adds to
+104.2 nA, so 12 nA is not accounted for by the blocks alone (docs/failures.md, item 36; pending: standby_split).
+With the Yosys netlist of the logic, the two agreed.
 
 ## 8. Sense amplifier offset (untrimmed)
 
