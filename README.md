@@ -82,7 +82,9 @@ sram_column.
 
 In that run the march integrated by the trapezoidal rule. That moved read access at ss, 1.4 V, 85 C from
 4.913 ns (gear, the CI run of 4898806) to 5.051 ns, outside the architecture's 10 ps for cheaper timepoints.
-The march goes back to gear (pending: march_timestep).
+The march is back on gear in the commit that follows that run, so for the design as committed the march's
+figures are those of the gear run of 4898806: read access 5.806 ns at -20 C and 4.913 ns at 85 C, active power
+495.1 uW, 512 bits at every point.
 
 | row | limit | worst | where (corner, supply, temperature) | source | status |
 |---|---|---|---|---|---|

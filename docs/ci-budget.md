@@ -60,7 +60,7 @@ the run folders' times:
   - Neither was taken.
 - Trapezoidal integration (method = trap in place of gear), the same command: 10,956 timepoints against
   17,048, 861 s against 1,214 s, t_access 5.8158 ns against 5.8061 ns (+9.7 ps, inside the 10 ps),
-  bits_ok 512 in both. Taken for the march (benches/gen_macro.py).
+  bits_ok 512 in both. Taken for the march in b56c448, then taken out (findings below).
 - The same change on the disturb bench: `signoff sim signoff/sram16x16.toml disturb --corner ff --at
   vdd=1.98 --at temp=85`. It ran in 500 s against 580 s, and cells_held was 240 in both, but the writes'
   least depth moved from -180.7 to -158.1 mV. Not taken: disturb, standby and nbl keep gear.
@@ -76,11 +76,12 @@ the run folders' times:
 
 ## Findings
 
-- The 60 minutes are met, by 0.5 minute, in the run of b56c448. R7's 210 CPU-minutes are not (pending:
-  ci_budget). The march (164 CPU-minutes) and the margins bench's 500 samples (149) are most of it.
+- The 60 minutes were met, by 0.5 minute, only in the run of b56c448, with the trapezoidal march; with gear
+  (the design as committed) the run of 4898806 took 66.2 minutes. Neither meets R7's 210 CPU-minutes
+  (pending: ci_budget). The march (164 CPU-minutes) and the margins bench's 500 samples (149) are most of it.
 - The trapezoidal rule does not meet the architecture's condition at every corner. It was taken after one
   comparison, at ss, 1.4 V, -20 C (+9.7 ps). The CI run then showed read access at ss, 1.4 V, 85 C of
-  5.051 ns against gear's 4.913 ns in the run of 4898806: +138 ps, outside the 10 ps. Returning the march
-  to gear brings the CI back to about 66 minutes (pending: march_timestep).
+  5.051 ns against gear's 4.913 ns in the run of 4898806: +138 ps, outside the 10 ps. The march is back
+  on gear, which brings the CI back to about 66 minutes (pending: ci_budget).
 - The faults take 7 minutes at the end. kick_early's 20 nbl runs went two at a time, while the two other
   faults ended within half a minute.

@@ -154,8 +154,8 @@ each bench simulates. 3sigma is the mean less three sigma of fixed-seed mismatch
 
 In that run the march integrates by the trapezoidal rule. At ss, 1.4 V, 85 C that moved read access from
 4.913 ns (gear, the CI run of 4898806) to 5.051 ns (+138 ps), and active power from 495.1 to 504.3 uW. At
--20 C it moved read access by only 9.7 ps. The gear figures are the reference (docs/ci-budget.md; pending:
-march_timestep).
+-20 C it moved read access by only 9.7 ps. The march is back on gear in the commit that follows that run; for the design as committed, the march's
+figures are those of the gear run of 4898806 (docs/ci-budget.md; docs/failures.md, item 37).
 
 | row | limit | worst | where (corner, supply, temperature) | source | status |
 |---|---|---|---|---|---|

@@ -141,5 +141,6 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    gave t_access within 9.7 ps of gear's at ss, 1.4 V, -20 C (the only comparison made) and was taken for the
    march; in the clean-clone CI run of b56c448 it gave 5.051 ns at ss, 1.4 V, 85 C against gear's 4.913 ns in
    the run of 4898806 (+138 ps), and active power 504.3 against 495.1 uW. Cause: a cheaper timestep judged at
-   one point of eleven. Fix: open (pending: march_timestep): the march returns to gear, and a cheaper step is
-   judged at every corner and temperature of the row before it is taken.
+   one point of eleven. Fix: the march is back on gear (benches/gen_macro.py); a cheaper step is to be judged
+   at every corner and temperature of the rows before it is taken. CI is back near 66 minutes (pending:
+   ci_budget).
