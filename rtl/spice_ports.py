@@ -16,8 +16,8 @@ import json
 import sys
 
 # The macro's interface, in the subcircuit's port order.
-BUSES = [("CLK", 1), ("ME", 1), ("WE", 1), ("A", 4), ("D", 16),
-         ("A_Q", 4), ("D_Q", 16), ("RD", 1), ("WR", 1)]
+BUSES = [("OPEN", 1), ("ME", 1), ("WE", 1), ("A", 4), ("D", 16),
+         ("A_L", 4), ("D_L", 16), ("RD", 1), ("WR", 1)]
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 # Physical-only cells of sky130_fd_sc_hd: no device in their kit subcircuits.
 PHYSICAL_ONLY = ("sky130_fd_sc_hd__fill_", "sky130_fd_sc_hd__tapvpwrvgnd_")

@@ -20,7 +20,7 @@ abc {*}$dont_use -liberty $lib
 # and the clock-to-output delay measured from the pin includes this stand-in for the clock tree.
 # The cell models were dropped by hierarchy -top: read them again, and mark the flip-flop clocks as sinks.
 read_liberty -lib $lib
-setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dl*/w:GATE
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
 opt_clean -purge
 hierarchy -check
