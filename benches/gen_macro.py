@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches of sram16x16 (march, disturb, standby) as plain ngspice decks.
-
-The decks are regular (a PWL a pin, a load a Q) and are written by this script; run
-`python3 benches/gen_macro.py` after a change here and commit the decks with it.
-
-Common harness (architecture, Pins): every input comes from a sky130_fd_sc_hd__buf_2 on the bench supply
-VB, fed by a PWL with 100 ps edges; inputs change 5 ns before CLK rises (setup 5 ns, hold 15 ns);
-each Q is loaded by a sky130_fd_sc_hd__inv_2 input and 5 fF on the bench supply. The macro's supply VDD
-feeds nothing else, so i(vdd) is the macro's current.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# gen_macro.py: types out the macro-level ngspice benches
+# ------------------------------------------------------------------------------------------------------------
+# Run after a change here and commit the decks with it; --check fails where a committed deck differs.
 
 import os
 import sys
@@ -16,7 +10,8 @@ import sys
 PERIOD = 20e-9        # 50 MHz
 T0 = 2e-9             # first rising edge of CLK
 EDGE = 100e-12        # input edges
-SETUP = 5e-9          # inputs change this long before CLK rises
+SETUP = 2.5e-9        # datasheet setup: inputs change this long before CLK rises
+HOLD = 0.6e-9         # datasheet hold: inputs may change this long after CLK rises
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 # The kit's models (for runs by hand; signoff replaces this line) and every block below the top level.
@@ -43,12 +38,13 @@ def rise(cycle):
     return T0 + cycle * PERIOD
 
 
-def pwl(levels):
-    """PWL text for a per-cycle list of logic levels (0/1): each change happens SETUP before that cycle's edge."""
+def pwl(levels, leads=None):
+    """PWL text for a per-cycle list of logic levels (0/1); each change starts leads[cycle] (default SETUP)
+    before that cycle's edge."""
     points, now = [(0.0, levels[0])], levels[0]
     for cycle, level in enumerate(levels):
         if level != now:
-            start = rise(cycle) - SETUP
+            start = rise(cycle) - (leads or {}).get(cycle, SETUP)
             points += [(start, now), (start + EDGE, level)]
             now = level
     return " ".join(f"{t * 1e9:.4f}n {{{'vdd' if v else 0}}}" if v else f"{t * 1e9:.4f}n 0" for t, v in points)
@@ -109,8 +105,8 @@ def harness(title, ops, stop, saves, ics=(), extra=(), control=()):
 
 def internal_saves():
     nodes = ["v(clk)"] + [f"v(q{b})" for b in range(16)]
-    nodes += [f"v(xdut.{n})" for n in ("rd", "wr", "wlen", "wde", "pre_b", "kick", "sae")]
-    nodes += [f"v(xdut.a_q{b})" for b in range(4)] + [f"v(xdut.d_q{b})" for b in range(16)]
+    nodes += [f"v(xdut.{n})" for n in ("rd", "wr", "open", "wlen", "wde", "pre_b", "kick", "sae")]
+    nodes += [f"v(xdut.a_l{b})" for b in range(4)] + [f"v(xdut.d_l{b})" for b in range(16)]
     nodes += [f"v(xdut.wl{r})" for r in range(16)]
     nodes += [f"v(xdut.xcol{b}.{s})" for b in range(16) for s in ("bl", "blb")]
     nodes += [inner(b, f"xwd.{s}") for b in (0, 15) for s in ("fg", "kickb")]
@@ -156,22 +152,28 @@ COLUMN_LOAD_FF = {"kick": 3.5, "wde": 3.4, "pre_b": 5.8, "sae": 6.3, "wl": 2.8, 
 
 def nbl_ops():
     """Per cycle (me, we, address, data) of one column, from the .ic of NBL_STORED (rows 0-7 hold 1, rows 8-15
-    hold 0). Each access after the first changes all four address bits (0 and 15, 5 and 10) or reads, and the
-    row it leaves holds the opposite of the data now written, so a wordline left open by a late address
-    writes the wrong row, seen by the held cells (design review C3). Every read follows a write of the
-    opposite data and changes Q (C6). Writes that flip the cell and writes that hold it (R2)."""
+    hold 0). Accesses after the first change all four address bits (0 and 15, 5 and 10) or read, and the row
+    left holds the opposite of the data now written (C3); reads follow a write of the opposite data and change
+    Q (C6); writes that flip the cell and writes that hold it (R2); an ME-low cycle mid-run (E5)."""
     return [(0, 0, 0, 0),
-            (1, 0, 1, 0),     # read row 1 (1): Q = 1
-            (1, 1, 0, 0),     # write 0 into row 0 (holds 1): flips
-            (1, 1, 15, 1),    # write 1 into row 15 (holds 0): flips; row 0 now holds 0
-            (1, 0, 0, 0),     # read row 0 (0) after a write of 1: Q 1 -> 0
-            (1, 1, 10, 1),    # write 1 into row 10 (holds 0): flips
-            (1, 1, 5, 0),     # write 0 into row 5 (holds 1): flips; row 10 now holds 1
-            (1, 0, 10, 0),    # read row 10 (1) after a write of 0: Q 0 -> 1
-            (1, 1, 5, 0),     # write 0 into row 5 again: holds; row 10 holds 1
-            (1, 1, 10, 1),    # write 1 into row 10 again: holds; row 5 holds 0
-            (1, 0, 5, 0),     # read row 5 (0) after a write of 1: Q 1 -> 0
+            (1, 0, 1, 0),     # read row 1 (1)
+            (1, 1, 0, 0),     # write 0 into row 0: flips
+            (1, 1, 15, 1),    # write 1 into row 15: flips
+            (1, 0, 0, 0),     # read row 0 (0): Q 1 -> 0
+            (1, 1, 10, 1),    # write 1 into row 10: flips
+            (1, 1, 5, 0),     # write 0 into row 5: flips
+            (0, 0, 5, 0),     # ME low
+            (1, 0, 10, 0),    # read row 10 (1): Q 0 -> 1
+            (1, 1, 5, 0),     # write 0 into row 5 again: holds
+            (1, 1, 10, 1),    # write 1 into row 10 again: holds
+            (1, 0, 5, 0),     # read row 5 (0): Q 1 -> 0
             (0, 0, 0, 0)]
+
+
+# inputs of these cycles change early, while the access before them is under way:
+#   2: right after CLK falls in cycle 1 (T8); 5: at the hold time in cycle 4 (E6);
+#   8: 1 ns after CLK rises in the ME-low cycle 7 (E5)
+NBL_LEADS = {2: PERIOD / 2 - 0.1e-9, 5: PERIOD - HOLD, 8: PERIOD - 1e-9}
 
 
 NBL_STORED = [1 if r < 8 else 0 for r in range(16)]   # the .ic of the nbl bench's column, row by row
@@ -188,36 +190,38 @@ def nbl():
         pins[f"a{bit}"] = [(o[2] >> bit) & 1 for o in ops]
     pins["d"] = [o[3] & 1 for o in ops]          # every data bit carries the column's bit
     wl = " ".join(f"wl{r}" for r in range(16))
-    dq = " ".join(f"d_q{b}" for b in range(16))
+    dl = " ".join(f"d_l{b}" for b in range(16))
     lines = [
-        "* nbl: negative-bitline depth of one column's writes, and the orderings T1 to T5",
+        "* nbl: negative-bitline depth of one column's writes, and the orderings T1 to T8",
         "* (sram_ctrl, sram_timing, sram_decoder, one sram_column; the other 15 columns as capacitors)",
         "* GENERATED by benches/gen_macro.py: do not edit; change the script and run it again.",
         *INCLUDES,
         ".param vdd=1.8",
         "vdd vdd 0 {vdd}",
         "vb vb 0 {vdd}",
-        "* inputs: PWL -> sky130_fd_sc_hd__buf_2 on the bench supply, changing 5 ns before CLK rises",
+        "* inputs: PWL -> sky130_fd_sc_hd__buf_2 on the bench supply, at the setup time (three cycles earlier)",
         f"vsclk sclk 0 pwl({clock(len(ops), stop)})",
         "xbclk sclk 0 0 vb vb clk sky130_fd_sc_hd__buf_2",
     ]
     for name, levels in pins.items():
-        lines += [f"vs{name} s{name} 0 pwl({pwl(levels)})", f"xb{name} s{name} 0 0 vb vb {name} sky130_fd_sc_hd__buf_2"]
+        lines += [f"vs{name} s{name} 0 pwl({pwl(levels, NBL_LEADS)})",
+                  f"xb{name} s{name} 0 0 vb vb {name} sky130_fd_sc_hd__buf_2"]
     lines += [
-        "xctrl clk me we a0 a1 a2 a3 " + " ".join(["d"] * 16) + f" a_q0 a_q1 a_q2 a_q3 {dq} rd wr vdd 0 sram_ctrl",
-        "xtim clk rd wr wlen pre_b wde kick sae vdd 0 sram_timing",
-        f"xdec a_q0 a_q1 a_q2 a_q3 wlen {wl} vdd 0 sram_decoder",
-        f"xcol {wl} pre_b wde kick sae d_q0 q vdd 0 sram_column",
+        "xctrl open me we a0 a1 a2 a3 " + " ".join(["d"] * 16) + f" a_l0 a_l1 a_l2 a_l3 {dl} rd wr vdd 0 sram_ctrl",
+        "xtim clk rd wr open wlen pre_b wde kick sae vdd 0 sram_timing",
+        f"xdec a_l0 a_l1 a_l2 a_l3 wlen {wl} vdd 0 sram_decoder",
+        f"xcol {wl} pre_b wde kick sae d_l0 q vdd 0 sram_column",
         "xlq q 0 0 vb vb ql sky130_fd_sc_hd__inv_2",
         "clq q 0 5f",
         "* wires as in sram16x16 outside the columns (0.15 fF/um): wordlines 10 um, PRE_B/WDE/KICK/SAE 20 um,",
-        "* WLEN 60 um, D_Q 70 um, A_Q 30 um; plus the other 15 columns' loads (D_Q1-15: their write drivers' DIN)",
+        "* WLEN 60 um, OPEN 40 um, D_L 70 um, A_L 30 um; plus the other 15 columns' loads (D_L1-15: their DIN)",
     ]
     for net, wire in (("pre_b", 3), ("wde", 3), ("kick", 3), ("sae", 3)):
         lines.append(f"c{net} {net} 0 {wire + 15 * COLUMN_LOAD_FF[net]:.1f}f")
     lines += [f"cwl{r} wl{r} 0 {1.5 + 15 * COLUMN_LOAD_FF['wl']:.1f}f" for r in range(16)]
-    lines += ["cwlen wlen 0 9f", "cdq0 d_q0 0 10.5f"] + [f"cdq{b} d_q{b} 0 {10.5 + COLUMN_LOAD_FF['din']:.1f}f" for b in range(1, 16)]
-    lines += [f"caq{b} a_q{b} 0 4.5f" for b in range(4)]
+    lines += ["cwlen wlen 0 9f", "copen open 0 6f", "cdl0 d_l0 0 10.5f"]
+    lines += [f"cdl{b} d_l{b} 0 {10.5 + COLUMN_LOAD_FF['din']:.1f}f" for b in range(1, 16)]
+    lines += [f"cal{b} a_l{b} 0 4.5f" for b in range(4)]
     lines.append("* stored data: rows 0-7 hold 1 and rows 8-15 hold 0, so that both bitlines' negative"
                  " swings meet cells that they could disturb")
     ics = []
@@ -225,9 +229,9 @@ def nbl():
         one = NBL_STORED[r]
         ics += [f"xcol.xc{r}.q={'{vdd}' if one else 0}", f"xcol.xc{r}.qb={0 if one else '{vdd}'}"]
     lines.append(".ic " + " ".join(f"v({x.split('=')[0]})={x.split('=')[1]}" for x in ics))
-    saves = ["v(clk)", "v(wlen)", "v(wde)", "v(kick)", "v(pre_b)", "v(sae)", "v(rd)", "v(wr)", "v(q)",
+    saves = ["v(clk)", "v(open)", "v(wlen)", "v(wde)", "v(kick)", "v(pre_b)", "v(sae)", "v(rd)", "v(wr)", "v(q)",
              "v(xcol.bl)", "v(xcol.blb)", "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)",
-             "v(xcol.xwd.vneg)"] + [f"v(a_q{b})" for b in range(4)] + [f"v(d_q{b})" for b in range(16)]
+             "v(xcol.xwd.vneg)"] + [f"v(a_l{b})" for b in range(4)] + [f"v(d_l{b})" for b in range(16)]
     # the predecoders' settled outputs are part of T1 (C3)
     saves += [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
     saves += [f"v(wl{r})" for r in range(16)] + [f"v(xcol.xc{r}.q)" for r in range(16)]
@@ -324,7 +328,7 @@ def input_timing():
     stop = rise(len(ops) - 1) + 10e-9     # the post script reads the registers 9 ns after each edge
     pins = pin_levels(ops)
     wl = " ".join(f"wl{r}" for r in range(16))
-    dq = " ".join(f"d_q{b}" for b in range(16))
+    dl = " ".join(f"d_l{b}" for b in range(16))
     lines = [
         "* input_timing: setup and hold of the macro's inputs at the pins, swept across the CLK edge",
         "* (sram_ctrl, sram_timing, sram_decoder; the 16 columns' loads as capacitors)",
@@ -343,19 +347,20 @@ def input_timing():
         lines += [f"vs{name} s{name} 0 pwl({timing_pwl(levels)})",
                   f"xb{name} s{name} 0 0 vb vb {name} sky130_fd_sc_hd__buf_2"]
     lines += [
-        "xctrl clk me we a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(16)) + f" a_q0 a_q1 a_q2 a_q3 {dq} rd wr"
+        "xctrl open me we a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(16)) + f" a_l0 a_l1 a_l2 a_l3 {dl} rd wr"
         " vdd 0 sram_ctrl",
-        "xtim clk rd wr wlen pre_b wde kick sae vdd 0 sram_timing",
-        f"xdec a_q0 a_q1 a_q2 a_q3 wlen {wl} vdd 0 sram_decoder",
+        "xtim clk rd wr open wlen pre_b wde kick sae vdd 0 sram_timing",
+        f"xdec a_l0 a_l1 a_l2 a_l3 wlen {wl} vdd 0 sram_decoder",
         "* wires as in sram16x16 outside the columns (0.15 fF/um) plus the 16 columns' loads (as in the nbl bench)",
     ]
     for net, wire in (("pre_b", 3), ("wde", 3), ("kick", 3), ("sae", 3)):
         lines.append(f"c{net} {net} 0 {wire + 16 * COLUMN_LOAD_FF[net]:.1f}f")
     lines += [f"cwl{r} wl{r} 0 {1.5 + 16 * COLUMN_LOAD_FF['wl']:.1f}f" for r in range(16)]
-    lines += ["cwlen wlen 0 9f"] + [f"cdq{b} d_q{b} 0 {10.5 + COLUMN_LOAD_FF['din']:.1f}f" for b in range(16)]
-    lines += [f"caq{b} a_q{b} 0 4.5f" for b in range(4)]
+    lines += ["cwlen wlen 0 9f", "copen open 0 6f"]
+    lines += [f"cdl{b} d_l{b} 0 {10.5 + COLUMN_LOAD_FF['din']:.1f}f" for b in range(16)]
+    lines += [f"cal{b} a_l{b} 0 4.5f" for b in range(4)]
     saves = ["v(clk)", "v(me)", "v(we)", "v(rd)", "v(wr)", "v(wlen)"] + [f"v(a{b})" for b in range(4)]
-    saves += [f"v(d{b})" for b in range(16)] + [f"v(a_q{b})" for b in range(4)] + [f"v(d_q{b})" for b in range(16)]
+    saves += [f"v(d{b})" for b in range(16)] + [f"v(a_l{b})" for b in range(4)] + [f"v(d_l{b})" for b in range(16)]
     saves += [f"v(wl{r})" for r in range(16)]
     lines += [".option klu method=gear", f".tran 20p {stop * 1e9:.4f}n 0 0.2n", ".save " + " ".join(saves),
               ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12"]

@@ -1,18 +1,9 @@
 #!/usr/bin/env python3
-"""Figures of the nbl bench from its waveforms (nbl.txt, written by ngspice's wrdata in the run folder).
-
-For every write (one line each): depth_mv, the lowest driven-bitline voltage from WDE rising (10%) until
-the precharge comes on (PRE_B below 90%); v_kick_mv, the driven bitline when the kick edge starts (the MIM's
-bottom plate KICKB below 90%); droop_mv, how far the undriven bitline fell below VDD in that window.
-For every write that flips the cell: depth_flip_mv, the driven bitline when the cell's Q and QB cross.
-For the read: split_sae_mv, the bitline split when SAE passes 50%, and read_ok (1 when Q reads the cell).
-Then held_cells: the 16 cells of the column that hold at the end what the writes left (rows never written keep
-their .ic), so a wordline opened on the old row by a late address is seen, and the worst margin of
-each ordering T1 to T5 of the architecture in ns (t1_slack_ns ... t5_slack_ns, from orderings.analyse; each
-asks for >= 0.15 ns), the footer's lead on the kick edge (footer_lead_ns) and the highest unselected wordline
-(wl_peak_mv), timed here on fine timepoints with the real registers. A wrong read or a lost cell fails the run.
-Any missing file, column or edge fails. Usage: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR, $SIGNOFF_VDD.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# nbl_post.py: figures of the nbl bench from its waveforms
+# ------------------------------------------------------------------------------------------------------------
+# Usage: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD. Any missing file, column or
+# edge fails; so does a wrong read, a lost cell, or Q moving outside a read.
 
 import os
 import sys
@@ -32,22 +23,28 @@ def main(argv):
     ops = gen_macro.nbl_ops()
     rows = [f"v(xcol.xc{r}.q)" for r in range(16)]
     flips = {r: (f"v(xcol.xc{r}.q)", f"v(xcol.xc{r}.qb)") for r in (0, 5, 10, 15)}
-    names = ["time", "v(clk)", "v(wde)", "v(pre_b)", "v(sae)", "v(q)", "v(xcol.bl)", "v(xcol.blb)",
-             "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)", "v(wlen)", "v(rd)", "v(wr)"]
-    names += rows + [n[1] for n in flips.values()] + [f"v(a_q{b})" for b in range(4)]
-    names += [f"v(d_q{b})" for b in range(16)] + [f"v(wl{r})" for r in range(16)]
+    names = ["time", "v(clk)", "v(open)", "v(wde)", "v(kick)", "v(pre_b)", "v(sae)", "v(q)", "v(xcol.bl)",
+             "v(xcol.blb)", "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)", "v(wlen)", "v(rd)", "v(wr)"]
+    names += rows + [n[1] for n in flips.values()] + [f"v(a_l{b})" for b in range(4)]
+    names += [f"v(d_l{b})" for b in range(16)] + [f"v(wl{r})" for r in range(16)]
     names += [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
     w = measure.read_columns(os.path.join(folder, "nbl.txt"), names)
     t = w["time"]
     up = waves.crossings(t, w["v(clk)"], vdd / 2, +1, "clk")
     if len(up) != len(ops):
         raise ValueError(f"CLK has {len(up)} rising edges; the bench drives {len(ops)} cycles")
+    down = waves.crossings(t, w["v(clk)"], vdd / 2, -1, "clk")
     stored = list(gen_macro.NBL_STORED)
-    wrong = 0
+    wrong, moved, first_read = 0, [], min(k for k, o in enumerate(ops) if o[0] and not o[1])
+    depths = {"v(xcol.bl)": [], "v(xcol.blb)": []}
     for k, (me, we, addr, data) in enumerate(ops):
+        start, end = up[k], (up[k + 1] if k + 1 < len(up) else t[-1])
+        if k > first_read and not (me and not we):
+            # Q holds through writes and idle cycles
+            if waves.first_crossing(t, w["v(q)"], vdd / 2, 0, start, end) is not None:
+                moved.append(k)
         if not me:
             continue
-        start, end = up[k], (up[k + 1] if k + 1 < len(up) else t[-1])
         if we:
             driven, other = ("v(xcol.bl)", "v(xcol.blb)") if data == 0 else ("v(xcol.blb)", "v(xcol.bl)")
             opens = waves.first_crossing(t, w["v(wde)"], 0.1 * vdd, +1, start, end, "wde")
@@ -58,6 +55,7 @@ def main(argv):
             depth = measure.lowest_in_window(t, w[driven], opens, closes)[0]
             droop = vdd - measure.lowest_in_window(t, w[other], opens, closes)[0]
             print(f"depth_mv = {depth * 1e3:.2f}")
+            depths[driven].append(depth)
             print(f"v_kick_mv = {waves.value_at(t, w[driven], kick) * 1e3:.2f}")
             print(f"droop_mv = {droop * 1e3:.2f}")
             if data != stored[addr]:
@@ -78,12 +76,25 @@ def main(argv):
             right = int((waves.value_at(t, w['v(q)'], end - 1e-9) > vdd / 2) == bool(stored[addr]))
             print(f"read_ok = {right}")
             wrong += 1 - right
+            stages = orderings.read_stages(t, lambda n: w[f"v({n})"], "", vdd, start, down[k], f"wl{addr}", "q")
+            for stage, value in stages.items():
+                if value is not None:
+                    print(f"stage_{stage}_ns = {value * 1e9:.4f}")
+            if stages["sae_q"] is not None:
+                print(f"t_access_ns = {(stages['sae_q'] + waves.first_crossing(t, w['v(sae)'], vdd / 2, +1, start, end) - start) * 1e9:.4f}")
     # every row at the end holds what the writes left there, and the rows never written kept their .ic
     held = sum(int((w[name][-1] > vdd / 2) == bool(stored[r])) for r, name in enumerate(rows))
     print(f"held_cells = {held}")
-    if wrong or held != len(rows):
+    if not (depths["v(xcol.bl)"] and depths["v(xcol.blb)"]):
+        raise ValueError("the run has no write of each polarity")
+    shallow_bl, shallow_blb = max(depths["v(xcol.bl)"]), max(depths["v(xcol.blb)"])
+    print(f"depth_bl_mv = {shallow_bl * 1e3:.2f}")
+    print(f"depth_blb_mv = {shallow_blb * 1e3:.2f}")
+    print(f"polarity_gap_mv = {abs(shallow_bl - shallow_blb) * 1e3:.2f}")
+    if wrong or moved or held != len(rows):
         # a misread or a lost cell voids the run, so every row that the bench serves fails with it
-        raise ValueError(f"{wrong} read(s) wrong and {len(rows) - held} cell(s) lost")
+        raise ValueError(f"{wrong} read(s) wrong, Q moved outside a read in cycles {moved}, "
+                         f"{len(rows) - held} cell(s) lost")
     predecode = [f"xdec.ph{p}" for p in range(4)] + ["xdec.a0b", "xdec.a1b"]
     _, _, _, slack, peaks = orderings.analyse(w, ops, vdd, "", ["xcol"], ["xcol"], ["q"], lambda data, i: data & 1,
                                               predecode=predecode)

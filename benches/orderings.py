@@ -1,19 +1,12 @@
-"""The orderings T1 to T5 of the architecture (design review R1 to R4, C2, C3) and the read-back of a macro run.
-
-analyse() takes the waveforms of a run (by name, as model.measure.read_columns gives them) and the bench's
-operations per cycle, reads back every bit, times every read, and measures the margin of each ordering and
-the peak of every unselected wordline. The march (benches/march_post.py) uses its read-back; the nbl bench
-(benches/nbl_post.py) prints its orderings, on finer timepoints. Any missing edge fails.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# orderings.py: read-back and timing orderings of a macro run
+# ------------------------------------------------------------------------------------------------------------
 
 import numpy as np
 
 from model import waves
 
-# T5, low phase (architecture; design review R3). Case 2 of the second review lets WDE fall only after the
-# kick is released and the footers conduct, and asks to lengthen the 1.4 ns step to suit: that chain (WL
-# down, replica down, KICK, footer, WDE, PRE_B) takes about 4 ns at ss, 1.4 V, -20 C, so the step is 5 ns
-# and the sum, 9.55 ns with the 4 ns precharge, stays the bound that closes the cycle.
+# T5, low phase (architecture)
 T5_WL_LOW = 1.1e-9        # CLK fall to every wordline below 10%
 T5_PRE_ON = 5.0e-9        # CLK fall to WDE and SAE low and precharge on
 T5_PRE_DONE = 4.0e-9      # precharge on to both bitlines within 5% of VDD and equal within 10 mV
@@ -32,7 +25,7 @@ def analyse(w, ops, vdd, top, columns, kicks, qs, bit_of, slacks=True, predecode
     whose write driver is probed (fg, kickb); qs: the Q node of each column; bit_of(data, i): column i's bit;
     predecode: the decoder's nets that must settle before WLEN rises (the static predecoder's outputs and the
     inverted address bits), timed in T1 with the registers (design review C3).
-    Returns (bits_ok, accesses, splits, slack, peaks): slack maps t1..t5 and footer to [(margin in s, where)];
+    Returns (bits_ok, accesses, splits, slack, peaks): slack maps t1..t5, t8 and footer to [(margin in s, where)];
     peaks is [(highest voltage of an unselected wordline in a cycle, where)] over every cycle (C3)."""
     t = w["time"]
 
@@ -45,7 +38,7 @@ def analyse(w, ops, vdd, top, columns, kicks, qs, bit_of, slacks=True, predecode
         raise ValueError(f"CLK has {len(up)} rising and {len(down)} falling edges; the bench drives {len(ops)} cycles")
     memory = {}
     bits_ok, accesses, splits = 0, [], []
-    slack = {k: [] for k in ("t1", "t2", "t3", "t4", "t5", "footer")}
+    slack = {k: [] for k in ("t1", "t2", "t3", "t4", "t5", "t8", "footer")}
     peaks = []
     lo, hi = 0.1 * vdd, 0.9 * vdd
     n = len(columns)
@@ -58,6 +51,8 @@ def analyse(w, ops, vdd, top, columns, kicks, qs, bit_of, slacks=True, predecode
                 if me and r == addr:
                     continue
                 peaks.append((float(np.max(v(f"{top}wl{r}")[inside])), f"cycle {k}: wl{r} (row {addr} addressed)"))
+            if k < len(down):
+                slack["t8"] += latches_open(t, v, top, vdd, k, up[k], down[k], end)
         if not me:
             continue
         start, fall = up[k], down[k]
@@ -71,15 +66,17 @@ def analyse(w, ops, vdd, top, columns, kicks, qs, bit_of, slacks=True, predecode
         if wl_90 is None and we:
             raise ValueError(f"cycle {k}: the selected wordline {addr} never passed 90% in a write")
         if slacks:
-            # T1: registers' outputs settled (last pass of 10% or 90%) before WLEN (and WDE) start to rise
-            settled = start
-            regs = [top + "rd", top + "wr"] + [f"{top}a_q{b}" for b in range(4)]
-            regs += [f"{top}d_q{b}" for b in range(16)] if we else []
+            # T1: latch outputs and predecoders settled (last pass of 10% or 90% from the previous CLK fall
+            # to this one, so a latch that lets an input through during the access counts) before WLEN/WDE
+            settled = -np.inf
+            since = down[k - 1] if k > 0 else start - 0.5 * (up[1] - up[0])
+            regs = [top + "rd", top + "wr"] + [f"{top}a_l{b}" for b in range(4)]
+            regs += [f"{top}d_l{b}" for b in range(16)] if we else []
             regs += list(predecode)
             for name in regs:
                 for level in (lo, hi):
-                    moment = waves.last_crossing(t, v(name), level, 0, start, fall, name)
-                    settled = max(settled, moment or start)
+                    moment = waves.last_crossing(t, v(name), level, 0, since, fall, name)
+                    settled = max(settled, moment or since)
             opens = wlen_on
             if we:
                 wde_on = waves.first_crossing(t, v(top + "wde"), lo, +1, start, fall, "wde")
@@ -174,6 +171,46 @@ def analyse(w, ops, vdd, top, columns, kicks, qs, bit_of, slacks=True, predecode
     return bits_ok, accesses, splits, slack, peaks
 
 
+def latches_open(t, v, top, vdd, k, start, fall, end):
+    """T8 of cycle k: OPEN passes 10% rising only after CLK has fallen and every wordline, WDE, KICK and SAE
+    are below 10%; and once OPEN has fallen after CLK rises it stays low until CLK falls (E5).
+    Returns [(margin in s, where)]."""
+    lo = 0.1 * vdd
+    closed = waves.first_crossing(t, v(top + "open"), lo, -1, start, fall, "open")
+    opened = waves.first_crossing(t, v(top + "open"), lo, +1, fall, end, "open")
+    if closed is None or opened is None:
+        raise ValueError(f"cycle {k}: OPEN did not fall after CLK rose or did not rise after CLK fell")
+    ended, what = fall, "CLK falls"
+    nets = [f"{top}wl{r}" for r in range(16)] + [top + "wde", top + "kick", top + "sae"]
+    for name in nets:
+        moment = waves.last_crossing(t, v(name), lo, -1, start, opened, name)
+        if moment is not None and moment > ended:
+            ended, what = moment, f"{name.replace(top, '')} below 10%"
+    found = [(opened - ended, f"cycle {k}: OPEN rises after {what}")]
+    early = waves.first_crossing(t, v(top + "open"), lo, +1, closed, fall, "open")
+    if early is not None:
+        found.append((early - fall, f"cycle {k}: OPEN rose in the high phase"))
+    return found
+
+
+def read_stages(t, v, top, vdd, start, fall, wl, q):
+    """Stage times of one read, in s: CLK to WLEN, WLEN to the wordline's 50%, the wordline's 10-90% rise,
+    the wordline's 50% to SAE, SAE to Q (each at 50% unless named). None where Q did not change."""
+    half = vdd / 2
+
+    def at(name, level, after=start):
+        moment = waves.first_crossing(t, v(name), level, +1, after, fall, name)
+        if moment is None:
+            raise ValueError(f"{name} never rose in a read")
+        return moment
+
+    wlen, sae = at(top + "wlen", half), at(top + "sae", half)
+    wl_10, wl_50, wl_90 = at(wl, 0.1 * vdd), at(wl, half), at(wl, 0.9 * vdd)
+    q_change = waves.first_crossing(t, v(q), half, 0, sae, fall + 5e-9, q)
+    return {"clk_wlen": wlen - start, "wlen_wl": wl_50 - wlen, "wl_rise": wl_90 - wl_10,
+            "wl_sae": sae - wl_50, "sae_q": None if q_change is None else q_change - sae}
+
+
 def print_slacks(slack, peaks):
     """Prints the worst margin of each ordering (t1_slack_ns ... t5_slack_ns, footer_lead_ns) and the highest
     unselected wordline (wl_peak_mv), each with where it was found."""
@@ -181,7 +218,7 @@ def print_slacks(slack, peaks):
         if not found:
             raise ValueError(f"no {key} ordering was timed")
         worst, where = min(found)
-        name = "footer_lead_ns" if key == "footer" else f"{key}_slack_ns"
+        name = {"footer": "footer_lead_ns", "t8": "t8_open_ns"}.get(key, f"{key}_slack_ns")
         print(f"{name} = {worst * 1e9:.4f}")
         print(f"  {key} worst: {where}")
     if not peaks:

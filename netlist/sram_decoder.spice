@@ -60,10 +60,10 @@ xnl3 WLEN A1  A0  NL3 VDD VSS dec_nand3_s wp=3.0
 * the wordline's rise at ss, 1.4 V, -20 C (read access): as pfet_01v8 (off in standby) 4 x 2 um leaked 0.38 uA
 * at ff, 85 C, 1.98 V (leakage bench), a third of the macro's standby budget
 * NMOS 3 um: the PL fall starts the wordlines' fall (T5: CLK fall to every WL below 10% <= 1.1 ns at ss, 1.4 V, -20 C)
-xil0 NL0 PL0 VDD VSS dec_inv wn=3.0 wp=4.0
-xil1 NL1 PL1 VDD VSS dec_inv wn=3.0 wp=4.0
-xil2 NL2 PL2 VDD VSS dec_inv wn=3.0 wp=4.0
-xil3 NL3 PL3 VDD VSS dec_inv wn=3.0 wp=4.0
+xil0 NL0 PL0 VDD VSS dec_inv wn=3.0 wp=6.0
+xil1 NL1 PL1 VDD VSS dec_inv wn=3.0 wp=6.0
+xil2 NL2 PL2 VDD VSS dec_inv wn=3.0 wp=6.0
+xil3 NL3 PL3 VDD VSS dec_inv wn=3.0 wp=6.0
 * high predecoder: static, settles during T1 before WLEN rises
 xnh0 A3B A2B NH0 VDD VSS dec_nand2
 xnh1 A3B A2  NH1 VDD VSS dec_nand2
@@ -89,36 +89,36 @@ cph3 PH3 VSS 7.5f
 * falling at ss, 1.4 V, -20 C (T5) is the end of an eight-gate chain (3 um left 2 ps of the 150 ps margin
 * with the drawn column), and the NMOS holds unselected lines low while bitlines are negative.
 * Row NAND2 pull-ups 2.5 um (pfet_01v8, on in standby): NB's rise starts the wordline's fall (T5).
-xnr0  PL0 PH0 NB0  VDD VSS dec_nand2_s wp=2.5
-xdr0  NB0  WL0  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr1  PL1 PH0 NB1  VDD VSS dec_nand2_s wp=2.5
-xdr1  NB1  WL1  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr2  PL2 PH0 NB2  VDD VSS dec_nand2_s wp=2.5
-xdr2  NB2  WL2  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr3  PL3 PH0 NB3  VDD VSS dec_nand2_s wp=2.5
-xdr3  NB3  WL3  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr4  PL0 PH1 NB4  VDD VSS dec_nand2_s wp=2.5
-xdr4  NB4  WL4  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr5  PL1 PH1 NB5  VDD VSS dec_nand2_s wp=2.5
-xdr5  NB5  WL5  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr6  PL2 PH1 NB6  VDD VSS dec_nand2_s wp=2.5
-xdr6  NB6  WL6  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr7  PL3 PH1 NB7  VDD VSS dec_nand2_s wp=2.5
-xdr7  NB7  WL7  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr8  PL0 PH2 NB8  VDD VSS dec_nand2_s wp=2.5
-xdr8  NB8  WL8  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr9  PL1 PH2 NB9  VDD VSS dec_nand2_s wp=2.5
-xdr9  NB9  WL9  VDD VSS dec_inv wn=5.0 wp=4.0
-xnr10 PL2 PH2 NB10 VDD VSS dec_nand2_s wp=2.5
-xdr10 NB10 WL10 VDD VSS dec_inv wn=5.0 wp=4.0
-xnr11 PL3 PH2 NB11 VDD VSS dec_nand2_s wp=2.5
-xdr11 NB11 WL11 VDD VSS dec_inv wn=5.0 wp=4.0
-xnr12 PL0 PH3 NB12 VDD VSS dec_nand2_s wp=2.5
-xdr12 NB12 WL12 VDD VSS dec_inv wn=5.0 wp=4.0
-xnr13 PL1 PH3 NB13 VDD VSS dec_nand2_s wp=2.5
-xdr13 NB13 WL13 VDD VSS dec_inv wn=5.0 wp=4.0
-xnr14 PL2 PH3 NB14 VDD VSS dec_nand2_s wp=2.5
-xdr14 NB14 WL14 VDD VSS dec_inv wn=5.0 wp=4.0
-xnr15 PL3 PH3 NB15 VDD VSS dec_nand2_s wp=2.5
-xdr15 NB15 WL15 VDD VSS dec_inv wn=5.0 wp=4.0
+xnr0  PL0 PH0 NB0  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr0  NB0  WL0  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr1  PL1 PH0 NB1  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr1  NB1  WL1  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr2  PL2 PH0 NB2  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr2  NB2  WL2  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr3  PL3 PH0 NB3  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr3  NB3  WL3  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr4  PL0 PH1 NB4  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr4  NB4  WL4  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr5  PL1 PH1 NB5  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr5  NB5  WL5  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr6  PL2 PH1 NB6  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr6  NB6  WL6  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr7  PL3 PH1 NB7  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr7  NB7  WL7  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr8  PL0 PH2 NB8  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr8  NB8  WL8  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr9  PL1 PH2 NB9  VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr9  NB9  WL9  VDD VSS dec_inv wn=5.0 wp=8.0
+xnr10 PL2 PH2 NB10 VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr10 NB10 WL10 VDD VSS dec_inv wn=5.0 wp=8.0
+xnr11 PL3 PH2 NB11 VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr11 NB11 WL11 VDD VSS dec_inv wn=5.0 wp=8.0
+xnr12 PL0 PH3 NB12 VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr12 NB12 WL12 VDD VSS dec_inv wn=5.0 wp=8.0
+xnr13 PL1 PH3 NB13 VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr13 NB13 WL13 VDD VSS dec_inv wn=5.0 wp=8.0
+xnr14 PL2 PH3 NB14 VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr14 NB14 WL14 VDD VSS dec_inv wn=5.0 wp=8.0
+xnr15 PL3 PH3 NB15 VDD VSS dec_nand2_s wn=1.5 wp=2.5
+xdr15 NB15 WL15 VDD VSS dec_inv wn=5.0 wp=8.0
 .ends sram_decoder
