@@ -15,12 +15,14 @@ module sram_ctrl (
     output logic        WR
 );
 
-  // address and data
+  // address
   always_latch begin
-    if (OPEN) begin
-      A_L = A;
-      D_L = D;
-    end
+    if (OPEN) A_L = A;
+  end
+
+  // write data
+  always_latch begin
+    if (OPEN) D_L = D;
   end
 
   // access request

@@ -1,14 +1,11 @@
 #!/usr/bin/env bash
-# run_logic.sh: the logic benches of sram_ctrl in Icarus Verilog, from the repository root.
-#   tb/tb_sram_ctrl.sv  self-checking bench around a behavioural array  -> failures = N
-#   tb/tb_reset.sv      reset test, every output checked for x/z        -> unknown_outputs = N
-# Usage: tb/run_logic.sh                 the benches on rtl/sram_ctrl.sv
-#        tb/run_logic.sh --gates FILE    the same benches on a mapped netlist (build/sram_ctrl_syn.v from
-#                                        `make ctrl`), simulated with the kit's Verilog cell models
-# Prints the two figure lines. Exits non-zero if a bench cannot run (a missing file, a compile error, a
-# simulator error, or no figure line). Works in $SIGNOFF_DIR when set, else in a temporary folder.
+# ---------------------------------------------------------------------------------------------------------
+# run_logic.sh: Icarus runs of the sram_ctrl benches
+# ---------------------------------------------------------------------------------------------------------
 set -euo pipefail
 cd "$(dirname "$0")/.."
+
+# RTL, or a mapped netlist with the kit's cell models (--gates FILE)
 SRC=(rtl/sram_ctrl.sv)
 if [[ ${1:-} == --gates ]]; then
   [[ -n ${2:-} ]] || { echo "run_logic: --gates needs a netlist" >&2; exit 2; }
@@ -20,11 +17,13 @@ for f in "${SRC[@]}" tb/tb_sram_ctrl.sv tb/tb_reset.sv; do
 done
 if [[ -n ${SIGNOFF_DIR:-} ]]; then work=$SIGNOFF_DIR; else work=$(mktemp -d); trap 'rm -rf "$work"' EXIT; fi
 
-run() {  # run TOP FIGURE: compile TOP with the design, simulate, print the figure line
+# Compile, simulate, print the one figure line
+run() {
   local top=$1 figure=$2 out
   iverilog -g2012 -Wall -Wno-timescale -o "$work/$top.vvp" -s "$top" "${SRC[@]}" "tb/$top.sv"
   out=$(vvp -n "$work/$top.vvp")
   grep -E "^$figure = [0-9]+$" <<<"$out" || { echo "run_logic: $top printed no '$figure = N'" >&2; exit 3; }
 }
+
 run tb_sram_ctrl failures
-run tb_reset unknown_outputs
+run tb_reset     unknown_outputs
