@@ -1,11 +1,8 @@
-# post_cts.tcl: the stock flow's POST_CTS_TCL for sram_ctrl (flow/config.mk), run at the end of its CTS step.
-# One level of clock buffers. TritonCTS's H-tree splits any net of more than 15 sinks (its fixed leaf
-# limit, which no option of clock_tree_synthesis sets), so for the 22 flip-flops it builds a root buffer
-# and two leaf buffers: two buffer delays, where the macro's timing block (netlist/sram_timing.spice)
-# replicates one clkbuf_4 driving 22 clock pins, and T1's margin pays for the second. Here the leaf
-# buffers go: their sinks move to the root buffer's net (the root is a clkbuf_8, CTS_ARGS in
-# config.mk), and the flow's setup and hold repair (skipped in the CTS step itself,
-# SKIP_CTS_REPAIR_TIMING) runs on that tree, then the placement is legalised again.
+# ---------------------------------------------------------------------------------------------------------
+# post_cts.tcl: one clock buffer level on OPEN, then repair
+# ---------------------------------------------------------------------------------------------------------
+# Move the leaves' sinks to the root buffer: TritonCTS splits any net of more than 15 sinks, a leaf limit
+# that no option sets
 set block [ord::get_db_block]
 set roots {}
 set leaves {}
@@ -37,6 +34,7 @@ foreach iterm [$root_net getITerms] { if { [$iterm isInputSignal] } { incr sinks
 puts "post_cts.tcl: removed [llength $leaves] leaf clock buffer(s); [[lindex $roots 0] getName]\
   ([[[lindex $roots 0] getMaster] getName]) drives $sinks clock pins"
 
+# Repair that the CTS step skipped (SKIP_CTS_REPAIR_TIMING)
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

@@ -1,19 +1,7 @@
 #!/usr/bin/env bash
-# run_flow.sh: the stock OpenROAD flow (ORFS at $FLOW_HOME, platform sky130hd) on sram_ctrl, from a clean
-# state, then OpenSTA on the routed result at the slow and fast Liberty corners; the project's build of
-# the routed logic, and the command bench `flow` of signoff/sram16x16.toml.
-#   ORFS: Yosys (slang front end) to the routed, filled design, flow/config.mk with flow/sram_ctrl.sdc
-#         and flow/post_cts.tcl, its KLayout DRC (make drc); two cores (NUM_CORES=2)
-#   STA:  flow/sta.tcl on 6_final.odb with the flow's extracted 6_final.spef, one session per Liberty:
-#         ss_n40C_1v40, ss_100C_1v40, ff_n40C_1v95, each with the SDC's 5% early and late derates
-# Prints, one a line:
-#   violations = N       detailed-routing DRC errors + antenna-violating nets after routing + KLayout DRC
-#   setup_slack_ns = X   worst setup slack over the three corners
-#   hold_slack_ns = Y    worst hold slack over the three corners
-# Usage: flow/run_flow.sh [OUT]. Works in OUT, else in $SIGNOFF_DIR when set, else in build/flow; OUT/orfs
-# is removed first. Reports: OUT/flow.log (ORFS), OUT/sta_CORNER.rpt, OUT/summary.txt (figures by corner,
-# the flow's wall and CPU time). Exits non-zero if a step fails, a result or report is missing, a figure
-# cannot be read, or an endpoint is left unconstrained.
+# ---------------------------------------------------------------------------------------------------------
+# run_flow.sh: stock OpenROAD flow and OpenSTA on sram_ctrl
+# ---------------------------------------------------------------------------------------------------------
 set -euo pipefail
 cd "$(dirname "$0")/.."
 PROJ=$PWD
@@ -22,7 +10,9 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long (as in the Makefile).
 export TMPDIR=/tmp TERM=xterm
 LIBS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# Liberty corner and the timing block latencies that go with it
 CORNERS=(ss_n40C_1v40 ss_100C_1v40 ff_n40C_1v95)
+declare -A LATENCIES=([ss_n40C_1v40]=slow [ss_100C_1v40]=slow [ff_n40C_1v95]=fast)
 
 fail() { echo "run_flow: $*" >&2; exit 3; }
 for tool in make openroad yosys klayout; do command -v $tool >/dev/null || fail "$tool is not on PATH"; done
@@ -75,14 +65,14 @@ for c in "${CORNERS[@]}"; do
   rpt=$out/sta_$c.rpt
   rm -f "$rpt"
   STA_ODB=$R/6_final.odb STA_SPEF=$R/6_final.spef STA_SDC=$PROJ/flow/sram_ctrl.sdc \
-    STA_LIB=$LIBS/sky130_fd_sc_hd__$c.lib STA_OUT=$rpt \
+    STA_LIB=$LIBS/sky130_fd_sc_hd__$c.lib STA_OUT=$rpt SRAM_CTRL_CORNER=${LATENCIES[$c]} \
     openroad -no_init -exit flow/sta.tcl > "$out/sta_$c.log" 2>&1 || fail "OpenSTA at $c failed ($out/sta_$c.log)"
   s=$(awk '$1=="setup_slack_ns"{print $2}' "$rpt" 2>/dev/null)
   h=$(awk '$1=="hold_slack_ns"{print $2}' "$rpt" 2>/dev/null)
   u=$(awk '$1=="unconstrained"{print $2}' "$rpt" 2>/dev/null)
   num='^-?[0-9]+(\.[0-9]+)?$'
   [[ $s =~ $num && $h =~ $num && $u =~ ^[0-9]+$ ]] || fail "no slack or endpoint count in $rpt"
-  [[ $u == 0 ]] || fail "$u endpoint(s) unconstrained at $c ($rpt): the SDC must cover every register input"
+  [[ $u == 0 ]] || fail "$u endpoint(s) unconstrained at $c ($rpt): the SDC must cover every latch input"
   lines+=("$c setup_slack_ns $s hold_slack_ns $h")
   setup=$(awk -v a="$setup" -v b="$s" 'BEGIN{print (a=="" || b+0<a+0) ? b : a}')
   hold=$(awk -v a="$hold" -v b="$h" 'BEGIN{print (a=="" || b+0<a+0) ? b : a}')

@@ -70,8 +70,8 @@ def main(json_path, kit_path, out_path, source="Yosys (rtl/synth.tcl) maps rtl/s
         nodes = [SUPPLY[p] if p in SUPPLY else net(conn[p][0]) for p in kit[ctype]]
         count[ctype] = count.get(ctype, 0) + 1
         short = ctype.replace("sky130_fd_sc_hd__", "")
-        # Flip-flops are named after the output they drive; the rest by their type and a number.
-        inst = f"Xreg_{net(conn['Q'][0])}" if "Q" in conn else f"X{short}_{idx}"
+        # Latches are named after the output they drive; the rest by their type and a number.
+        inst = f"Xlatch_{net(conn['Q'][0])}" if "Q" in conn else f"X{short}_{idx}"
         lines.append(f"{inst} {' '.join(nodes)} {ctype}")
 
     with open(out_path, "w") as out:

@@ -14,7 +14,7 @@ module tb_sram_ctrl;
   localparam realtime T_END_MAX  = 4.0;   // CLK fall to OPEN rise, ss 1.4 V
   localparam realtime T_ACCESS   = 2.0;   // CLK rise to the array's access
   localparam realtime T_HOLD     = 1.0;   // datasheet hold, rounded up
-  localparam realtime T_SETUP    = 2.5;   // datasheet setup
+  localparam realtime T_SETUP    = 2.0;   // datasheet setup
   localparam realtime T_AFTER    = 0.1;   // change after CLK falls
   localparam int      N_RANDOM   = 400;
   localparam int      SEED       = 1601;
@@ -118,18 +118,20 @@ module tb_sram_ctrl;
       if (D_L !== s_d) fail($sformatf("D_L=%h, pins had D=%h", D_L, s_d));
       if (RD !== (s_me & ~s_we)) fail($sformatf("RD=%b, pins had ME=%b WE=%b", RD, s_me, s_we));
       if (WR !== (s_me & s_we)) fail($sformatf("WR=%b, pins had ME=%b WE=%b", WR, s_me, s_we));
+      if (RD === 1'b1 && WR === 1'b1) fail("RD and WR both high at OPEN fall");
     end
   end
 
   always @(posedge OPEN) access = 1'b0;
 
-  // Nothing moves while the latches are closed
+  // Nothing moves while the latches are closed. Check RD and WR together only here: the two gates may
+  // overlap while the latches are open, when sram_timing holds its enables low (T6)
   always @(A_L, D_L, RD, WR) begin
     if (access) begin
       fail($sformatf("moved while OPEN low: A_L=%h D_L=%h RD=%b WR=%b", A_L, D_L, RD, WR));
       if (unknown({A_L, D_L, RD, WR})) fail("unknown during the access");
+      if (RD === 1'b1 && WR === 1'b1) fail("RD and WR both high during the access");
     end
-    if (RD === 1'b1 && WR === 1'b1) fail("RD and WR both high");
   end
 
   // =======================================================================================================

@@ -4,7 +4,8 @@ nbl_post.py. Every signal is a piecewise-linear wave built from ramps at stated 
 
 Timing of a cycle k that starts at s = T0 + k * PERIOD (CLK rising at 50%), the high phase PERIOD / 2, all
 in seconds, edges of EDGE from their start (a level's 50% is EDGE / 2 after the start):
-  registers (rd, wr, a_q, d_q, predecoder) change at s + 0.5 ns; PRE_B rises at s + 0.2 ns;
+  the logic's outputs (sram_ctrl's RD, WR, A_L, D_L, on the benches' nets rd, wr, a_q, d_q) and the
+  predecoded lines change at s + 0.5 ns; PRE_B rises at s + 0.2 ns;
   WLEN and WDE rise at s + 1.0 ns; the addressed wordline at s + 1.5 ns;
   writes: the driven bitline falls from s + 1.2 ns to 0 V by s + 1.5 ns; FG starts to fall at s + 2.4 ns,
   KICKB at s + 2.6 ns (so FG is below 50% 0.2 ns before KICKB is below 90%), and the bitline dips to DEPTH

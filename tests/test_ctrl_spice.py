@@ -1,14 +1,6 @@
-"""Checks of the generated build/sram_ctrl.spice (made by `make ctrl`; these tests build nothing) and of
-rtl/spice_ports.py, which writes it.
-
-- the subcircuit sram_ctrl has the macro's ports, in order, and says that it is the routed netlist;
-- it holds 22 flip-flops, clocked through one buffer level: CLK drives one clock buffer, which drives every
-  flip-flop's clock (the tree that the timing block's replica stands for, T1);
-- every instance is a kit cell of sky130_fd_sc_hd, with as many connections as the kit subcircuit has ports,
-  its supply pins on VDD (VPWR, VPB) and VSS (VGND, VNB), and no fill or tap cell;
-- spice_ports.py on a small netlist of its own: fill and tap cells are left out and counted in the header,
-  a decap cell stays with its supplies, and a cell whose pins differ from the kit's stops the script.
-"""
+# ---------------------------------------------------------------------------------------------------------
+# test_ctrl_spice.py: build/sram_ctrl.spice and rtl/spice_ports.py
+# ---------------------------------------------------------------------------------------------------------
 import json
 import os
 import subprocess
@@ -22,8 +14,9 @@ NETLIST = ROOT / "build" / "sram_ctrl.spice"
 KIT = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
        / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-PORTS = (["CLK", "ME", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]
-         + [f"A_Q{i}" for i in range(4)] + [f"D_Q{i}" for i in range(16)] + ["RD", "WR", "VDD", "VSS"])
+PORTS = (["OPEN", "ME", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]
+         + [f"A_L{i}" for i in range(4)] + [f"D_L{i}" for i in range(16)] + ["RD", "WR", "VDD", "VSS"])
+LATCH = "sky130_fd_sc_hd__dlxtp"
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 
@@ -66,10 +59,11 @@ def test_generated_header(netlist):
     assert any("routed netlist" in line for line in head), "the file does not say that it is the routed netlist"
 
 
-def test_22_flip_flops(netlist):
+def test_22_latches_and_no_flip_flop(netlist):
     _, body = netlist
-    flops = [f for f in body if f[-1].startswith("sky130_fd_sc_hd__df")]
-    assert len(flops) == 22
+    latches = [f for f in body if f[-1].startswith(LATCH)]
+    assert len(latches) == 22
+    assert not [f for f in body if f[-1].startswith("sky130_fd_sc_hd__df")], "a flip-flop in the netlist"
 
 
 def test_instances_match_kit_ports(netlist, kit):
@@ -94,26 +88,38 @@ def test_one_clock_buffer_level(netlist, kit):
     def pins(f):
         return dict(zip(kit[f[-1]], f[1:-1]))
 
-    on_clk = [f for f in body if "CLK" in pins(f).values()]
-    assert len(on_clk) == 1, f"CLK drives {len(on_clk)} cells; one clock buffer expected"
-    root = on_clk[0]
-    assert "clkbuf" in root[-1], f"CLK drives {root[-1]}, not a clock buffer"
+    on_open = [f for f in body if "OPEN" in pins(f).values()]
+    assert len(on_open) == 1, f"OPEN drives {len(on_open)} cells; one clock buffer expected"
+    root = on_open[0]
+    assert "clkbuf" in root[-1], f"OPEN drives {root[-1]}, not a clock buffer"
     tree = pins(root)["X"]
-    flops = [f for f in body if f[-1].startswith("sky130_fd_sc_hd__df")]
-    assert all(pins(f)["CLK"] == tree for f in flops), "a flip-flop is clocked from another net than the buffer's"
+    latches = [f for f in body if f[-1].startswith(LATCH)]
+    assert all(pins(f)["GATE"] == tree for f in latches), "a latch is enabled from another net than the buffer's"
     users = [f[0] for f in body if tree in pins(f).values()]
-    assert sorted(users) == sorted([root[0]] + [f[0] for f in flops]), "the clock net reaches other cells"
+    assert sorted(users) == sorted([root[0]] + [f[0] for f in latches]), "the clock net reaches other cells"
+
+
+def test_outputs_from_latches(netlist, kit):
+    _, body = netlist
+    drivers = {}
+    for f in body:
+        for port, node in zip(kit[f[-1]], f[1:-1]):
+            if port in ("Q", "X", "Y"):
+                drivers[node] = f[-1]
+    outputs = PORTS[23:-2]
+    assert all(drivers.get(o, "").startswith(LATCH) for o in outputs), \
+        f"outputs not driven straight by a latch: {[o for o in outputs if not drivers.get(o, '').startswith(LATCH)]}"
 
 
 SCRIPT = ROOT / "rtl" / "spice_ports.py"
-WIDTHS = [("CLK", 1), ("ME", 1), ("WE", 1), ("A", 4), ("D", 16), ("A_Q", 4), ("D_Q", 16), ("RD", 1), ("WR", 1)]
+WIDTHS = [("OPEN", 1), ("ME", 1), ("WE", 1), ("A", 4), ("D", 16), ("A_L", 4), ("D_L", 16), ("RD", 1), ("WR", 1)]
 
 
 def small_netlist(cells):
     """A Yosys-JSON module sram_ctrl with the macro's ports (bits 2, 3, ...) and the given cells."""
     ports, bit = {}, 2
     for name, width in WIDTHS:
-        direction = "output" if name in ("A_Q", "D_Q", "RD", "WR") else "input"
+        direction = "output" if name in ("A_L", "D_L", "RD", "WR") else "input"
         ports[name] = {"direction": direction, "bits": list(range(bit, bit + width))}
         bit += width
     return {"modules": {"sram_ctrl": {"ports": ports, "cells": cells}}}
@@ -128,9 +134,9 @@ def run_script(tmp_path, cells):
 
 
 def test_script_drops_fill_and_tap_keeps_decap(tmp_path):
-    # CLK is bit 2, A[0] bit 5, A_Q[0] bit 25
+    # OPEN is bit 2, A[0] bit 5, A_L[0] bit 25
     cells = {
-        "ff": {"type": "sky130_fd_sc_hd__dfxtp_1", "connections": {"CLK": [2], "D": [5], "Q": [25]}},
+        "latch": {"type": "sky130_fd_sc_hd__dlxtp_1", "connections": {"GATE": [2], "D": [5], "Q": [25]}},
         "fill": {"type": "sky130_fd_sc_hd__fill_1", "connections": {}},
         "tap": {"type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "connections": {}},
         "decap": {"type": "sky130_fd_sc_hd__decap_4", "connections": {}},
@@ -142,13 +148,13 @@ def test_script_drops_fill_and_tap_keeps_decap(tmp_path):
     assert "1 x sky130_fd_sc_hd__fill_1 left out" in text
     assert "1 x sky130_fd_sc_hd__tapvpwrvgnd_1 left out" in text
     body = [line.split() for line in text.splitlines() if line.startswith("X")]
-    assert [f[-1] for f in body] == ["sky130_fd_sc_hd__decap_4", "sky130_fd_sc_hd__dfxtp_1"]
+    assert [f[-1] for f in body] == ["sky130_fd_sc_hd__decap_4", "sky130_fd_sc_hd__dlxtp_1"]
     decap = body[0]
     assert decap[1:-1] == ["VSS", "VSS", "VDD", "VDD"]      # VGND VNB VPB VPWR
-    assert body[1][0] == "Xreg_A_Q0"
+    assert body[1][0] == "Xlatch_A_L0"
 
 
 def test_script_stops_on_a_pin_mismatch(tmp_path):
-    cells = {"ff": {"type": "sky130_fd_sc_hd__dfxtp_1", "connections": {"CLK": [2], "D": [5]}}}
+    cells = {"latch": {"type": "sky130_fd_sc_hd__dlxtp_1", "connections": {"GATE": [2], "D": [5]}}}
     done, out = run_script(tmp_path, cells)
     assert done.returncode != 0 and "differ from kit ports" in done.stderr

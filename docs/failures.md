@@ -144,3 +144,15 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    one point of eleven. Fix: the march is back on gear (benches/gen_macro.py); a cheaper step is to be judged
    at every corner and temperature of the rows before it is taken. CI is back near 66 minutes (pending:
    ci_budget).
+38. **The stock flow stopped in its power grid once sram_ctrl became latches** (PDN-0185: 27.2 um of core is
+   too narrow for the met5 straps). Cause: 22 dlxtp_1 take less area than 22 flip-flops, so 35% utilisation
+   gave a smaller core. Fix: CORE_UTILIZATION = 25 in flow/config.mk.
+39. **OpenSTA's worst setup slack read 0.000 ns whatever the input delay.** Cause: an input that reaches a
+   transparent latch borrows time, and its check at the latch input reports zero slack; the path goes on
+   through the latch to the output port. Fix: flow/sta.tcl takes the setup figure from the paths to the
+   output ports, and counts a latch input only where its slack is negative (borrow beyond the limit).
+40. **The gate-level logic bench counted 40 cycles with RD and WR both high** (make logic-gates, Yosys and
+   routed netlists). Cause: the and2 and nor2b ahead of the RD and WR latches overlap for a unit delay when
+   ME or WE change while the latches are open; the bench checked the pair at all times. Fix: the bench
+   checks the pair during the access (OPEN low), when sram_timing uses it (T6 holds its enables low while
+   the latches are open).
