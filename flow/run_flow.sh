@@ -10,6 +10,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long (as in the Makefile).
 export TMPDIR=/tmp TERM=xterm
 LIBS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
 # Liberty corner and the timing block latencies that go with it
 CORNERS=(ss_n40C_1v40 ss_100C_1v40 ff_n40C_1v95)
 declare -A LATENCIES=([ss_n40C_1v40]=slow [ss_100C_1v40]=slow [ff_n40C_1v95]=fast)
@@ -22,6 +23,7 @@ for f in rtl/sram_ctrl.sv flow/config.mk flow/sram_ctrl.sdc flow/post_cts.tcl fl
 done
 for c in "${CORNERS[@]}"; do [[ -f $LIBS/sky130_fd_sc_hd__$c.lib ]] || fail "missing Liberty $c"; done
 
+# Run folder: the argument, else signoff's, else build/flow
 out=${1:-${SIGNOFF_DIR:-$PROJ/build/flow}}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)

@@ -7,8 +7,8 @@ current_design sram_ctrl
 # Datasheet and timing block figures (ns)
 # =========================================================================================================
 set period          20.0
-set setup           2.0      ;# at the pins, before CLK rises
-set hold            1.0      ;# at the pins, after CLK rises
+set setup           2.0      ;# at the pins before CLK rises; least in 0.1 ns steps, ss_n40C_1v40 binds
+set hold            1.0      ;# at the pins after CLK rises; least in 0.1 ns steps, ss_n40C_1v40 binds
 set margin          0.15     ;# ordering T1
 
 # Timing block latencies, first estimates: slow is ss 1.4 V -20 C, fast ff 1.98 V -20 C
