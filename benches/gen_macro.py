@@ -10,8 +10,8 @@ import sys
 PERIOD = 20e-9        # 50 MHz
 T0 = 2e-9             # first rising edge of CLK
 EDGE = 100e-12        # input edges
-SETUP = 2.5e-9        # datasheet setup: inputs change this long before CLK rises
-HOLD = 0.6e-9         # datasheet hold: inputs may change this long after CLK rises
+SETUP = 2.0e-9        # datasheet setup: inputs change this long before CLK rises
+HOLD = 1.0e-9         # datasheet hold: inputs may change this long after CLK rises
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 # The kit's models (for runs by hand; signoff replaces this line) and every block below the top level.

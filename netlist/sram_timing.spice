@@ -112,12 +112,14 @@ xmwn1 WN1   CK    WN0 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.9 as=0.9 pd=
 xmwn0 WN0   PBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.9 as=1.74 pd=6.0  ps=12.58
 * output high in standby: pfet_01v8, no leakage
 xmwp0 WLENB PBD   VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwp1 WLENB CK    VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmwp1 WLENB CK    VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmwp2 WLENB WDED  WP1 VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=0.6  pd=8.58 ps=4.0
 xmwp3 WP1   RDI    VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.6  as=1.16 pd=4.0  ps=8.58
 xmwp4 WP1   TRIPN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.6  as=1.16 pd=4.0  ps=8.58
 * four predecoder NAND3s, the replica and ~60 um of wire
 xwl2  WLENB WLEN VDD VSS tim_inv wn=4.0 wp=10.0
+* pull WLEN down straight from CKN: the wordlines' fall starts two gates earlier (T5's 1.1 ns at ss, cold)
+xmwlk WLEN  CKN  VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- replica of the decoder path: RWL follows the real wordlines ------------------------------------------
 xr1   WLEN VDD VDD RNL VDD VSS tim_nand3_s wp=3.0
