@@ -183,7 +183,7 @@ def latches_open(t, v, top, vdd, k, start, fall, end):
     ended, what = fall, "CLK falls"
     nets = [f"{top}wl{r}" for r in range(16)] + [top + "wde", top + "kick", top + "sae"]
     for name in nets:
-        moment = waves.last_crossing(t, v(name), lo, -1, start, opened, name)
+        moment = waves.last_crossing(t, v(name), lo, -1, start, end, name)
         if moment is not None and moment > ended:
             ended, what = moment, f"{name.replace(top, '')} below 10%"
     found = [(opened - ended, f"cycle {k}: OPEN rises after {what}")]

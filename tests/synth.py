@@ -13,7 +13,7 @@ in seconds, edges of EDGE from their start (a level's 50% is EDGE / 2 after the 
   at s + 2.5 ns, and Q changes ACCESS after s;
   low phase from CLK falling (f): wordlines down at f + 0.3 ns, WLEN at f + 0.2 ns, the kick released at
   f + 0.6 ns, FG back at f + 0.5 ns, SAE down at f + 0.3 ns, WDE down at f + 1.2 ns, PRE_B down (precharge
-  on) at f + 1.6 ns, bitlines back at VDD by f + 2.0 ns.
+  on) at f + 1.6 ns, bitlines back at VDD by f + 2.0 ns, OPEN up at open_at after f (2.0 ns).
 """
 
 import numpy as np
@@ -43,7 +43,8 @@ class Wave:
 
 
 def macro(ops, vdd=1.4, columns=("xcol",), top="", access=None, depth=-0.15, rate=0.3e9, kick_at=2.6 * NS,
-          fg_at=2.4 * NS, stored=None, bit_of=lambda data, i: data & 1, step=10e-12):
+          fg_at=2.4 * NS, stored=None, bit_of=lambda data, i: data & 1, step=10e-12, open_at=2.0 * NS,
+          depth_blb=None):
     """Waveforms (a dict of arrays by the names the post scripts read) of a run of ops, a list of
     (me, we, addr, data) per cycle. access: per read, in order, the time from CLK rising to Q's 50%
     (default 4 ns each); depth: the kicked bitline's lowest voltage; rate: a read bitline's fall (V/s);
@@ -64,12 +65,13 @@ def macro(ops, vdd=1.4, columns=("xcol",), top="", access=None, depth=-0.15, rat
     for name in ("wlen", "wde", "sae", "kick", "rd", "wr"):
         wave(top + name, 0.0)
     pre_b = wave(top + "pre_b", 0.0)
+    latch_open = wave(top + "open", vdd)
     for r in range(16):
         wave(f"{top}wl{r}", 0.0)
     for b in range(4):
-        wave(f"{top}a_q{b}", 0.0)
+        wave(f"{top}a_l{b}", 0.0)
     for b in range(16):
-        wave(f"{top}d_q{b}", 0.0)
+        wave(f"{top}d_l{b}", 0.0)
     for p in range(4):
         wave(f"xdec.ph{p}", 0.0)
     for name in ("xdec.a0b", "xdec.a1b"):
@@ -88,13 +90,14 @@ def macro(ops, vdd=1.4, columns=("xcol",), top="", access=None, depth=-0.15, rat
         f = s + PERIOD / 2
         clk.ramp(s, vdd)
         pre_b.ramp(s + 0.2 * NS, vdd)
+        latch_open.ramp(s + 0.3 * NS, 0.0)
         w[top + "rd"].ramp(s + 0.5 * NS, vdd if me and not we else 0.0)
         w[top + "wr"].ramp(s + 0.5 * NS, vdd if me and we else 0.0)
         for b in range(4):
-            w[f"{top}a_q{b}"].ramp(s + 0.5 * NS, vdd * ((addr >> b) & 1))
+            w[f"{top}a_l{b}"].ramp(s + 0.5 * NS, vdd * ((addr >> b) & 1))
         if we:
             for b in range(16):
-                w[f"{top}d_q{b}"].ramp(s + 0.5 * NS, vdd * ((data >> b) & 1))
+                w[f"{top}d_l{b}"].ramp(s + 0.5 * NS, vdd * ((data >> b) & 1))
         for p in range(4):
             w[f"xdec.ph{p}"].ramp(s + 0.5 * NS, vdd * (p == addr >> 2))
         w["xdec.a0b"].ramp(s + 0.5 * NS, vdd * (1 - (addr & 1)))
@@ -110,7 +113,8 @@ def macro(ops, vdd=1.4, columns=("xcol",), top="", access=None, depth=-0.15, rat
                 w[f"{col}.{side}"].ramp(s + 1.2 * NS, 0.0, 0.3 * NS)
                 w[f"{col}.xwd.fg"].ramp(fg_at + s, 0.0)
                 w[f"{col}.xwd.kickb"].ramp(kick_at + s, 0.0)
-                w[f"{col}.{side}"].ramp(kick_at + s + EDGE / 10, depth)
+                dip = depth_blb if side == "blb" and depth_blb is not None else depth
+                w[f"{col}.{side}"].ramp(kick_at + s + EDGE / 10, dip)
                 w[f"{col}.{side}"].ramp(f - 0.5 * NS, 0.0, 0.5 * NS)
                 w[f"{col}.xwd.fg"].ramp(f + 0.5 * NS, vdd)
                 w[f"{col}.xwd.kickb"].ramp(f + 0.6 * NS, vdd)
@@ -137,6 +141,7 @@ def macro(ops, vdd=1.4, columns=("xcol",), top="", access=None, depth=-0.15, rat
             else:
                 w[top + "sae"].ramp(f + 0.3 * NS, 0.0)
         pre_b.ramp(f + 1.6 * NS, 0.0)
+        latch_open.ramp(f + open_at, vdd)
         for col in columns:
             for side in ("bl", "blb"):
                 w[f"{col}.{side}"].ramp(f + 1.6 * NS, vdd, 0.4 * NS)

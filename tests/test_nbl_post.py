@@ -13,9 +13,9 @@ import gen_macro  # noqa: E402
 import nbl_post  # noqa: E402
 import synth  # noqa: E402
 
-NAMES = (["time", "v(clk)", "v(wlen)", "v(wde)", "v(kick)", "v(pre_b)", "v(sae)", "v(rd)", "v(wr)", "v(q)",
+NAMES = (["time", "v(clk)", "v(open)", "v(wlen)", "v(wde)", "v(kick)", "v(pre_b)", "v(sae)", "v(rd)", "v(wr)", "v(q)",
           "v(xcol.bl)", "v(xcol.blb)", "v(xcol.xwd.kickb)", "v(xcol.xwd.fg)"]
-         + [f"v(a_q{b})" for b in range(4)] + [f"v(d_q{b})" for b in range(16)]
+         + [f"v(a_l{b})" for b in range(4)] + [f"v(d_l{b})" for b in range(16)]
          + [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
          + [f"v(wl{r})" for r in range(16)] + [f"v(xcol.xc{r}.q)" for r in range(16)]
          + [f"v(xcol.xc{r}.qb)" for r in (0, 5, 10, 15)])
@@ -41,6 +41,25 @@ def test_known_dip_and_orderings(tmp_path, capsys):
     assert f["held_cells"] == [16]
     assert f["footer_lead_ns"][0] == pytest.approx(0.16, abs=0.02)
     assert f["t3_slack_ns"][0] == pytest.approx(0.20, abs=0.02)
+
+
+def test_each_polarity_and_its_gap(tmp_path, capsys):
+    f = run(tmp_path, capsys, depth=-0.15, depth_blb=-0.13)
+    assert f["depth_bl_mv"] == pytest.approx([-150.0], abs=0.5)
+    assert f["depth_blb_mv"] == pytest.approx([-130.0], abs=0.5)
+    assert f["polarity_gap_mv"] == pytest.approx([20.0], abs=0.5)
+    f = run(tmp_path, capsys, depth=-0.13, depth_blb=-0.15)
+    assert f["polarity_gap_mv"] == pytest.approx([20.0], abs=0.5)
+
+
+def test_read_stages(tmp_path, capsys):
+    # 50% points from CLK's: WLEN 1.0 ns, the wordline 1.5 ns, SAE 2.5 ns, Q 4 ns
+    f = run(tmp_path, capsys)
+    assert f["stage_clk_wlen_ns"][0] == pytest.approx(1.00, abs=0.02)
+    assert f["stage_wlen_wl_ns"][0] == pytest.approx(0.50, abs=0.02)
+    assert f["stage_wl_rise_ns"][0] == pytest.approx(0.08, abs=0.02)
+    assert f["stage_wl_sae_ns"][0] == pytest.approx(1.00, abs=0.02)
+    assert f["stage_sae_q_ns"][-1] == pytest.approx(1.50, abs=0.02)
 
 
 def test_shallower_dip_is_printed(tmp_path, capsys):

@@ -38,6 +38,8 @@ def test_slacks_of_a_known_run():
     assert worst(slack, "t4") == pytest.approx(0.20 * NS, abs=0.01 * NS)
     assert worst(slack, "t5") == pytest.approx(0.76 * NS, abs=0.01 * NS)
     assert worst(slack, "footer") == pytest.approx(0.16 * NS, abs=0.01 * NS)
+    # OPEN at 10% 2.01 ns after CLK falls; WDE below 10% 1.29 ns after it
+    assert worst(slack, "t8") == pytest.approx(0.72 * NS, abs=0.01 * NS)
     assert min(splits) == pytest.approx(0.300, abs=0.005)
     assert max(peaks)[0] == pytest.approx(0.0, abs=1e-6)
 
@@ -46,6 +48,34 @@ def test_kick_before_the_footer_gives_a_negative_slack():
     # the footer gate starts to fall 0.1 ns after KICKB: its 50% is 0.14 ns after KICKB's 90%
     _, (_, _, _, slack, _) = run(gen_macro.nbl_ops(), fg_at=2.7 * NS)
     assert worst(slack, "footer") == pytest.approx(-0.14 * NS, abs=0.01 * NS)
+
+
+def test_latches_opening_before_the_access_ends_give_a_negative_t8():
+    # OPEN up 1.0 ns after CLK falls, before WDE is below 10% (1.29 ns)
+    _, (_, _, _, slack, _) = run(gen_macro.nbl_ops(), open_at=1.0 * NS)
+    assert worst(slack, "t8") == pytest.approx(-0.28 * NS, abs=0.01 * NS)
+
+
+def test_latches_opening_in_the_high_phase_of_an_idle_cycle_fail_t8():
+    ops = gen_macro.nbl_ops()
+    w = synth.macro(ops, stored=gen_macro.NBL_STORED)
+    t = w["time"]
+    s = synth.T0 + 7 * synth.PERIOD                      # cycle 7: ME low; OPEN back up 2 ns after CLK rises
+    w["v(open)"][(t > s + 2.0 * NS) & (t < s + 9.0 * NS)] = 1.4
+    _, _, _, slack, _ = orderings.analyse(w, ops, 1.4, "", ["xcol"], ["xcol"], ["q"], lambda d, i: d & 1,
+                                          predecode=PREDECODE)
+    assert worst(slack, "t8") < -7 * NS
+
+
+def test_a_latch_that_moves_during_the_access_fails_t1():
+    ops = gen_macro.nbl_ops()
+    w = synth.macro(ops, stored=gen_macro.NBL_STORED)
+    t = w["time"]
+    s = synth.T0 + 5 * synth.PERIOD                      # cycle 5 writes row 10; A_L1 moves at 3 ns
+    w["v(a_l1)"][(t > s + 3.0 * NS) & (t < s + 9.0 * NS)] = 0.0
+    _, _, _, slack, _ = orderings.analyse(w, ops, 1.4, "", ["xcol"], ["xcol"], ["q"], lambda d, i: d & 1,
+                                          predecode=PREDECODE)
+    assert worst(slack, "t1") < -1 * NS
 
 
 def test_late_predecoder_is_timed_in_t1():
