@@ -144,3 +144,15 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    one point of eleven. Fix: the march is back on gear (benches/gen_macro.py); a cheaper step is to be judged
    at every corner and temperature of the rows before it is taken. CI is back near 66 minutes (pending:
    ci_budget).
+38. **Splitting the sense amplifier's pairs into halves raised the offset sigma** (saoffset, 30 samples,
+   1.4 V): with the input pair as 2 x 1.5 um and the latch NMOS as 2 x 1.0 um (the old widths halved), the
+   sigma went from 18.0 to 31.0 mV at ss and from 20.5 to 29.6 mV at fs; with the new SR latch it reached
+   40.4 mV at ff. Cause: the kit's mismatch of two halves in parallel is not that of the whole device (not
+   traced to its parameters). Fix: latch NMOS halves of 1.5 um (3 um a side); the sigma is 15.5 to 24.7 mV
+   at the five corners.
+39. **SAE to Q grew to 0.95 ns at ss, 1.4 V, -20 C** (sadelay, 300 mV split) once the SR latch and output
+   inverter were shrunk for energy. Cause: three stages after the StrongARM on a read of 1 (S, R, inverter).
+   Fix: Q is the NAND latch node itself and the inverter is gone: one stage on a read of 1, two on a read
+   of 0; 0.82 ns for both values.
+40. **Energy cuts that cost offset**: without the X and Y reset PMOS the sigma rose from 22 to 39 mV at sf,
+   1.4 V; an input pair of 2 x 1.0 um a side gave 37.1 mV at ff and 37.3 mV at fs. Both were dropped.
