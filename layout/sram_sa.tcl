@@ -1,384 +1,341 @@
-# sram_sa: StrongARM latch sense amplifier, NAND2 SR latch and output inverter (sky130A, Magic).
-# Run from the working folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $PWD/sram_sa.tcl </dev/null
-# Writes build/layout/sram_sa.mag (+ device cells) and build/layout/sram_sa.gds.
+# ----------------------------------------------------------------------------------------------------
+# sram_sa: StrongARM sense amplifier and NAND2 SR latch (Magic)
+# ----------------------------------------------------------------------------------------------------
+# Run from the project's root (make layout); writes build/layout/sram_sa.mag and sram_sa.gds.
+# Schematic: netlist/sram_sa.spice; device names below are the schematic's (fingers are drawn from raw
+# layers so that the pairs share their rows).
 #
-# Plan (bottom to top). Everything of the StrongARM is drawn on the left and mirrored about x = 4.00:
-#   VSS rail (ptap)  | tail, split in two mirrored halves of W/2 (joined in parallel)
-#   SAE (full width, on the tail gate pads) | input pair min1/min2 (gate pads down, BL/BLB stubs)
-#   cross-coupled NMOS mnl/mnr (pads up) | cross band (OUTL and OUTR cross in met1, gate lines in li1)
-#   cross-coupled PMOS mpl/mpr (pads down) | VDD rail (ntap) | reset PMOS mrx mrl mrr mry (pads up)
-#   SAE2 (reset gates, fed from SAE by met2 at both sides) | VDD rail (ntap)
-#   SR latch PMOS + output PMOS (pads up) | gate band (S and R cross) | SR latch NMOS (pads down)
-#   VSS rail (ptap)
-# Vertical nets inside the block run on met2 between the floorplan's tracks (never within 0.14 um of one).
+# Rows, bottom to top (x is across the column, every number in um):
+#   VSS rail | tail | band 0: SAE, T, BL, BLB | input row, pads down | X bus, Y line
+#   latch NMOS row, pads up | cross band: OUTR, OUTL | VDD rail | latch and reset PMOS, pads up
+#   band A: SAE, mpl and mpr gates | VDD rail | SR PMOS | band B: SR gates, Q, R | SR NMOS | VSS rail
+# Input and latch pairs are split A B B A about x = 4.00 with a dummy at each row end (D6).
+# X, Y, OUTL, OUTR and SAE climb on met2 risers between the floorplan's tracks.
 
-# ---------------------------------------------------------------- sizes (um)
-set CW      8.00    ;# column width
-set MX      4.00    ;# mirror axis
-set W_TAIL  1.5  ;  set L_TAIL 0.15   ;# drawn as two halves of W_TAIL/2
-set W_IN    3.0  ;  set L_IN   0.3
-set W_NL    2.0  ;  set L_NL   0.15   ;# cross-coupled NMOS
-set W_PL    1.0  ;  set L_PL   0.15   ;# cross-coupled PMOS (hvt)
-set W_RST   0.42 ;  set L_RST  0.15   ;# reset PMOS (hvt)
-set W_SRP   0.84 ;  set W_SRN  1.0  ;  set L_SR 0.15   ;# SR latch: outer PMOS (hvt) and NMOS
-set W_SRP1  1.0  ;  set L_SRP1 0.18  ;# SR latch PMOS gated by OUTL/OUTR (mps1/mpr1): regular Vt, no hvtp
-set W_QN    1.5  ;  set W_QP   3.0  ;  set L_Q  0.15
-# floorplan tracks (met2, full height)
-set TRACKS {VSS 0.00 0.40  BL 1.50 1.80  VDD 3.80 4.20  BLB 6.20 6.50  VSS 7.60 8.00}
-# positions (um)
-set KO    0.70   ;# edge band: only met2 tracks (and the n-well stripe) within it
-set G     0.17   ;# metal gap used between horizontal wires in the bands (rule 0.14)
-set DG    0.30   ;# diffusion gap between rows and to taps (rule 0.27)
-set RH    0.41   ;# rail / tap strip height
-set GG    0.50   ;# diffusion gap between rows whose gates face each other (poly ends 0.13 + 0.21 + 0.13)
-set PADP  0.55   ;# pitch of facing gate pads (poly pad 0.33 + poly spacing 0.21)
-set TX    3.345  ;# x of T: inner strip of input and tail devices, T met2
-set OX    3.27   ;# x of OUTL: inner strip of mnl, mpl, mrl; gate of SR mps1/mns1; OUTL met2
-set PITCH 1.00   ;# gate pitch of minimum-length neighbours (0.73 device + 0.27 diffusion gap)
-set XX    [expr {$OX - $PITCH}]        ;# X met2 (inner strip of mrx)
-set SAEX  0.95   ;# SAE met2 feeds (and mirrored) in the free zone between the VSS and BL tracks
-set NWX1  0.70   ;# n-well x extent: away from the column's side edges
-set TAPX1 0.50
+source layout/draw.tcl
 
-# ---------------------------------------------------------------- helpers
-proc i {v} { return [expr {int(round($v * 200.0))}] }   ;# um -> internal units (5 nm)
-proc mir {x} { global MX; return [expr {2.0 * $MX - $x}] }
-proc at {side x} { return [expr {$side ? [mir $x] : $x}] }   ;# x on the left half, or its mirror
-proc wire {layer x1 y1 x2 y2} {
-    box [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
-    paint $layer
-}
-# via1 at (x, y): 0.26 um cut area, metals 0.03 longer in y (via.5a)
-proc via1 {x y} {
-    wire met1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    wire met2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    wire via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-# mcon at (x, y) on li1, met1 0.06 longer in x
-proc mcon {x y} {
-    wire li   [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    wire met1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
-    wire mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-}
-# met1 of a gate pad reached only through li1, widened to the met1 minimum area (met1.6)
-proc padfill {x y} { wire met1 [expr {$x-0.185}] [expr {$y-0.115}] [expr {$x+0.185}] [expr {$y+0.115}] }
-# tap strip (ptap or ntap) under a met1 rail: diffusion, contacts, li, mcons
-proc tapstrip {kind x1 y1 x2 y2} {
-    if {$kind eq "p"} { set d psubdiff; set c psubdiffcont } else { set d nsubdiff; set c nsubdiffcont }
-    wire $d $x1 $y1 $x2 $y2
-    wire $c [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
-    wire li [expr {$x1+0.04}] [expr {$y1+0.04}] [expr {$x2-0.04}] [expr {$y2-0.04}]
-    wire met1 $x1 $y1 $x2 $y2
-    wire mcon [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
-}
+# ================================================================ floorplan
+set CW     8.00
+set XM     4.00
+set TRACKS {VSS 0.00 0.40 BL 1.50 1.80 VDD 3.80 4.20 BLB 6.20 6.50 VSS 7.60 8.00}
+set EDGE   0.75    ;# rails keep this from the block's top and bottom edges
+set RAIL   0.41    ;# rail and tap height
+set TAPGAP 0.30    ;# tap to diffusion (0.27)
+set PADOFF 0.36    ;# gate pad centre beyond its diffusion: licon 0.275 away, li1 0.17 from strip li1
+set LEVEL  0.46    ;# pitch of met1 levels in a band
 
-# Device defs from the kit generator, one per parameter set. The channel centre is the reference point;
-# the geometry (channel, strip offset, gate pad) is read back from the generated cell.
-array set DEF {}
-proc mkdef {type w l pad} {
-    global DEF
-    set key "$type/$w/$l/$pad"
-    if {[info exists DEF($key)]} { return $key }
-    set before [cellname list children sram_sa]
-    box 0 0 0 0
-    magic::gencell sky130::$type tmpdev w $w l $l nf 1 m 1 guard 0 \
-        topc [expr {$pad eq "top"}] botc [expr {$pad eq "bot"}]
-    set def ""
-    foreach c [cellname list children sram_sa] { if {[lsearch $before $c] < 0} { set def $c } }
-    select cell tmpdev
-    delete
-    load $def
-    select clear
-    select top cell
-    set bb [box values]
-    select clear
-    # channel layer of the def: nmos, pmoshvt, or pmos (regular-Vt pfet_01v8)
-    select area [expr {[string match *nfet* $type] ? "nmos" : ([string match *hvt* $type] ? "pmoshvt" : "pmos")}]
-    lassign [select bbox] cx1 cy1 cx2 cy2
-    select clear
-    select area polycont
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
-    box {*}$bb
-    select area [expr {[string match *nfet* $type] ? "ndiffc" : "pdiffc"}]
-    lassign [select bbox] dx1 dy1 dx2 dy2
-    select clear
-    load sram_sa
-    set cx [expr {($cx1 + $cx2) / 2}]
-    set cy [expr {($cy1 + $cy2) / 2}]
-    # strip offset from the gate centre (contacts are 0.17 um), pad centre relative to the channel centre
-    set sd [expr {($cx - $dx1 - 17) / 200.0}]
-    set DEF($key) [list $def $cx $cy $sd [expr {(($py1 + $py2) / 2.0 - $cy) / 200.0}]]
-    return $key
-}
-# place device NAME with its channel centre at (x, y); mirrored (sideways) when flip is 1.
-# returns {xl xr yb yt padx pady padyb padyt}: left/right strip centres, channel bottom/top, pad centre
-# and the pad's met1 bottom/top.
-proc dev {name type w l pad x y {flip 0}} {
-    global DEF
-    set key [mkdef $type $w $l $pad]
-    lassign $DEF($key) def cx cy sd py
-    box 0 0 0 0
-    if {$flip} {
-        getcell $def h child $cx $cy parent [i $x] [i $y]
-    } else {
-        getcell $def child $cx $cy parent [i $x] [i $y]
-    }
-    identify $name
-    set yp [expr {$y + $py}]
-    return [list [expr {$x - $sd}] [expr {$x + $sd}] [expr {$y - $w/2.0}] [expr {$y + $w/2.0}] \
-                $x $yp [expr {$yp - 0.115}] [expr {$yp + 0.115}]]
-}
-# pad centre offset (um) of a def relative to its channel centre (needs the def made)
-proc padoff {type w l pad} { global DEF; return [lindex $DEF([mkdef $type $w $l $pad]) 4] }
-proc stripoff {type w l pad} { global DEF; return [lindex $DEF([mkdef $type $w $l $pad]) 3] }
+# ================================================================ riser x (met2)
+set X_SAE   0.95   ;# SAE, and mirrored
+set X_X     2.09   ;# X (Y mirrored)
+set X_OUTL  3.20   ;# OUTL (OUTR mirrored)
+set X_VSS   0.20   ;# via1 onto the left VSS track (right mirrored)
 
-# ---------------------------------------------------------------- start
+# ================================================================ device sizes
+set W_TAIL  0.75 ;  set L_TAIL 0.15
+set W_IN    1.50 ;  set L_IN   0.30
+set W_NL    1.50 ;  set L_NL   0.15
+set W_PL    0.65 ;  set L_PL   0.15
+set W_RST   0.42 ;  set L_RST  0.15
+set W_SP1   1.00 ;  set L_SP1  0.18   ;# mps1, mpr1 (regular Vt)
+set W_SP2   0.42 ;  set L_SP2  0.15   ;# mps2, mpr2 (hvt)
+set W_SN    1.00 ;  set L_SN   0.15   ;# mns1, mns2, mnr1
+set W_SNR2  0.42                      ;# mnr2
+
+# ================================================================ rows (y)
+set y_rail0  $EDGE
+set y_tail   [expr {$y_rail0 + $RAIL + $TAPGAP}]
+set y_sae    [expr {$y_tail + $W_TAIL + $PADOFF}]
+set y_t      [expr {$y_sae + $LEVEL}]
+set y_bl     [expr {$y_t + $LEVEL}]
+set y_blb    [expr {$y_bl + $LEVEL}]
+set y_inpad  [expr {$y_blb + $LEVEL}]
+set y_in     [expr {$y_inpad + $PADOFF}]
+set y_xbus   [expr {$y_in + $W_IN + 0.30}]
+set y_yline  [expr {$y_xbus + $LEVEL}]
+set y_nl     [expr {$y_yline + 0.37}]
+set y_nlpad  [expr {$y_nl + $W_NL + $PADOFF}]
+set y_outr   [expr {$y_nlpad + $LEVEL}]
+set y_outl   [expr {$y_outr + $LEVEL}]
+set y_rail1  [expr {$y_outl + 0.32}]
+set y_pl     [expr {$y_rail1 + $RAIL + $TAPGAP}]
+set y_plpad  [expr {$y_pl + $W_PL + $PADOFF}]
+set y_sae2   $y_plpad
+set y_gr     [expr {$y_sae2 + $LEVEL}]   ;# mpl gate (OUTR)
+set y_gl     [expr {$y_gr + $LEVEL}]     ;# mpr gate (OUTL)
+set y_rail2  [expr {$y_gl + 0.31}]
+set y_sp     [expr {$y_rail2 + $RAIL + $TAPGAP}]
+set y_go     [expr {$y_sp + $W_SP1 + $PADOFF}]   ;# OUTL, OUTR gate landings
+set y_q      [expr {$y_go + $LEVEL}]
+set y_r      [expr {$y_q + $LEVEL}]
+set y_sn     [expr {$y_r + $PADOFF}]
+set y_rail3  [expr {$y_sn + $W_SN + $TAPGAP}]
+set H        [expr {$y_rail3 + $RAIL + $EDGE}]
+
+units internal
+snap internal
 drc off
-file mkdir build/layout
-cd build/layout
 cellname rename (UNNAMED) sram_sa
 load sram_sa
-units internal
-set NF sky130_fd_pr__nfet_01v8
-set PF sky130_fd_pr__pfet_01v8_hvt
-set PR sky130_fd_pr__pfet_01v8          ;# regular Vt (SR latch mps1/mpr1 only)
 
-# ---------------------------------------------------------------- vertical budget
-set y_vss1 [expr {$KO + 0.05}]                               ;# bottom VSS rail
-set y_tail [expr {$y_vss1 + $RH + $DG + $W_TAIL / 4.0}]      ;# tail channel centre (halves are W/2 tall)
-set y_sae  [expr {$y_tail + [padoff $NF [expr {$W_TAIL/2.0}] $L_TAIL top]}]   ;# SAE on the tail pads
-set y_inp  [expr {$y_sae + $PADP}]                           ;# input pad centre (BL stub)
-set y_in   [expr {$y_inp - [padoff $NF $W_IN $L_IN bot]}]
-set y_nl   [expr {$y_in + $W_IN / 2.0 + $GG + $W_NL / 2.0}]
-set y_nlp  [expr {$y_nl + [padoff $NF $W_NL $L_NL top]}]
-set y_a    [expr {$y_nlp + 0.115 + $G + 0.16}]               ;# OUTL crossing
-set y_b    [expr {$y_a + 0.16 + $G + 0.16}]                  ;# OUTR crossing
-set y_plp  [expr {$y_b + 0.16 + $G + 0.115}]
-set y_pl   [expr {$y_plp - [padoff $PF $W_PL $L_PL bot]}]
-set y_vdd1 [expr {$y_pl + $W_PL / 2.0 + $DG}]                ;# VDD rail bottom
-set y_rst  [expr {$y_vdd1 + $RH + $DG + $W_RST / 2.0}]
-set y_sae2 [expr {$y_rst + [padoff $PF $W_RST $L_RST top]}]
-set y_vdd2 [expr {$y_sae2 + 0.16 + $G}]
-set y_srpt [expr {$y_vdd2 + $RH + $DG + max($W_QP, $W_SRP, $W_SRP1)}] ;# SR PMOS channel tops (aligned)
-set y_srpp [expr {$y_srpt + max([padoff $PF $W_SRP $L_SR top] - $W_SRP / 2.0, [padoff $PR $W_SRP1 $L_SRP1 top] - $W_SRP1 / 2.0)}]  ;# SR PMOS pads (top of the two)
-set y_s    [expr {$y_srpp + 0.16 + $G + 0.16}]              ;# S crossing
-set y_r    [expr {$y_s + 0.16 + $G + 0.16}]                  ;# R crossing
-set y_srnp [expr {$y_r + 0.16 + $G + 0.115}]
-set y_srnb [expr {$y_srnp - [padoff $NF $W_SRN $L_SR bot] - $W_SRN / 2.0}]  ;# SR NMOS channel bottoms
-set y_vss2 [expr {$y_srnb + max($W_QN, $W_SRN) + $DG}]
-set H      [expr {$y_vss2 + $RH + $KO + 0.05}]
-set H      [expr {ceil($H * 100.0) / 100.0}]
-puts "SA height $H"
-foreach v {y_vss1 y_tail y_sae y_inp y_in y_nl y_nlp y_a y_b y_plp y_pl y_vdd1 y_rst y_sae2 y_vdd2 y_srpt y_srpp y_s y_r y_srnp y_srnb y_vss2} { puts "Y $v [set $v]" }
+# ================================================================ tracks and rails
+foreach {net x1 x2} $TRACKS { rect metal2 $x1 0 $x2 $H }
 
-# ---------------------------------------------------------------- floorplan tracks, rails, taps
-foreach {net x1 x2} $TRACKS { wire met2 $x1 0 $x2 $H }
-# bottom VSS rail on a ptap strip, tied to both VSS tracks
-tapstrip p $TAPX1 $y_vss1 [expr {$CW - $TAPX1}] [expr {$y_vss1 + $RH}]
-wire met1 0.04 $y_vss1 [expr {$CW - 0.04}] [expr {$y_vss1 + $RH}]
-via1 0.20 [expr {$y_vss1 + $RH / 2}] ; via1 [mir 0.20] [expr {$y_vss1 + $RH / 2}]
-# top VSS rail on a ptap strip
-tapstrip p $TAPX1 $y_vss2 [expr {$CW - $TAPX1}] [expr {$y_vss2 + $RH}]
-wire met1 0.04 $y_vss2 [expr {$CW - 0.04}] [expr {$y_vss2 + $RH}]
-via1 0.20 [expr {$y_vss2 + $RH / 2}] ; via1 [mir 0.20] [expr {$y_vss2 + $RH / 2}]
-
-# ---------------------------------------------------------------- StrongARM, left half and its mirror
-set sdt [stripoff $NF [expr {$W_TAIL/2.0}] $L_TAIL top]
-set sdi [stripoff $NF $W_IN $L_IN bot]
-set sdn [stripoff $NF $W_NL $L_NL top]
-set sdp [stripoff $PF $W_PL $L_PL bot]
-set sdr [stripoff $PF $W_RST $L_RST top]
-set xc  [expr {$OX - $sdn}]              ;# latch column: inner strips of mnl and mpl on OUTL's met2
-set xcp [expr {$OX - $sdp}]
-foreach side {0 1} {
-    set L [expr {$side ? "R" : "L"}]
-    # tail half: inner strip T, outer strip VSS (down to the rail)
-    lassign [dev mtail$L $NF [expr {$W_TAIL/2.0}] $L_TAIL top [at $side [expr {$TX - $sdt}]] $y_tail $side] ta tb tyb tyt tpx tpy
-    set tvss [expr {$side ? $tb : $ta}]
-    wire met1 [expr {$tvss-0.115}] [expr {$y_vss1 + 0.1}] [expr {$tvss+0.115}] $tyt
-    # input device: outer strip X, inner strip T, gate pad down
-    lassign [dev min$L $NF $W_IN $L_IN bot [at $side [expr {$TX - $sdi}]] $y_in $side] ia ib iyb iyt ipx ipy
-    # T: met2 from the tail's inner strip to the input's inner strip
-    set tx [at $side $TX]
-    via1 $tx [expr {$tyb + 0.2}]
-    via1 $tx [expr {$iyb + 0.2}]
-    wire met2 [expr {$tx-0.07}] [expr {$tyb + 0.2}] [expr {$tx+0.07}] [expr {$iyb + 0.2}]
-    # cross-coupled NMOS: outer strip X, inner strip OUTL/OUTR, gate pad up
-    lassign [dev mn$L $NF $W_NL $L_NL top [at $side $xc] $y_nl $side] na nb nyb nyt npx npy
-    set ix [expr {$side ? $ib : $ia}]
-    set nx [expr {$side ? $nb : $na}]
-    # X: the input's and the latch's outer strips joined straight up
-    wire met1 [expr {min($ix,$nx)-0.115}] [expr {$iyt - 0.1}] [expr {max($ix,$nx)+0.115}] [expr {$nyb + 0.1}]
-    # X to its met2 (reset device mrx)
-    set xx [at $side $XX]
-    wire met1 $xx [expr {$nyb + 0.05}] $nx [expr {$nyb + 0.37}]
-    via1 $xx [expr {$nyb + 0.21}]
-    # cross-coupled PMOS: outer strip VDD (up to the rail), inner strip OUTL/OUTR, gate pad down
-    lassign [dev mp$L $PF $W_PL $L_PL bot [at $side $xcp] $y_pl $side] pa pb pyb pyt ppx ppy
-    set pv [expr {$side ? $pb : $pa}]
-    wire met1 [expr {$pv-0.115}] [expr {$pyt - 0.1}] [expr {$pv+0.115}] [expr {$y_vdd1 + 0.1}]
-    padfill [at $side $xc] $npy
-    padfill [at $side $xcp] $ppy
-    # gate line of this side's latch pair (li1), mnl pad to mpl pad
-    wire li [expr {[at $side $xc]-0.085}] $npy [expr {[at $side $xc]+0.085}] $ppy
-    wire li [expr {[at $side $xcp]-0.085}] [expr {$ppy - 0.085}] [expr {[at $side $xc]+0.085}] [expr {$ppy + 0.085}]
-    # OUTL/OUTR met2: latch NMOS inner strip, cross wire, latch PMOS inner strip, reset, SR gate
-    set ox [at $side $OX]
-    via1 $ox [expr {$nyt - 0.2}]
-    via1 $ox [expr {$pyb + 0.2}]
-    # reset PMOS: mrl (OUTL, inner strip on OX), mrx (X, inner strip on XX); outer strips VDD
-    lassign [dev mr$L $PF $W_RST $L_RST top [at $side [expr {$OX - $sdr}]] $y_rst $side] ra rb ryb ryt rpx rpy
-    lassign [dev mrx$L $PF $W_RST $L_RST top [at $side [expr {$XX - $sdr}]] $y_rst $side] xa xb xyb xyt xpx xpy
-    foreach v [list [expr {$side ? $rb : $ra}] [expr {$side ? $xb : $xa}]] {
-        wire met1 [expr {$v-0.115}] [expr {$y_vdd1 + $RH - 0.1}] [expr {$v+0.115}] [expr {$ryb + 0.1}]
-    }
-    via1 $ox [expr {($ryb + $ryt) / 2}]
-    via1 $xx [expr {($xyb + $xyt) / 2}]
-    wire met2 [expr {$xx-0.07}] [expr {$nyb + 0.21}] [expr {$xx+0.07}] [expr {($xyb + $xyt) / 2}]
-    # SAE feed: met2 from the SAE line up to SAE2, at the free zone outside the BL/BLB track
-    set sx [at $side $SAEX]
-    via1 $sx $y_sae
-    via1 $sx $y_sae2
-    wire met2 [expr {$sx-0.07}] $y_sae [expr {$sx+0.07}] $y_sae2
-    # BL / BLB: via from the track to a stub at the input's gate pad
-    set bt [expr {$side ? 6.35 : 1.65}]
-    via1 $bt $y_inp
-    wire met1 $bt [expr {$y_inp - 0.115}] $ipx [expr {$y_inp + 0.115}]
+# VSS rails: ptap under met1, full width, via1 onto both VSS tracks
+foreach y [list $y_rail0 $y_rail3] {
+    tap_rail p 0.50 $y [expr {$CW - 0.50}] [expr {$y + $RAIL}]
+    rect metal1 0.04 $y [expr {$CW - 0.04}] [expr {$y + $RAIL}]
+    via1_at $X_VSS [expr {$y + $RAIL / 2}]
+    via1_at [mx $X_VSS] [expr {$y + $RAIL / 2}]
 }
-# T: the two tail halves' inner strips joined across the axis (tail halves in parallel)
-wire met1 $TX [expr {$y_tail - 0.2}] [mir $TX] [expr {$y_tail + 0.2}]
-# SAE: full width on the tail pads
-wire met1 0 [expr {$y_sae - 0.115}] $CW [expr {$y_sae + 0.115}]
-# SAE2: on the reset pads, between the feeds
-wire met1 [expr {$SAEX - 0.13}] [expr {$y_sae2 - 0.115}] [mir [expr {$SAEX - 0.13}]] [expr {$y_sae2 + 0.115}]
-# cross band: OUTL (y_a) to the right latch gate line, OUTR (y_b) to the left one
-via1 $OX $y_a
-wire met1 [expr {$OX - 0.13}] [expr {$y_a - 0.16}] [expr {[mir $xc] + 0.145}] [expr {$y_a + 0.16}]
-mcon [mir $xc] $y_a
-via1 [mir $OX] $y_b
-wire met1 [expr {$xc - 0.145}] [expr {$y_b - 0.16}] [expr {[mir $OX] + 0.13}] [expr {$y_b + 0.16}]
-mcon $xc $y_b
-# VDD rail 1 on an ntap strip, tied to the VDD track
-tapstrip n 1.60 $y_vdd1 [mir 1.60] [expr {$y_vdd1 + $RH}]
-via1 $MX [expr {$y_vdd1 + $RH / 2}]
-# VDD rail 2 on an ntap strip
-tapstrip n 1.00 $y_vdd2 [mir 1.00] [expr {$y_vdd2 + $RH}]
-via1 $MX [expr {$y_vdd2 + $RH / 2}]
-
-# ---------------------------------------------------------------- SR latch (NAND2 pair) and output inverter
-set xg2 [expr {$OX - $PITCH}]       ;# mps2/mns2 (gate R)
-# mps1/mns1 (gate OUTL) on OUTL's met2, or just right of it if the wider regular-Vt mps1 needs it to keep
-# its diffusion 0.27 um from mps2's (diffusion edge = strip centre + 0.145); OUTL's via stays on OX
-set xg1 [expr {max($OX, $xg2 + [stripoff $PF $W_SRP $L_SR top] + [stripoff $PR $W_SRP1 $L_SRP1 top] + 0.29 + 0.27)}]
-puts "SR inner column at [format %.3f $xg1] (OUTL met2 at $OX)"
-set xq  [expr {$xg2 - $PITCH}]      ;# inverter (gate R), Q on its outer strip near the left edge
-set sx1 [expr {($OX + $xg2) / 2}]   ;# S met2
-foreach side {0 1} {
-    set L [expr {$side ? "R" : "S"}]
-    set yp [expr {$y_srpt - $W_SRP / 2.0}]
-    set yn [expr {$y_srnb + $W_SRN / 2.0}]
-    # PMOS: outer device (gate R/S) [VDD | S], inner device (gate OUTL/OUTR) [S | VDD]
-    lassign [dev mp${L}2 $PF $W_SRP $L_SR top [at $side $xg2] $yp $side] a2 b2 yb2 yt2 px2 pp2
-    # inner PMOS (gate OUTL/OUTR, the read's edge) is regular Vt: its channel top is aligned with the hvt
-    # neighbour's, so the gate pads stay on one line; its gate keeps 0.67 um from mps2's hvtp (hvtp.4: 0.18)
-    lassign [dev mp${L}1 $PR $W_SRP1 $L_SRP1 top [at $side $xg1] [expr {$y_srpt - $W_SRP1 / 2.0}] $side] a1 b1 yb1 yt1 px1 pp1
-    # NMOS: outer device [VSS | NS], inner device [NS | S]
-    lassign [dev mn${L}2 $NF $W_SRN $L_SR bot [at $side $xg2] $yn $side] c2 d2 nb2 nt2 nx2 np2
-    lassign [dev mn${L}1 $NF $W_SRN $L_SR bot [at $side $xg1] $yn $side] c1 d1 nb1 nt1 nx1 np1
-    set o2 [expr {$side ? $b2 : $a2}] ; set i2 [expr {$side ? $a2 : $b2}]
-    set o1 [expr {$side ? $b1 : $a1}] ; set i1 [expr {$side ? $a1 : $b1}]
-    set no2 [expr {$side ? $d2 : $c2}] ; set ni2 [expr {$side ? $c2 : $d2}]
-    set no1 [expr {$side ? $d1 : $c1}] ; set ni1 [expr {$side ? $c1 : $d1}]
-    # VDD strips down to rail 2, VSS strip up to the top rail
-    foreach {v yb} [list $o2 $yb2 $i1 $yb1] { wire met1 [expr {$v-0.115}] [expr {$y_vdd2 + $RH - 0.1}] [expr {$v+0.115}] [expr {$yb + 0.1}] }
-    wire met1 [expr {$no2-0.115}] [expr {$nt2 - 0.1}] [expr {$no2+0.115}] [expr {$y_vss2 + 0.1}]
-    # S: the two PMOS drains bridged; NS: the NMOS series node bridged
-    wire met1 $i2 [expr {$yp - 0.16}] $o1 [expr {$yp + 0.16}]
-    wire met1 $ni2 [expr {$yn - 0.16}] $no1 [expr {$yn + 0.16}]
-    # S met2: PMOS bridge -> S cross wire -> NMOS inner strip
-    set sx [at $side $sx1]
-    via1 $sx $yp
-    via1 $ni1 $yn
-    wire met2 [expr {$sx-0.07}] $yp [expr {$sx+0.07}] [expr {$yn + 0.07}]
-    wire met2 [expr {$sx-0.07}] [expr {$yn - 0.07}] $ni1 [expr {$yn + 0.07}]
-    via1 $sx [expr {$side ? $y_r : $y_s}]
-    # OUTL/OUTR met2 ends on the inner device's PMOS gate pad
-    set ox [at $side $OX]
-    via1 $ox $pp1
-    puts "SR PMOS pads: outer [format %.3f $pp2] inner [format %.3f $pp1]"
-    # gate lines (li1): PMOS pad to NMOS pad
-    foreach {g pp} [list [at $side $xg2] $pp2 [at $side $xg1] $pp1] {
-        wire li [expr {$g-0.085}] $pp [expr {$g+0.085}] $np2
-        padfill $g $pp
-        padfill $g $np2
-    }
+# VDD rails: ntap under met1, via1 onto the VDD track
+foreach y [list $y_rail1 $y_rail2] {
+    tap_rail n 1.00 $y [expr {$CW - 1.00}] [expr {$y + $RAIL}]
+    via1_at $XM [expr {$y + $RAIL / 2}]
 }
-# OUTL/OUTR met2: latch NMOS inner strip -> cross wire -> latch PMOS -> reset PMOS -> SR gate pad
-foreach x [list $OX [mir $OX]] { wire met2 [expr {$x-0.07}] [expr {$y_nl + $W_NL / 2.0 - 0.2}] [expr {$x+0.07}] $y_srpp }
-# S cross wire: from S's met2 to the right NAND's outer gate (R = NAND(OUTR, S))
-wire met1 [expr {$sx1 - 0.13}] [expr {$y_s - 0.16}] [expr {[mir $xg2] + 0.145}] [expr {$y_s + 0.16}]
-mcon [mir $xg2] $y_s
-# R cross wire: from R's met2 to the left NAND's outer gate and on to the inverter's gate
-wire met1 [expr {$xq - 0.145}] [expr {$y_r - 0.16}] [expr {[mir $sx1] + 0.13}] [expr {$y_r + 0.16}]
-mcon $xg2 $y_r
-mcon $xq $y_r
-# output inverter, channel tops aligned with the SR devices: [Q | VDD], [Q | VSS]
-lassign [dev mqp $PF $W_QP $L_Q top $xq [expr {$y_srpt - $W_QP / 2.0}]] qa qb qyb qyt qpx qpp
-lassign [dev mqn $NF $W_QN $L_Q bot $xq [expr {$y_srnb + $W_QN / 2.0}]] na nb nyb nyt nnx nnp
-wire met1 [expr {$qb-0.115}] [expr {$y_vdd2 + $RH - 0.1}] [expr {$qb+0.115}] [expr {$qyb + 0.1}]
-wire met1 [expr {$nb-0.115}] [expr {$nyt - 0.1}] [expr {$nb+0.115}] [expr {$y_vss2 + 0.1}]
-wire li [expr {$xq-0.085}] $qpp [expr {$xq+0.085}] $nnp
-padfill $xq $qpp
-padfill $xq $nnp
-via1 $qa [expr {$qyt - 0.2}]
-via1 $na [expr {$nyb + 0.2}]
-wire met2 [expr {$qa-0.07}] [expr {$qyt - 0.2}] [expr {$qa+0.07}] [expr {$nyb + 0.2}]
+# one n-well over both VDD rails and every PMOS row, clear of the column's side edges
+rect nwell 0.70 [expr {$y_rail1 - 0.30}] [expr {$CW - 0.70}] [expr {$y_sp + $W_SP1 + 0.30}]
 
-# ---------------------------------------------------------------- wells
-# one n-well over the PMOS rows (latch, reset, SR, inverter); its edges >= 1.3 um from top and bottom
-wire nwell $NWX1 [expr {$y_pl - $W_PL / 2.0 - 0.5}] [expr {$CW - $NWX1}] [expr {$y_srpt + 0.5}]
-
-# ---------------------------------------------------------------- internal net labels
-# plain labels (no port) on each net's own met2, so that the names survive extraction and benches can probe
-# them; mirrored pairs on one line clear of vias: X OUTL | OUTR Y in the cross band, S | R between the SR
-# PMOS bridge and the S crossing
-proc netlabel {name layer x y} {
-    box [i $x] [i $y] [i $x] [i $y]
-    label $name c $layer
+# ================================================================ tail: xmtaila, xmtailb
+# strips T VSS T, the T strips straight below the input row's
+set yt [expr {$y_tail + $W_TAIL}]
+island ndiff nmos $y_tail $W_TAIL {2.85 4.00 5.15} [list [list 3.425 $L_TAIL] [list 4.575 $L_TAIL]]
+rect li 3.915 [expr {$y_rail0 + 0.30}] 4.085 $y_tail
+foreach x {3.425 4.575} {
+    gate_line $x $L_TAIL $yt $y_sae
+    gpad $x $y_sae
+    mcon_at $x $y_sae
 }
-set y_lab [expr {($y_a + $y_b) / 2.0}]
-foreach {name x} [list X $XX OUTL $OX OUTR [mir $OX] Y [mir $XX]] { netlabel $name met2 $x $y_lab }
-set y_lab [expr {($y_srpt - $W_SRP / 2.0 + $y_s) / 2.0}]
-netlabel S met2 $sx1 $y_lab
-netlabel R met2 [mir $sx1] $y_lab
 
-# ---------------------------------------------------------------- ports
-proc pin {name layer x1 y1 x2 y2} {
-    wire $layer $x1 $y1 $x2 $y2
-    box [i $x1] [i $y1] [i $x2] [i $y2]
-    label $name c $layer
-    port make
+# ================================================================ band 0
+# SAE: full width (abuts the next column), tail pads, risers to the reset PMOS
+rect metal1 0 [expr {$y_sae - 0.115}] $CW [expr {$y_sae + 0.115}]
+via1_at $X_SAE $y_sae
+via1_at [mx $X_SAE] $y_sae
+
+# T: li1 columns from the tail up to the input row, bridged on met1
+foreach x {2.85 5.15} {
+    rect li [expr {$x - 0.085}] $yt [expr {$x + 0.085}] $y_in
+    mcon_at $x $y_t
 }
-set ym [expr {$H / 2.0}]
-pin BL  met2 1.50 [expr {$ym - 0.2}] 1.80 [expr {$ym + 0.2}]
-pin BLB met2 6.20 [expr {$ym - 0.2}] 6.50 [expr {$ym + 0.2}]
-pin SAE met1 0.00 [expr {$y_sae - 0.115}] 0.30 [expr {$y_sae + 0.115}]
-pin Q   met1 [expr {$qa - 0.115}] [expr {$nyb + 0.05}] [expr {$qa + 0.115}] [expr {$nyt - 0.05}]
-pin VDD met2 3.80 [expr {$ym - 0.2}] 4.20 [expr {$ym + 0.2}]
-pin VSS met2 0.00 [expr {$ym - 0.2}] 0.40 [expr {$ym + 0.2}]
+rect metal1 2.705 [expr {$y_t - 0.115}] 5.295 [expr {$y_t + 0.115}]
 
-# ---------------------------------------------------------------- check and write
-box 0 0 [i $CW] [i $H]
-property FIXED_BBOX "0 0 [i $CW] [i $H]"
+# BL: track -> met1 -> pads of xmin1a, xmin1b; BLB: track -> met1 -> pads of xmin2a, xmin2b
+via1_at 1.65 $y_bl
+rect metal1 1.52 [expr {$y_bl - 0.115}] 5.87 [expr {$y_bl + 0.115}]
+via1_at [mx 1.65] $y_blb
+rect metal1 3.28 [expr {$y_blb - 0.115}] [mx 1.52] [expr {$y_blb + 0.115}]
+foreach {x y} [list 2.275 $y_bl 5.725 $y_bl 3.425 $y_blb 4.575 $y_blb] {
+    gpad $x $y_inpad
+    gate_line $x $L_IN $y_inpad $y_in
+    rect li [expr {$x - 0.085}] $y [expr {$x + 0.085}] $y_inpad
+    mcon_at $x $y
+}
+
+# ================================================================ input row
+# xmdin1 | xmin1a xmin2a xmin2b xmin1b (strips X T Y T X, pitch 1.15) | xmdin2
+set yit [expr {$y_in + $W_IN}]
+island ndiff nmos $y_in $W_IN {1.70 2.85 4.00 5.15 6.30} \
+    [list [list 2.275 $L_IN] [list 3.425 $L_IN] [list 4.575 $L_IN] [list 5.725 $L_IN]]
+# dummies: every terminal on VSS through one li1 patch, met1 out to the VSS track
+foreach {s1 g s2} [list 0.56 0.85 1.14 [mx 1.14] [mx 0.85] [mx 0.56]] {
+    island ndiff nmos $y_in $W_IN [list $s1 $s2] [list [list $g $L_IN]]
+    gpad $g $y_inpad
+    gate_line $g $L_IN $y_inpad $y_in
+    rect li [expr {$s1 - 0.085}] [expr {$y_inpad - 0.165}] [expr {$s2 + 0.085}] [expr {$y_in + 0.02}]
+    mcon_at $g $y_inpad
+}
+via1_at $X_VSS $y_inpad
+via1_at [mx $X_VSS] $y_inpad
+rect metal1 0.07 [expr {$y_inpad - 0.115}] 0.995 [expr {$y_inpad + 0.115}]
+rect metal1 [mx 0.995] [expr {$y_inpad - 0.115}] [mx 0.07] [expr {$y_inpad + 0.115}]
+
+# ================================================================ X bus, Y line
+# X: input strips and latch strips on one met1 bus, riser at X_X
+rect metal1 1.555 [expr {$y_xbus - 0.115}] 6.445 [expr {$y_xbus + 0.115}]
+foreach x {1.70 6.30} {
+    rect li [expr {$x - 0.085}] $yit [expr {$x + 0.085}] [expr {$y_xbus + 0.085}]
+    mcon_at $x $y_xbus
+}
+foreach x {2.285 5.715} {
+    rect li [expr {$x - 0.085}] [expr {$y_xbus - 0.085}] [expr {$x + 0.085}] $y_nl
+    mcon_at $x $y_xbus
+}
+via1_at $X_X $y_xbus
+# Y: li1 from the input's centre strip to the latch's two Y strips, passing under the X bus; met1 line
+# out to the riser at the mirror of X_X
+rect li 3.915 $yit 4.085 $y_yline
+rect li 3.63 [expr {$y_yline - 0.085}] 4.37 [expr {$y_yline + 0.085}]
+foreach x {3.715 4.285} { rect li [expr {$x - 0.085}] $y_yline [expr {$x + 0.085}] $y_nl }
+mcon_at 4.00 $y_yline
+rect metal1 3.855 [expr {$y_yline - 0.115}] [expr {[mx $X_X] + 0.13}] [expr {$y_yline + 0.115}]
+via1_at [mx $X_X] $y_yline
+
+# ================================================================ latch NMOS row
+# xmdnl1 | xmnla xmnra xmnrb xmnlb (one island each, gates at pitch 1.00) | xmdnl2
+set ynt [expr {$y_nl + $W_NL}]
+foreach {s1 g s2} {2.285 2.50 2.715  3.285 3.50 3.715  4.285 4.50 4.715  5.285 5.50 5.715} {
+    island ndiff nmos $y_nl $W_NL [list $s1 $s2] [list [list $g $L_NL]]
+    gpad $g $y_nlpad
+    gate_line $g $L_NL $ynt $y_nlpad
+}
+foreach {s1 g s2} {1.285 1.50 1.715  6.285 6.50 6.715} {
+    island ndiff nmos $y_nl $W_NL [list $s1 $s2] [list [list $g $L_NL]]
+    gpad $g $y_nlpad
+    gate_line $g $L_NL $ynt $y_nlpad
+    rect li [expr {$s1 - 0.085}] [expr {$ynt - 0.02}] [expr {$s2 + 0.085}] [expr {$y_nlpad + 0.165}]
+    mcon_at $g $y_nlpad
+}
+via1_at $X_VSS $y_nlpad
+via1_at [mx $X_VSS] $y_nlpad
+rect metal1 0.07 [expr {$y_nlpad - 0.115}] 1.645 [expr {$y_nlpad + 0.115}]
+rect metal1 [mx 1.645] [expr {$y_nlpad - 0.115}] [mx 0.07] [expr {$y_nlpad + 0.115}]
+
+# ================================================================ cross band
+# OUTR (lower line): drains 3.285, 4.715 on met1 stubs; gates of xmnla, xmnlb by li1 stubs
+set ystrip [expr {$ynt - 0.145}]
+rect metal1 2.355 [expr {$y_outr - 0.115}] 5.645 [expr {$y_outr + 0.115}]
+foreach x {3.285 4.715} {
+    mcon_at $x $ystrip
+    rect metal1 [expr {$x - 0.145}] $ystrip [expr {$x + 0.145}] $y_outr
+}
+# OUTL (upper line): drains 2.715, 5.285 on met2 jumpers over the OUTR line; gates of xmnra, xmnrb
+rect metal1 2.585 [expr {$y_outl - 0.115}] 5.415 [expr {$y_outl + 0.115}]
+foreach x {2.715 5.285} {
+    mcon_at $x $ystrip
+    via1_at $x $ystrip
+    via1_at $x $y_outl
+    rect metal2 [expr {$x - 0.07}] $ystrip [expr {$x + 0.07}] $y_outl
+}
+foreach {x y} [list 2.50 $y_outr 5.50 $y_outr 3.50 $y_outl 4.50 $y_outl] {
+    rect li [expr {$x - 0.085}] $y_nlpad [expr {$x + 0.085}] $y
+    mcon_at $x $y
+}
+via1_at [mx $X_OUTL] $y_outr
+via1_at $X_OUTL $y_outl
+
+# ================================================================ latch and reset PMOS (hvt)
+# xmrx xmrl | xmpl xmpr | xmrr xmry; strips X VDD OUTL | OUTL VDD OUTR | OUTR VDD Y
+set ypm [expr {$y_pl + 0.21}]
+island pdiff pmoshvt $y_pl $W_RST {2.09 2.53 2.97} [list [list 2.31 $L_RST] [list 2.75 $L_RST]]
+island pdiff pmoshvt $y_pl $W_RST [list [mx 2.97] [mx 2.53] [mx 2.09]] [list [list [mx 2.75] $L_RST] [list [mx 2.31] $L_RST]]
+island pdiff pmoshvt $y_pl $W_PL {3.53 4.00 4.47} [list [list 3.75 $L_PL] [list 4.25 $L_PL]]
+# VDD strips down to the rail in li1
+foreach x {2.53 4.00 5.47} { rect li [expr {$x - 0.085}] [expr {$y_rail1 + 0.30}] [expr {$x + 0.085}] $y_pl }
+# OUTL and OUTR strips bridged on met1 at their risers; X and Y strips on theirs
+foreach {x1 x2 xr} [list 2.97 3.53 $X_OUTL [mx 3.53] [mx 2.97] [mx $X_OUTL]] {
+    mcon_at $x1 $ypm
+    mcon_at $x2 $ypm
+    rect metal1 $x1 [expr {$ypm - 0.115}] $x2 [expr {$ypm + 0.115}]
+    via1_at $xr $ypm
+}
+foreach x [list $X_X [mx $X_X]] {
+    mcon_at $x $ypm
+    via1_at $x $ypm
+}
+# reset gates of each side joined by a poly bar at one pad on the SAE line
+foreach {g1 g2} [list 2.31 2.75 [mx 2.75] [mx 2.31]] {
+    gate_line $g1 $L_RST [expr {$y_pl + $W_RST}] $y_sae2
+    gate_line $g2 $L_RST [expr {$y_pl + $W_RST}] $y_sae2
+    rect poly [expr {$g1 - 0.075}] [expr {$y_sae2 - 0.165}] [expr {$g2 + 0.075}] [expr {$y_sae2 + 0.165}]
+    gpad [expr {($g1 + $g2) / 2}] $y_sae2
+    mcon_at [expr {($g1 + $g2) / 2}] $y_sae2
+}
+# ================================================================ band A
+rect metal1 [expr {$X_SAE - 0.13}] [expr {$y_sae2 - 0.115}] [mx [expr {$X_SAE - 0.13}]] [expr {$y_sae2 + 0.115}]
+foreach x [list $X_SAE [mx $X_SAE]] {
+    via1_at $x $y_sae2
+    rect metal2 [expr {$x - 0.07}] $y_sae [expr {$x + 0.07}] $y_sae2
+}
+# xmpl gate (OUTR) and xmpr gate (OUTL): li1 stubs up to met1 lines to the risers
+foreach {g y xr} [list 3.75 $y_gr [mx $X_OUTL] 4.25 $y_gl $X_OUTL] {
+    gate_line $g $L_PL [expr {$y_pl + $W_PL}] $y_plpad
+    gpad $g $y_plpad
+    rect li [expr {$g - 0.085}] $y_plpad [expr {$g + 0.085}] $y
+    mcon_at $g $y
+    rect metal1 [expr {min($g - 0.145, $xr - 0.13)}] [expr {$y - 0.115}] [expr {max($g + 0.145, $xr + 0.13)}] [expr {$y + 0.115}]
+    via1_at $xr $y
+}
+
+# ================================================================ SR latch
+# left NAND (Q): xmps2 | xmps1 over xmns2 xmns1; right NAND (R) mirrored: xmpr1 | xmpr2 over xmnr1 | xmnr2
+# gates: R 2.10, OUTL 3.20, OUTR 4.80, Q 5.90, each one poly line from PMOS to NMOS
+set ysp2 [expr {$y_sp + 0.21}]
+set ysnt [expr {$y_sn + $W_SN}]
+island pdiff pmoshvt $y_sp $W_SP2 {1.88 2.32} [list [list 2.10 $L_SP2]]
+island pdiff pmos    $y_sp $W_SP1 {2.965 3.435} [list [list 3.20 $L_SP1]]
+island pdiff pmos    $y_sp $W_SP1 {4.565 5.035} [list [list 4.80 $L_SP1]]
+island pdiff pmoshvt $y_sp $W_SP2 {5.68 6.12} [list [list 5.90 $L_SP2]]
+island ndiff nmos    $y_sn $W_SN {1.88 2.65 3.435} [list [list 2.10 $L_SN] [list 3.20 $L_SN]]
+island ndiff nmos    $y_sn $W_SN {4.565 5.035} [list [list 4.80 $L_SN]]
+island ndiff nmos    $y_sn $W_SNR2 {5.68 6.12} [list [list 5.90 $L_SN]]
+gate_line 2.10 $L_SP2 [expr {$y_sp + $W_SP2}] $y_sn
+gate_line 5.90 $L_SP2 [expr {$y_sp + $W_SP2}] $y_sn
+foreach x {3.20 4.80} {
+    gate_line $x $L_SP1 [expr {$y_sp + $W_SP1}] $y_go
+    gate_line $x $L_SN $y_go $y_sn
+}
+# VDD strips down to the rail, VSS strips up to the top rail (li1)
+foreach x {1.88 2.965 5.035 6.12} { rect li [expr {$x - 0.085}] [expr {$y_rail2 + 0.30}] [expr {$x + 0.085}] $y_sp }
+rect li 1.795 $ysnt 1.965 [expr {$y_rail3 + 0.10}]
+rect li 6.035 [expr {$y_sn + $W_SNR2}] 6.205 [expr {$y_rail3 + 0.10}]
+# Q strips of xmps2 and xmps1 bridged; R strips of xmpr1 and xmpr2; NR of xmnr1 and xmnr2
+foreach {x1 x2 y} [list 2.32 3.435 $ysp2 4.565 5.68 $ysp2 5.035 5.68 [expr {$y_sn + 0.21}]] {
+    mcon_at $x1 $y
+    mcon_at $x2 $y
+    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+# drains Q (3.435) and R (4.565): one li1 column each from PMOS to NMOS across band B
+foreach x {3.435 4.565} { rect li [expr {$x - 0.085}] [expr {$y_sp + $W_SP1}] [expr {$x + 0.085}] $y_sn }
+
+# ================================================================ band B
+# OUTL and OUTR risers land on their gates' pads (pads set outwards, clear of the drain columns)
+foreach {xp xr} [list 3.09 $X_OUTL [mx 3.09] [mx $X_OUTL]] {
+    gpad $xp $y_go
+    mcon_at $xp $y_go
+    via1_at $xr $y_go
+    rect metal2 [expr {$xr - 0.07}] $y_outl [expr {$xr + 0.07}] $y_go
+}
+rect metal2 [expr {[mx $X_OUTL] - 0.07}] $y_outr [expr {[mx $X_OUTL] + 0.07}] $y_outl
+# Q: drain column -> met1 -> gate of xmpr2 and xmnr2; R: drain column -> met1 -> gate of xmps2 and xmns2
+foreach {xd xg y} [list 3.435 5.90 $y_q 4.565 2.10 $y_r] {
+    gpad $xg $y
+    mcon_at $xg $y
+    mcon_at $xd $y
+    rect metal1 [expr {min($xd, $xg) - 0.145}] [expr {$y - 0.115}] [expr {max($xd, $xg) + 0.145}] [expr {$y + 0.115}]
+}
+
+# ================================================================ risers X, Y, OUTL
+rect metal2 [expr {$X_X - 0.07}] $y_xbus [expr {$X_X + 0.07}] $ypm
+rect metal2 [expr {[mx $X_X] - 0.07}] $y_yline [expr {[mx $X_X] + 0.07}] $ypm
+
+# ================================================================ labels
+set yl [expr {($y_rail1 + $y_outl) / 2}]
+net_label X    metal2 $X_X       [expr {$y_rail1 + $RAIL / 2}]
+net_label Y    metal2 [mx $X_X]  [expr {$y_rail1 + $RAIL / 2}]
+net_label OUTL metal2 $X_OUTL    [expr {$y_rail1 + $RAIL / 2}]
+net_label OUTR metal2 [mx $X_OUTL] [expr {$y_rail1 + $RAIL / 2}]
+net_label T    metal1 4.00 $y_t
+net_label R    metal1 3.00 $y_r
+set ym [expr {$H / 2}]
+foreach {net x} {BL 1.65 BLB 6.35 VDD 4.00 VSS 0.20} { port_label $net metal2 $x $ym }
+port_label SAE metal1 0.20 $y_sae
+port_label Q   metal1 4.20 $y_q
+
+# ================================================================ check and write
+box 0 0 [u $CW] [u $H]
+property FIXED_BBOX "0 0 [u $CW] [u $H]"
 select top cell
-drc style drc(full)
+puts "sram_sa: [format %.3f $CW] x [format %.3f $H] um"
 drc on
+drc style drc(full)
 drc check
 drc catchup
-puts "DRC count: [drc listall count total]"
-foreach {why boxes} [drc listall why] { foreach b $boxes { puts "DRC $why : [lmap v $b {format %.3f [expr {$v / 200.0}]}]" } }
+puts "magic drc count: [drc listall count total]"
+units microns
+foreach {why boxes} [drc listall why] { puts "DRC: $why :: [lrange $boxes 0 3]" }
+units internal
+file mkdir build/layout
+cd build/layout
 writeall force
 gds write sram_sa.gds
 quit -noprompt

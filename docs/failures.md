@@ -156,3 +156,8 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    of 0; 0.82 ns for both values.
 40. **Energy cuts that cost offset**: without the X and Y reset PMOS the sigma rose from 22 to 39 mV at sf,
    1.4 V; an input pair of 2 x 1.0 um a side gave 37.1 mV at ff and 37.3 mV at fs. Both were dropped.
+41. **KLayout's DRC of a block passed with five rules off**: the kit's sky130A_mr.drc excludes nsd.1, nsd.2,
+   psd.1, psd.2 and nwell.6 for any cell whose name holds "sram" (its cell exclusion list, printed at the end
+   of the log), so a clean report on sram_sa did not cover the implant rules. Cause: the deck's exclusion of
+   the foundry's SRAM cells matches our block names too. Fix: the block's GDS is also checked with its top
+   cell renamed (sa_check); sram_sa was clean both ways.
