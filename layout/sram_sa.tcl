@@ -309,7 +309,6 @@ rect metal2 [expr {$X_X - 0.07}] $y_xbus [expr {$X_X + 0.07}] $ypm
 rect metal2 [expr {[mx $X_X] - 0.07}] $y_yline [expr {[mx $X_X] + 0.07}] $ypm
 
 # ================================================================ labels
-set yl [expr {($y_rail1 + $y_outl) / 2}]
 net_label X    metal2 $X_X       [expr {$y_rail1 + $RAIL / 2}]
 net_label Y    metal2 [mx $X_X]  [expr {$y_rail1 + $RAIL / 2}]
 net_label OUTL metal2 $X_OUTL    [expr {$y_rail1 + $RAIL / 2}]
