@@ -156,3 +156,20 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    ME or WE change while the latches are open; the bench checked the pair at all times. Fix: the bench
    checks the pair during the access (OPEN low), when sram_timing uses it (T6 holds its enables low while
    the latches are open).
+41. **Splitting the sense amplifier's pairs into halves raised the offset sigma** (saoffset, 30 samples,
+   1.4 V): with the input pair as 2 x 1.5 um and the latch NMOS as 2 x 1.0 um (the old widths halved), the
+   sigma went from 18.0 to 31.0 mV at ss and from 20.5 to 29.6 mV at fs; with the new SR latch it reached
+   40.4 mV at ff. Cause: the kit's mismatch of two halves in parallel is not that of the whole device (not
+   traced to its parameters). Fix: latch NMOS halves of 1.5 um (3 um a side); the sigma is 15.5 to 24.7 mV
+   at the five corners.
+42. **SAE to Q grew to 0.95 ns at ss, 1.4 V, -20 C** (sadelay, 300 mV split) once the SR latch and output
+   inverter were shrunk for energy. Cause: three stages after the StrongARM on a read of 1 (S, R, inverter).
+   Fix: Q is the NAND latch node itself and the inverter is gone: one stage on a read of 1, two on a read
+   of 0; 0.82 ns for both values.
+43. **Energy cuts that cost offset**: without the X and Y reset PMOS the sigma rose from 22 to 39 mV at sf,
+   1.4 V; an input pair of 2 x 1.0 um a side gave 37.1 mV at ff and 37.3 mV at fs. Both were dropped.
+44. **KLayout's DRC of a block passed with five rules off**: the kit's sky130A_mr.drc excludes nsd.1, nsd.2,
+   psd.1, psd.2 and nwell.6 for any cell whose name holds "sram" (its cell exclusion list, printed at the end
+   of the log), so a clean report on sram_sa did not cover the implant rules. Cause: the deck's exclusion of
+   the foundry's SRAM cells matches our block names too. Fix: the block's GDS is also checked with its top
+   cell renamed (sa_check); sram_sa was clean both ways.
