@@ -53,9 +53,9 @@ set X_VIA_VSS_LEFT 0.23 ; set X_VIA_VSS_RIGHT [expr {$WIDTH - 0.23}]
 
 # kick-chain lanes, mirrored pairs about x = 4
 set X_FG     4.77                             ;# footer gate inverter's PMOS output strip
-set X_KICKB  [expr {$WIDTH - $X_FG}]
-set X_K4     2.72
-set X_KICK   [expr {$WIDTH - $X_K4}]
+set X_K4     [expr {$WIDTH - $X_FG}]
+set X_KICKB  2.72
+set X_KICK   [expr {$WIDTH - $X_KICKB}]
 
 # ---- helpers --------------------------------------------------------------------------------------------------
 proc u {v} { return [expr {int(round($v*200.0))}] }           ;# um -> internal units (5 nm)
@@ -446,7 +446,7 @@ foreach {c d} {xcg1 xcg2 xcg2 xcg3 xcg3 xcg4} {
 }
 # ... tied to VSS: via2 in xcg1's contact end (between its capm and its via3 strip), met2 down to the footer's
 # VSS strip
-set X_RESERVOIR_VSS 2.685
+set X_RESERVOIR_VSS 3.23
 set Y_RESERVOIR_VSS [expr {[lindex [capm_span xcg1] 1] + 0.45}]
 via2 $X_RESERVOIR_VSS $Y_RESERVOIR_VSS
 rect metal2 [expr {$X_RESERVOIR_VSS-0.185}] [expr {[middle $Y_VSS_BAR]-0.16}] [expr {$X_RESERVOIR_VSS+0.185}] [expr {$Y_RESERVOIR_VSS+0.185}]
