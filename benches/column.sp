@@ -1,13 +1,6 @@
 * ==============================================================================================================
 * column: negative-bitline depth of each write polarity, one sram_column
 * ==============================================================================================================
-* Two flipping writes to row 0: cycle 0 writes 0 over a stored 1 (BL driven), cycle 1 writes 1 back (BLB driven).
-* Controls come from sky130_fd_sc_hd buffers on their own supply (vb), fed by PWLs with 100 ps edges, in the
-* order of the macro's sram_timing: PRE_B off, WDE up, the wordline, KICK, the wordline down, KICK released,
-* WDE down, precharge on. Rows 1-15 are held low by kit inverters.
-* KICK arrives already delayed, as sram_timing sends it: its PWL starts 2.0 ns after the wordline's, which is
-* after the wordline's 90% and the driven bitline's fall to 1% of VDD at the slowest point (ss, 1.4 V) with
-* more than 0.4 ns to spare; kick_margin_ns prints what is left at each point.
 .param vdd=1.8
 vdd vdd 0 {vdd}
 vb  vb  0 {vdd}
@@ -15,14 +8,19 @@ vb  vb  0 {vdd}
 vcol vdd vcolumn 0
 
 * ---- controls ------------------------------------------------------------------------------------------------
+* PWLs with 100 ps edges into kit buffers, in sram_timing's order: PRE_B off, WDE, wordline, KICK, wordline
+* down, KICK released, WDE down, precharge on
 vspre  spre  0 pwl(0 0 2.00n 0 2.10n {vdd} 8.50n {vdd} 8.60n 0 12.00n 0 12.10n {vdd} 18.50n {vdd} 18.60n 0)
 xbpre  spre  0 0 vb vb pre_b sky130_fd_sc_hd__buf_4
 vswde  swde  0 pwl(0 0 2.50n 0 2.60n {vdd} 8.00n {vdd} 8.10n 0 12.50n 0 12.60n {vdd} 18.00n {vdd} 18.10n 0)
 xbwde  swde  0 0 vb vb wde sky130_fd_sc_hd__buf_2
 vswl   swl   0 pwl(0 0 3.00n 0 3.10n {vdd} 7.00n {vdd} 7.10n 0 13.00n 0 13.10n {vdd} 17.00n {vdd} 17.10n 0)
 xbwl   swl   0 0 vb vb wl0 sky130_fd_sc_hd__buf_4
+* KICK arrives already delayed, as sram_timing sends it: 1.0 ns after the wordline's PWL, past the wordline's
+* 90% and the driven bitline at 1% of VDD by 0.55 ns at the slowest point (ss, 1.4 V, -20 C)
 vskick skick 0 pwl(0 0 4.00n 0 4.10n {vdd} 7.50n {vdd} 7.60n 0 14.00n 0 14.10n {vdd} 17.50n {vdd} 17.60n 0)
 xbkick skick 0 0 vb vb kick sky130_fd_sc_hd__buf_2
+* cycle 0 writes 0 over the stored 1 (BL driven), cycle 1 writes 1 back (BLB driven)
 vsdin  sdin  0 pwl(0 0 10.00n 0 10.10n {vdd})
 xbdin  sdin  0 0 vb vb din sky130_fd_sc_hd__buf_2
 * SAE stays low: no read here
@@ -52,8 +50,9 @@ xlq q 0 0 vb vb ql sky130_fd_sc_hd__inv_2
 .ic v(xdut.xc0.q)={vdd} v(xdut.xc0.qb)=0
 
 .option method=gear
-.tran 10p 22n 0 50p
-.save v(wl0) v(kick) v(xdut.bl) v(xdut.blb) v(xdut.xc0.q) v(xdut.xwd.kickb) v(vdd) i(vcol)
+* step 5 ps at most: the kick edge lasts 30 to 60 ps
+.tran 2p 22n 0 5p
+.save v(wl0) v(kick) v(xdut.bl) v(xdut.blb) v(xdut.xc0.q) v(xdut.xwd.fg) v(xdut.xwd.kickb) v(vdd) i(vcol)
 
 .control
 run
@@ -95,11 +94,20 @@ let margin1 = (t_kick1 - ready1)*1e9
 let margin = margin0*(margin0 le margin1) + margin1*(margin0 gt margin1)
 echo "kick_margin_ns = $&margin"
 
-* ---- kick edge: KICKB's fall, 10-90% ----
+* ---- kick edge: KICKB's fall, 10-90%, and the footer gate before it ----
 meas tran t_k90 when v(xdut.xwd.kickb)=$&th_high fall=1
 meas tran t_k10 when v(xdut.xwd.kickb)=$&th_low  fall=1
 let edge = (t_k10 - t_k90)*1e12
 echo "kick_edge_ps = $&edge"
+* the footer is off (FG below 50%) before KICKB starts to fall
+meas tran t_fg50 when v(xdut.xwd.fg)=$&th_mid fall=1
+let lead = (t_k90 - t_fg50)*1e12
+echo "footer_lead_ps = $&lead"
+* release: KICK's fall to the footer gate back at 50%
+meas tran t_release when v(kick)=$&th_mid fall=1
+meas tran t_fg_back when v(xdut.xwd.fg)=$&th_mid rise=1
+let release = (t_fg_back - t_release)*1e12
+echo "footer_release_ps = $&release"
 
 * ---- energy a write: the column's supply charge times VDD, mean of the two writes ----
 meas tran q_write0 integ i(vcol) from=2n  to=12n

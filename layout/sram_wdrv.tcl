@@ -22,7 +22,7 @@ array set width {
     xmgl1 1.5    xmgl2 1.5    xmgl3 0.42   xmgl4 0.42
     xmgr1 1.5    xmgr2 1.5    xmgr3 0.42   xmgr4 0.42
     xmpl  4.0    xmpr  4.0    xmft  4.0
-    xmfgp 2.0    xmfgn 3.0    xmd4p 3.5    xmd4n 1.5    xmkp 1.0    xmkn 4.0
+    xmfgp 2.0    xmfgn 3.0    xmd4p 3.5    xmd4n 1.5    xmkp 0.5    xmkn 4.0
 }
 set LENGTH 0.15
 set CAP_SIDE 2.15

@@ -37,8 +37,9 @@ xmfgn FG    KICK VSS VSS sky130_fd_pr__nfet_01v8     w=3.0 l=0.15 ad=0.87  as=0.
 * switching point below VDD/2: K4 rises only once FG is past the middle of its fall
 xmd4p K4    FG   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xmd4n K4    FG   VSS VSS sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* kick inverter: 4 um NMOS, kick edge 10-90% ~50 ps at ss; the PMOS only restores KICKB
-xmkp  KICKB K4   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* kick inverter: 4 um NMOS, kick edge 10-90% 61 ps at ss, 1.4 V, -20 C (drawn); the PMOS only restores
+* KICKB, so 0.5 um: less load on K4
+xmkp  KICKB K4   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmkn  KICKB K4   VSS VSS sky130_fd_pr__nfet_01v8     w=4.0 l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * ---- boost Ck and reservoir Cg -------------------------------------------------------------------------------
