@@ -11,8 +11,8 @@
 #    side columns (sources jogged onto the VSS edge tracks);
 #  * WDE and KICK as full-width met1 lines, the input inverters above them, then the kick chain: footer
 #    gate inverter on the right, K4 and kick inverter on the left;
-#  * kick-chain lanes mirrored about x = 4, each >= 0.75 from a bitline: FG (falls) at 4.77 against KICKB
-#    (falls) at 3.24, KICK (rises) at 5.28 against K4 (rises) at 2.72;
+#  * kick-chain lanes in mirrored pairs about x = 4, each >= 0.75 from a bitline: the outer lanes KICKB
+#    (BL side) and KICK (BLB side), the inner ones K4 and FG;
 #  * five equal MIMs stacked in x 2.30..4.86, top plates tied by a met4 spine (x 5.16..5.70) that drops
 #    onto the VNEG bar; kick MIM on top, next to the kick inverter.
 
@@ -52,6 +52,8 @@ set X_NOR_LEFT  3.0  ; set X_NOR_RIGHT [expr {$WIDTH - 3.0}]
 set X_VIA_VSS_LEFT 0.23 ; set X_VIA_VSS_RIGHT [expr {$WIDTH - 0.23}]
 
 # kick-chain lanes, mirrored pairs about x = 4
+# Keep KICKB outermost on the BL side: its fall balances FG's beside BLB (a lane couples to a bitline
+# 1.4 um away), and each polarity's write then goes equally deep.
 set X_FG     4.77                             ;# footer gate inverter's PMOS output strip
 set X_K4     [expr {$WIDTH - $X_FG}]
 set X_KICKB  2.72

@@ -144,3 +144,24 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    one point of eleven. Fix: the march is back on gear (benches/gen_macro.py); a cheaper step is to be judged
    at every corner and temperature of the rows before it is taken. CI is back near 66 minutes (pending:
    ci_budget).
+38. **Moving the footer-gate lane off BLB's side was not enough for D5**: with FG in the centre (1.27 um
+   from BLB) and the kick chain's lanes mirrored about x = 4, writes that drive BLB still went 2.4 to 4.6 mV
+   deeper (column bench, 12 points). Cause: Magic's extraction couples a met2 lane to a bitline well over
+   1 um away (FG to BLB 0.47 fF, K4 to BL 0.46 fF), and the two sides carried edges of opposite sign: K4
+   rises beside BL after the footer is off, FG falls beside BLB. Fix: the outer lane on the BL side is KICKB
+   (falls, like FG) and K4 moved inside it; the two polarities now agree within 0.6 mV at every point.
+39. **The column bench read the depth 5 mV shallow and the kick edge 15 ps long** (ss, 1.4 V, -20 C:
+   -144.4 against -149.5 mV, 76 against 61 ps). Cause: a 50 ps maximum step across a 30 to 60 ps kick edge.
+   Fix: the bench steps at most 5 ps (2 ps and 5 ps changed the depth by less than 0.5 mV).
+40. **Two energy cuts in the kick chain cost more than they saved.** The K4 inverter's PMOS at 2.0 um
+   instead of 3.5 um slowed K4 and the kick edge (76 to 99 ps at ss, 1.4 V, -20 C, with the 50 ps step of
+   item 39) and left the depth at -123 mV at ff, 1.4 V, -20 C, below the plan's -125 mV, for 13 fJ a write.
+   The footer-gate inverter's PMOS at 1.0 um instead of 2.0 um saved 3 fJ but returned FG 266 ps later at
+   release (589 against 323 ps at ss, 1.4 V, -20 C), time that T4 and T5 do not have. Fix: both kept; only
+   the kick inverter's PMOS, which just restores KICKB, went from 1.0 to 0.5 um (3.4 fJ, kick edge unchanged).
+41. **The write drivers' energy is still over its budget**: at tt, 1.8 V, 25 C a column write takes 0.390 pJ
+   from the column's supply (0.467 pJ with the five-stage chain), of which the write driver's own pull-ups
+   0.262 pJ (footer gate 79 fJ, KICKB and the MIM plate 65 fJ, K4 51 fJ, NOR 39 fJ, input inverters 29 fJ)
+   and the precharge 113 fJ, against 0.150 pJ a driver (2.40 pJ for 16). Cause: the boost's own nodes (the
+   footer gate, the kick inverter's gates, the MIM's bottom plate) swing rail to rail once a write; no size
+   the drawn driver allows removes that without losing the depth or the kick edge. Fix: open.
