@@ -151,8 +151,8 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    rises beside BL after the footer is off, FG falls beside BLB. Fix: the outer lane on the BL side is KICKB
    (falls, like FG) and K4 moved inside it; the two polarities now agree within 0.6 mV at every point.
 39. **The column bench read the depth 5 mV shallow and the kick edge 15 ps long** (ss, 1.4 V, -20 C:
-   -144.4 against -149.5 mV, 76 against 61 ps). Cause: a 50 ps maximum step across a 30 to 60 ps kick edge.
-   Fix: the bench steps at most 5 ps (2 ps and 5 ps changed the depth by less than 0.5 mV).
+   -144.0 against -149.8 mV, 76 against 61 ps). Cause: a 50 ps maximum step across a 30 to 60 ps kick edge.
+   Fix: the bench steps at most 5 ps (a 10 ps maximum step gave depths within 0.6 mV of it).
 40. **Two energy cuts in the kick chain cost more than they saved.** The K4 inverter's PMOS at 2.0 um
    instead of 3.5 um slowed K4 and the kick edge (76 to 99 ps at ss, 1.4 V, -20 C, with the 50 ps step of
    item 39) and left the depth at -123 mV at ff, 1.4 V, -20 C, below the plan's -125 mV, for 13 fJ a write.
