@@ -121,10 +121,9 @@ proc pad_left    {n} { global PAD; lindex $PAD($n) 0 }
 proc pad_bottom  {n} { global PAD; lindex $PAD($n) 1 }
 proc pad_right   {n} { global PAD; lindex $PAD($n) 2 }
 proc pad_top     {n} { global PAD; lindex $PAD($n) 3 }
-# met1 source/drain strips of a one-finger device (left / right of the gate), and their centres
+# met1 source/drain strips of a one-finger device (left / right of the gate), and the right one's centre
 proc strip_left  {n} { list [expr {[diff_left $n]+0.03}] [expr {[diff_left $n]+0.26}] }
 proc strip_right {n} { list [expr {[diff_right $n]-0.26}] [expr {[diff_right $n]-0.03}] }
-proc strip_left_centre  {n} { expr {[diff_left $n]+0.145} }
 proc strip_right_centre {n} { expr {[diff_right $n]-0.145} }
 # source jogs onto the supply tracks (met1 + a column of via1 cuts), over the strip's length
 proc source_to_vss_left {n} { lassign [strip_left $n] a b
