@@ -95,15 +95,16 @@ signoff: setup ctrl layout
 crossings: setup ctrl layout
 	signoff sim crossings/crossings.toml nbl column margins saoffset stress --out build/crossings 2>&1 | tee build/crossings.txt
 
-# Setup and hold at the pins (design review R6), once and outside CI: the inputs bench at the two crossings
-# where they are worst (ff, 1.98 V, -20 C: hold; ss, 1.4 V, 85 C: setup); docs/datasheet.md records them.
+# Setup and hold at the pins, once and outside CI: the inputs bench where they are worst (ff, 1.98 V, -20 C;
+# ss, 1.4 V, 85 C; ss, 1.4 V, -20 C, where the latches close latest); docs/datasheet.md records them.
 input-timing: setup ctrl
 	@rm -f build/input_timing_*.txt
 	signoff sim $(CONFIG) inputs --corner ff --at vdd=1.98 --at temp=-20 --out build/inputs_ff > build/input_timing_ff.txt 2>&1 & \
-	signoff sim $(CONFIG) inputs --corner ss --at vdd=1.4 --at temp=85 --out build/inputs_ss > build/input_timing_ss.txt 2>&1 & \
+	signoff sim $(CONFIG) inputs --corner ss --at vdd=1.4 --at temp=85 --out build/inputs_ss_hot > build/input_timing_ss_hot.txt 2>&1 & \
+	signoff sim $(CONFIG) inputs --corner ss --at vdd=1.4 --at temp=-20 --out build/inputs_ss_cold > build/input_timing_ss_cold.txt 2>&1 & \
 	wait
-	@cat build/input_timing_ff.txt build/input_timing_ss.txt
-	@grep -q "setup_ns=" build/input_timing_ff.txt && grep -q "setup_ns=" build/input_timing_ss.txt || { echo "input-timing: no figures"; exit 1; }
+	@cat build/input_timing_ff.txt build/input_timing_ss_hot.txt build/input_timing_ss_cold.txt
+	@for f in ff ss_hot ss_cold; do grep -q "setup_ns=" build/input_timing_$$f.txt || { echo "input-timing: no figures at $$f"; exit 1; }; done
 
 # The datasheet's plots (docs/plots/*.png), outside CI, each from data that a bench wrote here: the butterfly
 # at the corner of the least read margin, one assisted write of the nbl bench, the model's P_bit and

@@ -143,11 +143,10 @@ def march():
                    stop, saves, control=[f"wrdata march.txt {names}"])
 
 
-# Loads of one column on the shared nets, for the 15 columns that the nbl bench stands in capacitors for:
-# its input devices' gates at about 1.5 fF per um (L 0.15 um): KICK 1.42 um (0.42 um of it at L 1.25),
-# WDE 1.26 um, PRE_B 2.84 um, SAE 3.18 um, each wordline 0.84 um, DIN 3.18 um; plus the net's 8 um run
-# across the drawn column, about 1.5 fF (met1 with its neighbours; the drawn column's extraction).
-COLUMN_LOAD_FF = {"kick": 3.5, "wde": 3.4, "pre_b": 5.8, "sae": 6.3, "wl": 2.8, "din": 4.8}
+# One drawn column's load on each shared net (fF), for the columns that the nbl and inputs benches stand in
+# capacitors for: the charge each port draws over VDD in benches/column_loads.sp on the extracted column at
+# tt, 1.8 V, 25 C (wires and gates, D7).
+COLUMN_LOAD_FF = {"kick": 11.5, "wde": 4.5, "pre_b": 4.6, "sae": 10.4, "wl": 2.8, "din": 7.6}
 
 
 def nbl_ops():
@@ -305,7 +304,7 @@ TIMING_WORDS = [(0, 0, 0b0000, 0x0000),   # cycle 0: idle, the registers settle
                 (1, 1, 0b1010, 0xAAAA),   # ME rises with WE high (WR 0 -> 1)
                 (0, 1, 0b1010, 0xAAAA),   # ME falls with WE high (WR 1 -> 0)
                 (0, 0, 0b1010, 0xAAAA)]   # idle
-TIMING_OFFSETS_PS = list(range(-450, 301, 25))   # input change less CLK edge at the PWL sources (ps)
+TIMING_OFFSETS_PS = list(range(-3000, 1501, 50))   # input change less CLK edge at the PWL sources (ps)
 
 
 def timing_pwl(levels):
@@ -359,9 +358,9 @@ def input_timing():
     lines += ["cwlen wlen 0 9f", "copen open 0 6f"]
     lines += [f"cdl{b} d_l{b} 0 {10.5 + COLUMN_LOAD_FF['din']:.1f}f" for b in range(16)]
     lines += [f"cal{b} a_l{b} 0 4.5f" for b in range(4)]
-    saves = ["v(clk)", "v(me)", "v(we)", "v(rd)", "v(wr)", "v(wlen)"] + [f"v(a{b})" for b in range(4)]
+    saves = ["v(clk)", "v(me)", "v(we)", "v(rd)", "v(wr)", "v(wlen)", "v(wde)"] + [f"v(a{b})" for b in range(4)]
     saves += [f"v(d{b})" for b in range(16)] + [f"v(a_l{b})" for b in range(4)] + [f"v(d_l{b})" for b in range(16)]
-    saves += [f"v(wl{r})" for r in range(16)]
+    saves += [f"v(wl{r})" for r in range(16)] + [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
     lines += [".option klu method=gear", f".tran 20p {stop * 1e9:.4f}n 0 0.2n", ".save " + " ".join(saves),
               ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12"]
     for offset in TIMING_OFFSETS_PS:
@@ -388,7 +387,7 @@ def energy():
     """The macro's blocks each on a supply of its own, so benches/energy_post.py can split each cycle's energy
     by block and by cycle type."""
     ops = energy_ops()
-    stop = rise(len(ops))
+    stop = rise(len(ops)) + 1e-9
     pins = pin_levels(ops)
     wl = " ".join(f"wl{r}" for r in range(16))
     dl = " ".join(f"d_l{b}" for b in range(16))

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------
+# input_timing_post.py: setup and hold at the pins from the input-timing sweep
+# ------------------------------------------------------------------------------------------------------------
 """Post script of the input-timing bench (benches/input_timing.sp, typed out by benches/gen_macro.py).
 
 The deck ran one transient for each offset of TIMING_OFFSETS_PS: every input changes at that offset from
@@ -6,7 +9,9 @@ this script times the change at the pin (the input buffer's output crossing VDD/
 classifies what the register behind it took:
     new   its output holds the word applied at this edge, 9 ns after the edge, and, when that edge starts an
           access, no wordline but the addressed one rose above 50 mV in the cycle (design review R6: no
-          unaddressed word may change; 50 mV is the decoder's budget and the row wl_unselected);
+          unaddressed word may change; 50 mV is the decoder's budget and the row wl_unselected), and the
+          latch output (with the predecoded lines, for the address) settled 150 ps before WLEN or WDE rose
+          (T1);
     old   the same with the previous word (the change came after the register had closed);
     bad   anything else (a level between 10% and 90% of VDD, or, for the address and control pins, another
           wordline rose).
@@ -29,7 +34,7 @@ sys.path.insert(0, os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 from gen_macro import PERIOD, TIMING_OFFSETS_PS, TIMING_WORDS, rise  # noqa: E402
 from model.measure import read_columns  # noqa: E402
-from model.waves import first_crossing, value_at  # noqa: E402
+from model.waves import first_crossing, last_crossing, value_at  # noqa: E402
 
 WL_LIMIT = 0.050      # V: an unselected wordline's highest allowed level
 SAMPLE_AFTER = 9e-9   # s after the edge at which the registers' outputs are read
@@ -48,15 +53,19 @@ def register_levels(word):
     """Register output name -> level that the word should leave in it."""
     me, we, address, data = word
     levels = {"rd": int(me and not we), "wr": int(me and we)}
-    levels.update({f"a_q{b}": (address >> b) & 1 for b in range(4)})
-    levels.update({f"d_q{b}": (data >> b) & 1 for b in range(16)})
+    levels.update({f"a_l{b}": (address >> b) & 1 for b in range(4)})
+    levels.update({f"d_l{b}": (data >> b) & 1 for b in range(16)})
     return levels
+
+
+T1_MARGIN = 0.15e-9   # s: latch outputs settled this long before WLEN or WDE rise
+PREDECODE = [f"xdec.ph{p}" for p in range(4)] + ["xdec.a0b", "xdec.a1b"]
 
 
 # which register outputs each input feeds
 FEEDS = {"me": ("rd", "wr"), "we": ("rd", "wr")}
-FEEDS.update({f"a{b}": (f"a_q{b}",) for b in range(4)})
-FEEDS.update({f"d{b}": (f"d_q{b}",) for b in range(16)})
+FEEDS.update({f"a{b}": (f"a_l{b}",) for b in range(4)})
+FEEDS.update({f"d{b}": (f"d_l{b}",) for b in range(16)})
 
 
 def group_of(pin):
@@ -85,12 +94,25 @@ def classify_edge(wave, cycle, vdd):
     sample = edge + SAMPLE_AFTER
     held = {name: logic_level(value_at(time, wave[f"v({name})"], sample, name), vdd) for name in new_regs}
     # the access this edge starts, as the registers took it: only its wordline may rise
-    if held["rd"] is None or held["wr"] is None or None in (held[f"a_q{b}"] for b in range(4)):
+    if held["rd"] is None or held["wr"] is None or None in (held[f"a_l{b}"] for b in range(4)):
         access_clean = False
     else:
-        addressed = sum(held[f"a_q{b}"] << b for b in range(4)) if (held["rd"] or held["wr"]) else None
+        addressed = sum(held[f"a_l{b}"] << b for b in range(4)) if (held["rd"] or held["wr"]) else None
         window = (time >= edge) & (time <= edge + PERIOD - 0.5e-9)
         access_clean = all(np.max(wave[f"v(wl{r})"][window]) <= WL_LIMIT for r in range(16) if r != addressed)
+    # T1: the access's enables against the latest settling of what the latches pass on
+    opens = [first_crossing(time, wave[f"v({n})"], 0.1 * vdd, +1, edge, edge + PERIOD / 2, n) for n in ("wlen", "wde")]
+    opens = [m for m in opens if m is not None]
+
+    def settled_in_time(names):
+        if not opens:
+            return True
+        latest = edge - PERIOD / 2
+        for name in names:
+            for level in (0.1 * vdd, 0.9 * vdd):
+                moment = last_crossing(time, wave[f"v({name})"], level, 0, edge - PERIOD / 2, edge + PERIOD / 2, name)
+                latest = max(latest, moment if moment is not None else latest)
+        return latest <= min(opens) - T1_MARGIN
     result = {}
     for pin in new_pins:
         if new_pins[pin] == old_pins[pin]:
@@ -105,7 +127,7 @@ def classify_edge(wave, cycle, vdd):
         if group_of(pin) != "d" and not access_clean:
             verdict = "bad"   # the address and the controls decide which wordline rises
         elif all(held[o] == new_regs[o] for o in outputs):
-            verdict = "new"
+            verdict = "new" if settled_in_time(outputs + (PREDECODE if group_of(pin) == "a" else [])) else "bad"
         elif all(held[o] == old_regs[o] for o in outputs):
             verdict = "old"
         else:
@@ -148,7 +170,8 @@ def main():
     vdd = float(vdd)
     pins = list(pin_levels(TIMING_WORDS[0]))
     regs = list(register_levels(TIMING_WORDS[0]))
-    names = ["time", "v(clk)"] + [f"v({p})" for p in pins] + [f"v({r})" for r in regs] + [f"v(wl{r})" for r in range(16)]
+    names = ["time", "v(clk)", "v(wlen)", "v(wde)"] + [f"v({p})" for p in pins] + [f"v({r})" for r in regs]
+    names += [f"v(wl{r})" for r in range(16)] + [f"v({n})" for n in PREDECODE]
     points = {}   # (pin, cycle) -> [(offset, verdict)]
     for offset in TIMING_OFFSETS_PS:
         tag = f"m{-offset}" if offset < 0 else f"p{offset}"

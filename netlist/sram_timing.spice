@@ -228,7 +228,7 @@ xmr3n RFG   KICK VSS VSS sky130_fd_pr__nfet_01v8     w=3.0 l=0.15 ad=0.87  as=0.
 xmrl1 VSS   RFG  VSS VSS sky130_fd_pr__nfet_01v8     w=4.0 l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 xmrl2 VSS   RFG  VSS VSS sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmrl3 VDD   RFG  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-crfg  RFG   VSS  6.6f
+crfg  RFG   VSS  8.0f
 * high-threshold detector, then a poly RC: WDE falls >= 150 ps after the footer conducts at ff too
 xrf2  RFG   RFGB VDD VSS tim_inv wn=0.42 wp=2.0
 xrfr  RFGB  RFGD VSS sky130_fd_pr__res_high_po w=0.35 l=10

@@ -64,7 +64,7 @@ def test_offset_tags():
             post.offset_of(bad)
 
 
-def synthetic(offset, taken_at_2="new", stray_wl=None, vdd=1.8):
+def synthetic(offset, taken_at_2="new", stray_wl=None, vdd=1.8, latch_delay=300 * PS):
     """A record of the sweep's words: every pin changes `offset` after its edge; at edge 2 the registers take
     the new or the old word; each access raises the addressed wordline (and stray_wl, when given)."""
     time = np.arange(0, rise(len(TIMING_WORDS) - 1) + 10e-9, 20 * PS)
@@ -83,8 +83,18 @@ def synthetic(offset, taken_at_2="new", stray_wl=None, vdd=1.8):
     for reg in post.register_levels(TIMING_WORDS[0]):
         level = np.zeros_like(time)
         for cycle, word in enumerate(taken):
-            level[time >= rise(cycle) + 300 * PS] = post.register_levels(word)[reg] * vdd
+            level[time >= rise(cycle) + latch_delay] = post.register_levels(word)[reg] * vdd
         wave[f"v({reg})"] = level
+    # WLEN rises 1 ns into each access, WDE 0.8 ns into each write
+    for name, delay, kind in (("wlen", 1e-9, ("rd", "wr")), ("wde", 0.8e-9, ("wr",))):
+        level = np.zeros_like(time)
+        for cycle, word in enumerate(taken):
+            regs = post.register_levels(word)
+            if any(regs[k] for k in kind):
+                level[(time >= rise(cycle) + delay) & (time < rise(cycle) + PERIOD / 2)] = vdd
+        wave[f"v({name})"] = level
+    for name in post.PREDECODE:
+        wave[f"v({name})"] = np.zeros_like(time)
     wls = np.zeros((16, time.size))
     for cycle, word in enumerate(taken):
         regs = post.register_levels(word)
@@ -107,6 +117,14 @@ def test_classify_new_old_and_a_stray_wordline():
     stray = post.classify_edge(synthetic(-200 * PS, stray_wl=3), 2, 1.8)
     assert stray["a0"][1] == "bad" and stray["we"][1] == "bad"
     assert stray["d0"][1] == "new"       # the data pins do not choose the row
+
+
+def test_a_latch_output_that_settles_late_is_bad():
+    # edge 2 writes: the latches pass the word 0.9 ns after CLK, 0.1 ns before WLEN and after WDE (T1 asks 150 ps)
+    late = post.classify_edge(synthetic(-200 * PS, latch_delay=900 * PS), 2, 1.8)
+    assert late["a0"][1] == "bad" and late["d0"][1] == "bad"
+    in_time = post.classify_edge(synthetic(-200 * PS, latch_delay=600 * PS), 2, 1.8)
+    assert in_time["a0"][1] == "new" and in_time["d0"][1] == "new"
 
 
 def test_classify_refuses_a_missing_clock_edge():

@@ -4,6 +4,7 @@ both orders, the charge-sharing depth and the MIMs of the netlist, and missing o
 The butterfly and flip-point measurements themselves have their cases in tests/test_measure.py."""
 
 import math
+import re
 import os
 import subprocess
 import sys
@@ -140,7 +141,7 @@ def test_mims_of_the_driver_read_from_the_netlist():
 
 
 def test_mims_of_the_driver_under_the_reservoir_on_kick_fault():
-    faulty = WDRV.replace("VNEG VSS sky130_fd_pr__cap_mim_m3_1", "VNEG KICKB sky130_fd_pr__cap_mim_m3_1")
+    faulty = re.sub(r"VNEG\s+VSS\s+sky130_fd_pr__cap_mim_m3_1", "VNEG KICKB sky130_fd_pr__cap_mim_m3_1", WDRV)
     kick, reservoir = rm.mims_of_driver(faulty)
     assert len(kick) == 5 and reservoir == []
     ca, dw = 2e-15, 0.15e-6
@@ -151,12 +152,14 @@ def test_mims_of_the_driver_under_the_reservoir_on_kick_fault():
     assert depth_fault < -0.250
 
 
-@pytest.mark.parametrize("edit", [("xcap VNEG KICKB", "xcap VNEG VDD"), ("xcap VNEG KICKB", "xcap KICKB VNEG"),
-                                  ("xcg2 VNEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.15", "xcg2 VNEG VSS sky130_fd_pr__cap_mim_m3_1 w=two"),
-                                  ("xcap VNEG KICKB", "* xcap VNEG KICKB"), (".subckt sram_wdrv", ".subckt other")])
+@pytest.mark.parametrize("edit", [(r"xcap\s+VNEG\s+KICKB", "xcap VNEG VDD"), (r"xcap\s+VNEG\s+KICKB", "xcap KICKB VNEG"),
+                                  (r"(xcg2\s+VNEG\s+VSS\s+sky130_fd_pr__cap_mim_m3_1) w=2.15", r"\1 w=two"),
+                                  (r"xcap\s+VNEG\s+KICKB", "* xcap VNEG KICKB"), (r"\.subckt sram_wdrv", ".subckt other")])
 def test_mims_of_the_driver_refuse_a_garbled_or_missing_driver(edit):
+    garbled = re.sub(edit[0], edit[1], WDRV)
+    assert garbled != WDRV
     with pytest.raises(rm.ModelError):
-        rm.mims_of_driver(WDRV.replace(*edit))
+        rm.mims_of_driver(garbled)
 
 
 def test_mim_parameters_from_the_kits_file(tmp_path):
