@@ -235,7 +235,8 @@ def nbl():
     saves += [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
     saves += [f"v(wl{r})" for r in range(16)] + [f"v(xcol.xc{r}.q)" for r in range(16)]
     saves += [f"v(xcol.xc{r}.qb)" for r in (0, 5, 10, 15)]
-    lines += [".option klu method=gear", f".tran 20p {stop * 1e9:.4f}n 0 0.2n", ".save " + " ".join(saves),
+    # trtol 3: the default 7 read the kick's dip up to 16 mV shallow at ss, 1.4 V, -20 C (5 ps steps: -145.3 mV)
+    lines += [".option klu method=gear trtol=3", f".tran 20p {stop * 1e9:.4f}n 0 0.2n", ".save " + " ".join(saves),
               ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "run",
               "wrdata nbl.txt " + " ".join(saves), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
