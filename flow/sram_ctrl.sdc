@@ -11,13 +11,14 @@ set setup           2.0      ;# at the pins before CLK rises; least in 0.1 ns st
 set hold            1.0      ;# at the pins after CLK rises; least in 0.1 ns steps, ss_n40C_1v40 binds
 set margin          0.15     ;# ordering T1
 
-# Timing block latencies, first estimates: slow is ss 1.4 V -20 C, fast ff 1.98 V -20 C
-set latency(slow,open_fall)   0.35   ;# CLK rise to OPEN fall
+# Timing block latencies, measured on the nbl bench (ns from CLK at 50%): slow is ss 1.4 V -20 C, fast ff
+# 1.98 V -20 C; OPEN's rise is the latest, after a write
+set latency(slow,open_fall)   0.36   ;# CLK rise to OPEN fall
 set latency(fast,open_fall)   0.12
-set latency(slow,open_rise)   4.0    ;# CLK fall to OPEN rise, latest
-set latency(fast,open_rise)   1.5
-set latency(slow,wlen)        0.60   ;# CLK rise to WLEN 10%
-set latency(fast,wlen)        0.20
+set latency(slow,open_rise)   6.2    ;# CLK fall to OPEN rise, latest
+set latency(fast,open_rise)   1.8
+set latency(slow,wlen)        1.05   ;# CLK rise to WLEN 10%
+set latency(fast,wlen)        0.33
 set latency(slow,predecode)   0.50   ;# A_L to predecoded line settled
 set latency(fast,predecode)   0.15
 

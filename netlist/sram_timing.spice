@@ -83,10 +83,10 @@ xck2  CKN   CK    VDD VSS tim_inv wn=2.5 wp=5.0
 xmpp1 PRE_B CKN   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=30.0 l=0.15 ad=8.7  as=8.7  pd=60.58 ps=60.58
 xmpp2 PRE_B RWLDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xmpp3 PRE_B WDEDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-* stack 4 um: precharge on within T5's 5 ns
-xmpn1 PRE_B CKN   PN1 VSS sky130_fd_pr__nfet_01v8     w=4.0  l=0.15 ad=1.16 as=0.6  pd=8.58  ps=4.0
-xmpn2 PN1   RWLDB PN2 VSS sky130_fd_pr__nfet_01v8     w=4.0  l=0.15 ad=0.6  as=0.6  pd=4.0   ps=4.0
-xmpn3 PN2   WDEDB VSS VSS sky130_fd_pr__nfet_01v8     w=4.0  l=0.15 ad=0.6  as=1.16 pd=4.0   ps=8.58
+* stack 8 um: precharge on within T5's 5 ns at ss, cold
+xmpn1 PRE_B CKN   PN1 VSS sky130_fd_pr__nfet_01v8     w=8.0  l=0.15 ad=2.32 as=1.2  pd=16.58 ps=8.0
+xmpn2 PN1   RWLDB PN2 VSS sky130_fd_pr__nfet_01v8     w=8.0  l=0.15 ad=1.2  as=1.2  pd=8.0   ps=8.0
+xmpn3 PN2   WDEDB VSS VSS sky130_fd_pr__nfet_01v8     w=8.0  l=0.15 ad=1.2  as=2.32 pd=8.0   ps=16.58
 
 * ---- OPEN = !CK & !PRE_B & !SAE: the input latches open once the access has ended (T8) -------------------
 * PRE_B low implies every wordline, WDE and KICK low; CKN keeps OPEN low through an ME-low cycle (E5)
@@ -118,8 +118,10 @@ xmwp3 WP1   RDI    VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.6  as=1.16 
 xmwp4 WP1   TRIPN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=0.6  as=1.16 pd=4.0  ps=8.58
 * four predecoder NAND3s, the replica and ~60 um of wire
 xwl2  WLENB WLEN VDD VSS tim_inv wn=4.0 wp=10.0
-* pull WLEN down straight from CKN: the wordlines' fall starts two gates earlier (T5's 1.1 ns at ss, cold)
+* pull WLEN down straight from CKN and from TRIP: the wordlines' fall starts two gates earlier (T5's 1.1 ns at
+* ss, cold; a read's bitline swing)
 xmwlk WLEN  CKN  VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmwlt WLEN  TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- replica of the decoder path: RWL follows the real wordlines ------------------------------------------
 xr1   WLEN VDD VDD RNL VDD VSS tim_nand3_s wp=3.0
@@ -217,9 +219,9 @@ xmkdn1 KD  RWLD KN1 VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.62 ad=0.1218 as=0
 xmkdn2 KN1 WRI   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * high switching point turns KD's slow fall into a sharp edge
 xkd2  KD    KDB   VDD VSS tim_inv wn=1.0 wp=2.0
-xkd3  KDB   KICKN VDD VSS tim_inv wn=1.0 wp=2.0
-* 16 footer-gate inverters and 128 um of wire, ~150 fF
-xkd4  KICKN KICK  VDD VSS tim_inv wn=3.0 wp=6.0
+xkd3  KDB   KICKN VDD VSS tim_inv wn=2.0 wp=4.0
+* 16 footer-gate inverters and 128 um of wire, ~190 fF; NMOS 6 um: the release starts the low phase's chain (T5)
+xkd4  KICKN KICK  VDD VSS tim_inv wn=6.0 wp=6.0
 
 * ---- FOOT: high once the write drivers' footers conduct again (T4: WDE falls after) ---------------------------
 * replica of the column's footer-gate stage with its loads: footer 4 um, K4's gates, the drawn FG wire
