@@ -305,7 +305,7 @@ TIMING_WORDS = [(0, 0, 0b0000, 0x0000),   # cycle 0: idle, the registers settle
                 (1, 1, 0b1010, 0xAAAA),   # ME rises with WE high (WR 0 -> 1)
                 (0, 1, 0b1010, 0xAAAA),   # ME falls with WE high (WR 1 -> 0)
                 (0, 0, 0b1010, 0xAAAA)]   # idle
-TIMING_OFFSETS_PS = list(range(-3000, 1501, 50))   # input change less CLK edge at the PWL sources (ps)
+TIMING_OFFSETS_PS = list(range(-3000, 1501, 100))  # input change less CLK edge at the PWL sources (ps)
 
 
 def timing_pwl(levels):

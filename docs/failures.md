@@ -194,3 +194,12 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    and the precharge 113 fJ, against 0.150 pJ a driver (2.40 pJ for 16). Cause: the boost's own nodes (the
    footer gate, the kick inverter's gates, the MIM's bottom plate) swing rail to rail once a write; no size
    the drawn driver allows removes that without losing the depth or the kick edge. Fix: open.
+49. **The nbl bench read the kick's dip up to 16 mV shallow, and so showed a polarity gap that was not
+   there** (ss, 1.4 V, -20 C: depths -129 to -142 mV, gap 10.9 mV, against -145.3 mV for every write with
+   5 ps steps). Cause: gear at the default trtol of 7 with 0.2 ns steps integrated over the 50 ps kick edge.
+   Fix: the nbl deck sets trtol = 3 (within 1.2 mV of the 5 ps run, gap 0.5 mV, 1.5 minutes a run).
+50. **kick_early, as the architecture words it, no longer fails nbl_depth.** With KICK's delay started from
+   WLEN instead of RWLD, the kick still came after the wordline's 90% and the bitline's discharge (a write's
+   WLEN itself waits for WDED), so every row held (ff, 1.4 V, -20 C: -126 mV). Starting it from WDE locked
+   the write (WDE falls only after the footer conducts). Fix: the planted slip starts the delay from the
+   buffered clock CK, the early signal of revision 2: -41 to -55 mV at ss and ff, 1.4 V, -20 C.
