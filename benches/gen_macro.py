@@ -283,7 +283,7 @@ def standby():
     checkerboard stored by .ic; the macro's supply current averaged over the last 50 ns of 200 ns."""
     ops = [(0, 0, 0, 0)] * 2
     ics = cell_ics(CHECKER)
-    ics += [".ic " + " ".join(f"{inner(b, 'xsa.s')}={{vdd}} {inner(b, 'xsa.r')}=0" for b in range(i, i + 4))
+    ics += [".ic " + " ".join(f"v(q{b})={{vdd}} {inner(b, 'xsa.r')}=0" for b in range(i, i + 4))
             for i in range(0, 16, 4)]
     text = harness("standby: macro supply current per bit, clock stopped low, ME low, bitlines precharged",
                    ops, 200e-9, ["i(vdd)"], ics=ics,

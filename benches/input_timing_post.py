@@ -37,7 +37,9 @@ from model.measure import read_columns  # noqa: E402
 from model.waves import first_crossing, last_crossing, value_at  # noqa: E402
 
 WL_LIMIT = 0.050      # V: an unselected wordline's highest allowed level
-SAMPLE_AFTER = 9e-9   # s after the edge at which the registers' outputs are read
+SAMPLE_AFTER = 9e-9   # s after the edge at which the latches' outputs are read
+# s around the edge in which a pin's change is looked for: the sweep's offsets and the input buffer's delay
+SWEEP = (min(TIMING_OFFSETS_PS) * 1e-12 - 0.5e-9, max(TIMING_OFFSETS_PS) * 1e-12 + 1e-9)
 
 
 def pin_levels(word):
@@ -118,9 +120,9 @@ def classify_edge(wave, cycle, vdd):
         if new_pins[pin] == old_pins[pin]:
             continue
         crossing = first_crossing(time, wave[f"v({pin})"], vdd / 2, +1 if new_pins[pin] else -1,
-                                  edge - 1e-9, edge + 1e-9, pin)
+                                  edge + SWEEP[0], edge + SWEEP[1], pin)
         if crossing is None:
-            raise ValueError(f"{pin} does not change within 1 ns of the edge at {edge:.4g} s")
+            raise ValueError(f"{pin} does not change within the sweep's reach of the edge at {edge:.4g} s")
         outputs = [o for o in FEEDS[pin] if new_regs[o] != old_regs[o]]
         if not outputs:      # e.g. WE with ME low: the change reaches no register output, so it says nothing
             continue

@@ -37,16 +37,14 @@ vdec vdd_dec 0 {vdd}
 xdec 0 0 0 0 0 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd_dec 0 sram_decoder
 * timing block, no access; its CLK pulses twice with the logic's (below), then stays low
 vtim vdd_tim 0 {vdd}
-xtim ckc 0 0 t1 t2 t3 t4 t5 vdd_tim 0 sram_timing
-* control logic (kit cells), inputs low; CLK pulses twice, as in the standby bench's two idle cycles, so that
-* its flip-flops and the timing block's replica register hold their standby state; the window starts 110 ns
-* after the last edge, as the standby bench's does (50 ns after it, the clocked blocks still drew decaying
-* currents of several nA)
+xtim ckc 0 0 open t1 t2 t3 t4 t5 vdd_tim 0 sram_timing
+* input latches (kit cells), inputs low, open while the timing block's OPEN is high; CLK pulses twice, as in
+* the standby bench's two idle cycles; the window starts 110 ns after the last edge, as the standby bench's does
 vckc ckc 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0)
 vctl vdd_ctl 0 {vdd}
-xctl ckc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 rd wr vdd_ctl 0 sram_ctrl
-.ic v(xcell.q)={vdd} v(xcell.qb)=0 v(xsa.s)={vdd} v(xsa.r)=0
+xctl open 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 rd wr vdd_ctl 0 sram_ctrl
+.ic v(xcell.q)={vdd} v(xcell.qb)=0 v(saq)={vdd} v(xsa.r)=0
 .option klu
 .tran 20p 200n 0 0.5n
 .control

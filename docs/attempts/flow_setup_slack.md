@@ -27,3 +27,12 @@ t1_slack_ns 0.53 ns at ss, 1.4 V, -20 C and 0.17 ns at ff, 1.98 V, -20 C (nbl be
 Next step, shared with read_access: register the predecoded address, so that the flip-flops drive the row
 NAND gates directly and the predecoder's 0.84 to 1.02 ns leaves A_Q's required time (which then becomes
 WLEN's 2.46 ns less 150 ps, like RD and WR's).
+
+## Attempt 3 (revision 2, issue 11): 0.53 ns; met
+sram_ctrl is now 22 latches open while OPEN is high. flow/sram_ctrl.sdc times each pin, with the datasheet's
+setup (2.0 ns) as its input delay, through its latch to the decoder and write drivers, against the next CLK
+edge plus the timing block's CLK-to-WLEN (measured on the nbl bench) less the 150 ps and the predecoder;
+OPEN is a clock on its pin with the timing block's latencies; hold (1.0 ns) is checked against OPEN's fall.
+Run: `flow/run_flow.sh build/flow_check` on commit 2968c65's SDC: violations 0, setup slack 0.5302 ns
+(ss_n40C_1v40), 1.1148 ns (ss_100C_1v40), 1.7505 ns (ff_n40C_1v95); hold slack 0.0088 ns (ss_n40C_1v40),
+0.2077 ns, 0.7512 ns. Status: met; the row leaves the pending list.

@@ -31,3 +31,13 @@ margin bought with gates costs 0.6 ns at the slow end. What is left to take: reg
 address lines (eight flip-flops of one-hot predecode in place of four address bits) removes the static
 predecoder from T1 (about 0.45 ns); that changes the logic's outputs and its bench, and is not done here.
 Status: pending, best figure as in the README.
+
+## Attempt 4 (revision 2, issue 11): 3.685 ns at ss, 1.4 V, -20 C, extracted column; met
+The input registers became latches that are open in the low phase (sram_ctrl), so the address is decoded
+before CLK rises and the read starts from the clock edge: WLEN rises from CK once PRE_B is above its
+detector's threshold (T2), with no delayed clock. SAE and the read wordline's close come from a replica
+bitline of four cells in sram_timing. Run: `signoff sim signoff/sram16x16.toml march --corner ss --at
+vdd=1.4 --at temp=-20` on commit 2968c65 (16 extracted columns, the routed logic): bits_ok 512,
+t_access_ns 3.6846. The nbl bench's stages at the same point: CLK to WLEN 1.15 ns, WLEN to the wordline's
+50% 0.80 ns, the wordline's 10-90% rise 0.31 ns, the wordline's 50% to SAE 0.92 ns, SAE to Q 0.75 to
+0.89 ns. Status: met; the row leaves the pending list.
