@@ -13,40 +13,43 @@ Sources. Every figure names where it comes from:
 - **model**: the Python model (model/sram_model.py), fitted from its own block simulations at the same corner.
 - **flow**: OpenSTA and the flow's checks on the routed logic.
 
-Unless a line names another run, a figure is from the clean-clone CI run named in section 6 (`.ci/run`,
-which runs `make test`: `signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml).
+Every figure names its run: the bench, the point and the commit, or the clean-clone CI run (`.ci/run`, which
+runs `make test`: `signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml).
 
 ## 1. Description
 
-One access per clock. The rising edge of CLK registers the address A, the data D, write enable WE and macro
-enable ME. The high phase accesses the array (precharge off), the low phase precharges the bitlines. A read
-puts the addressed word on Q, which a latch holds until the next read; writes and idle cycles leave Q
-unchanged.
+One access per clock. While CLK is low, the input latches pass the address A, the data D, write enable WE and
+macro enable ME, and the address is decoded. The rising edge of CLK closes the latches and starts the access:
+the high phase accesses the array (precharge off), the low phase precharges the bitlines. A read puts the
+addressed word on Q, which a latch holds until the next read; writes and idle cycles leave Q unchanged.
 
 The bit cell is sized for read stability: pull-downs 0.84 um, pass gates 0.42 um (cell ratio 2), minimum
 high-threshold pull-ups. The writability that this costs is bought back by the negative-bitline assist.
-During a write, the write driver first pulls the driven bitline to ground. Its footer then opens, and a
-delayed inverter kicks that bitline below ground through a cap_mim_m3_1. The kick is timed from a replica
-of the wordline path.
+During a write, the write driver first pulls the driven bitline to ground. Its footer then opens, and an
+inverter kicks that bitline below ground through a cap_mim_m3_1. The kick is timed from a replica of the
+wordline path in the timing block. The sense enable of a read, and the close of its wordline, come from a
+replica bitline discharged by four replica cells.
 
-Blocks: sram_ctrl (22 flip-flops, the routed netlist of the stock flow), sram_decoder (two 2-to-4
-predecoders, a NAND2 and a driver per row), sram_timing (clock buffer, delayed clock, replica wordline,
-the enables WLEN, PRE_B, WDE, KICK, SAE), and 16 × sram_column. Each column holds a PMOS precharge and
-equaliser, 16 cells, a write driver with five MIMs, and a StrongARM sense amplifier with an SR latch.
+Blocks: sram_ctrl (22 latches, the routed netlist of the stock flow), sram_decoder (two 2-to-4 predecoders,
+a NAND2 and a driver per row), sram_timing (clock buffer, the latches' enable OPEN, replica wordline, replica
+bitline, the enables WLEN, PRE_B, WDE, KICK, SAE), and 16 x sram_column. Each column holds a PMOS precharge
+and equaliser, 16 cells, a write driver with five MIMs, and a StrongARM sense amplifier with an SR latch.
 
 ```
-A,D,WE,ME ─► sram_ctrl (22 flip-flops: A_Q, D_Q, RD, WR) ─ A_Q[3:0] ─► sram_decoder ─ WL[15:0] ────┐
-CLK ─┬─────► (register clock)           RD,WR          ▲ WLEN                                     ▼
-     └─────► sram_timing (CK, CKD, replica wordline) ─ WLEN, PRE_B, WDE, KICK, SAE ─► 16 × sram_column ─► Q[15:0]
-              sram_ctrl D_Q[15:0] ────────────────────────────────────────────────────► (DIN of each)
+A,D,WE,ME ─► sram_ctrl (22 latches, open while OPEN is high) ─ A_L[3:0] ─► sram_decoder ─ WL[15:0] ──────┐
+                 ▲ OPEN             RD, WR                          ▲ WLEN                              ▼
+CLK ───────────► sram_timing (CK, OPEN, replica wordline and bitline) ─ WLEN, PRE_B, WDE, KICK, SAE ─► 16 × sram_column ─► Q[15:0]
+              sram_ctrl D_L[15:0] ──────────────────────────────────────────────────────────────► (DIN of each)
 sram_column = sram_precharge + 16 × sram_cell + sram_wdrv (NBL boost) + sram_sa (StrongARM + SR latch)
 ```
 
 ## 2. Pins
 
+The macro's pins are these.
+
 | pin | direction | function |
 |---|---|---|
-| CLK | in | The rising edge registers A, D, WE and ME. High phase: access. Low phase: precharge. Stop it low for standby: a clock held high holds the access open with the wordline high. |
+| CLK | in | Low: the input latches are open and the bitlines precharge. The rising edge closes the latches and starts the access. Stop it low for standby: a clock held high holds the access open with the wordline high. |
 | ME | in | Macro enable. 0: no wordline rises, nothing is written and Q holds. |
 | WE | in | With ME = 1: 1 writes D to word A, 0 reads word A to Q. |
 | A[3:0] | in | Word address. |
@@ -56,7 +59,9 @@ sram_column = sram_precharge + 16 × sram_cell + sram_wdrv (NBL boost) + sram_sa
 
 Test conditions of every bench:
 - Every input is driven from a sky130_fd_sc_hd__buf_2 on a bench supply, fed by a source with 100 ps edges.
-- Inputs change 5 ns before CLK rises.
+- Inputs change at the setup time, 2.0 ns before CLK rises. The nbl bench also changes one access's inputs
+  right after CLK falls, one at the hold time (1.0 ns after CLK rises), and one ME-low cycle's 1 ns after CLK
+  rises.
 - Each Q drives a sky130_fd_sc_hd__inv_2 input and 5 fF.
 
 ## 3. Operating conditions
@@ -85,60 +90,58 @@ Rows that name a supply or a temperature set them at each corner.
 ```
 CLK    ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾‾
 A,D,WE =X== valid ==X======================================X== next
-          |<-tsu->|<-th->|
-WLEN   ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________     (from the delayed clock; falls with CLK)
-WL     __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________     (addressed row only)
-PRE_B  ‾‾‾\__(off)________________________/‾‾‾‾ precharge ‾‾‾‾‾     (low = precharge on)
-SAE    ___________________/‾‾‾‾‾‾‾‾‾‾\_________________________     (read)
+       |<-tsu->|<-th->|
+OPEN   ‾‾‾‾‾‾‾‾\__(latches closed)_______________________/‾‾‾‾‾‾‾     (rises once the access has ended)
+PRE_B  ________/‾‾(precharge off)‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________     (low = precharge on)
+WLEN   __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________     (after PRE_B; a read's closes at the replica's trip)
+WL     ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________     (addressed row only)
+SAE    ___________________/‾‾‾‾‾‾‾‾‾‾‾\______________________     (read; falls with CLK)
 Q      =====================X==== new word, latched ============
-WDE    _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________     (write)
-KICK   ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________     (write: replica wordline; bitline below 0 V)
+WDE    ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________     (write: falls once the footers conduct again)
+KICK   ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________     (write: bitline below 0 V)
 ```
 
-Every falling edge comes from CLK falling. The orderings T1 to T5 of the architecture are each held with
-150 ps of margin at every corner, supply and temperature. The nbl bench times them on the extracted
-column; the rows and their worst figures are in section 6.
+The clock's phases are 10 ns each at 50 MHz. The orderings T1 to T8 of the architecture each hold with 150 ps
+of margin at every corner, supply and temperature; the nbl bench times them on the extracted column. The
+high phase needs the access: a read's Q at most 3.8 ns after CLK (section 6), a write's kick released only
+after the wordline falls with CLK. The low phase needs T5's chain: the wordlines down, the kick released,
+WDE down and the precharge on within 5 ns, and the precharge complete within 4 ns more (9.55 ns with
+margin); the latches then open (T8). Neither phase may be shortened below 10 ns without new runs.
 
-Read access, CLK rising to Q, worst bit of every read (march, extracted), is in section 6, row read_access.
+Input setup and hold at the pins. Times run from the CLK pin's crossing of VDD/2 to the input pin's crossing
+of VDD/2. The datasheet figure is the larger of the flow's OpenSTA figure and the SPICE sweep:
 
-Input setup and hold at the pins. Times run from the CLK pin's crossing of VDD/2 to the input pin's
-crossing of VDD/2. A negative hold means the input may change that long before the edge.
-- Source: `make input-timing` (benches/input_timing.sp, outside CI), on the timing block, the decoder and
-  the routed logic with the 16 columns' loads as capacitors.
-- Each input's change is swept across the edge in 25 ps steps.
-- A change counts as taken only when:
-  - the register took it cleanly at every edge of the sweep, and
-  - no wordline but the addressed one rose above 50 mV in that access (design review R6).
+| figure | OpenSTA (flow) | SPICE sweep, worst | datasheet |
+|---|---|---|---|
+| setup | 2.0 ns: setup slack 0.530 ns (ss_n40C_1v40) with 2.0 ns as the input delay | 0.945 ns (A, ss, 1.4 V, -20 C) | **2.0 ns** |
+| hold | 1.0 ns: hold slack 0.009 ns (ss_n40C_1v40) | 0.668 ns (A and D, ss, 1.4 V, -20 C) | **1.0 ns** |
 
-| pin group | setup, ff 1.98 V -20 C (ns) | setup, ss 1.4 V 85 C (ns) | hold, ff 1.98 V -20 C (ns) | hold, ss 1.4 V 85 C (ns) |
-|---|---|---|---|---|
-| A[3:0] | -0.022 | -0.072 | 0.078 | 0.193 |
-| D[15:0] | -0.022 | -0.072 | 0.078 | 0.193 |
-| WE | 0.075 | 0.252 | 0.027 | -0.051 |
-| ME | 0.046 | 0.253 | 0.027 | -0.052 |
-| every pin (datasheet figure) | | **0.253** | | **0.193** |
+The SPICE sweep is `make input-timing` (benches/input_timing.sp, outside CI) on commit 8edbab4, on the
+timing block, the decoder and the routed logic, with the 16 columns' loads as capacitors. Each input's change
+is swept from 3.0 ns before to 1.5 ns after the edge in 100 ps steps. A change counts as taken only when the
+latch took it at every edge of the sweep, its output (and the predecoded lines, for the address) settled
+150 ps before WLEN or WDE rose (T1), and no wordline but the addressed one rose above 50 mV (design review
+R6).
 
-Commands (`make input-timing` runs both; 2026-12-25, on the design of the commit that records them, with the
-routed logic):
-- `signoff sim signoff/sram16x16.toml inputs --corner ff --at vdd=1.98 --at temp=-20 --out build/inputs_ff`
-- `signoff sim signoff/sram16x16.toml inputs --corner ss --at vdd=1.4 --at temp=85 --out build/inputs_ss`
+| pin group | setup, ff 1.98 V -20 C | setup, ss 1.4 V 85 C | setup, ss 1.4 V -20 C | hold, ff 1.98 V -20 C | hold, ss 1.4 V 85 C | hold, ss 1.4 V -20 C |
+|---|---|---|---|---|---|---|
+| A[3:0] | 0.388 | 0.723 | 0.945 | 0.244 | 0.538 | 0.668 |
+| D[15:0] | 0.288 | 0.227 | 0.745 | 0.244 | 0.538 | 0.668 |
+| WE | 0.081 | 0.119 | 0.139 | 0.147 | 0.242 | 0.283 |
+| ME | 0.082 | 0.060 | 0.122 | 0.147 | 0.242 | 0.284 |
 
-Reading the table:
-- The address and data pins go straight to flip-flops behind the clock buffer. Their setup is negative and
-  their hold positive: the clock reaches the flip-flops after the pin.
-- ME and WE pass a gate (RD = ME & !WE, WR = ME & WE) before their flip-flops.
-- Figures are on the sweep's 25 ps grid at the PWL sources, read at the pins; both are rounded to the safe side.
-- With the margin the benches use (inputs change 5 ns before CLK and hold 15 ns), every pin is inside its
-  window by more than 4.7 ns.
+All figures in ns. The flow's figure is from `flow/run_flow.sh build/flow_check` on commit 2968c65's SDC, which
+sets the input delays from the datasheet's setup and hold; the timing block's latencies in that SDC were
+measured on the nbl bench.
 
 ## 5. Area
 
 | item | area | source |
 |---|---|---|
-| one column, drawn (8.00 x 86.65 um) | 693.2 um2 | signoff's sram_column.area_um2, extracted layout |
-| 16 columns | 11,090 um2 | 16 x the drawn column |
-| decoder, timing block, logic | about 1,750 um2 | estimate, not drawn: decoder about 750 um2 (16 rows at the 2.245 um cell pitch, about 15 um wide, plus the predecoders), timing block about 400 um2, logic about 600 um2 placed |
-| macro | about 12,900 um2 (0.013 mm2) | estimate, before routing between the blocks |
+| one column, drawn (8.00 x 85.60 um) | 684.8 um2 | signoff's sram_column.area_um2 (`signoff run signoff/sram_column.toml` on commit 4f5bad6's layout) |
+| 16 columns | 10,957 um2 | 16 x the drawn column |
+| decoder, timing block, logic | about 1,750 um2 | estimate, not drawn: decoder about 750 um2 (16 rows at the 2.245 um cell pitch, about 15 um wide, plus the predecoders), timing block about 450 um2, logic about 600 um2 placed (22 latches) |
+| macro | about 12,700 um2 (0.013 mm2) | estimate, before routing between the blocks |
 
 ![the drawn column, turned on its side: precharge and 16 cells (left), write driver with its five MIMs, sense amplifier (right)](plots/sram_column.png)
 
@@ -146,80 +149,89 @@ Reading the table:
 
 ## 6. Characteristics
 
-Source of this table: the clean-clone CI run of commit b56c448 (`.ci/run`, 2026-12-26: `make test`, then
-`signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 59.5 minutes on 8 cores. Verdicts: SIGNOFF
-OPEN for sram16x16, where everything that failed stands in signoff/pending; SIGNOFF PASS for sram_column.
-signoff prints every macro row "on the schematic", since not every block is drawn; the source column says what
-each bench simulates. 3sigma is the mean less three sigma of fixed-seed mismatch samples.
+Source of this table: the runs of revision 2 named in its run column, each one bench through `signoff sim`
+on the commit named (16 extracted columns wherever the source says extracted). The clean-clone CI run of
+the final commit, which runs every row at every point, is recorded in the README. 3sigma is the mean less
+three sigma of fixed-seed mismatch samples.
 
-In that run the march integrates by the trapezoidal rule. At ss, 1.4 V, 85 C that moved read access from
-4.913 ns (gear, the CI run of 4898806) to 5.051 ns (+138 ps), and active power from 495.1 to 504.3 uW. At
--20 C it moved read access by only 9.7 ps. The march is back on gear in the commit that follows that run; for the design as committed, the march's
-figures are those of the gear run of 4898806 (docs/ci-budget.md; docs/failures.md, item 37).
+Rows not in the table keep the figures of the clean-clone CI run of b56c448 (README of that commit) until the
+next clean-clone run: rsnm 183.2 mV, wm_assist 313.3 mV, wm_no_assist 158.5 mV (stretch), disturb 240 cells,
+standby_leakage 0.455 nA a bit, vmin_model 1.0 V (stretch). Of their benches, revision 2 reran here only
+margins (fs, 1.4 V, 3 samples: rsnm 291.7 mV and wm_assist 485.8 mV at 3 sigma of 3, commit 9858b34) and
+the model (tt); disturb and standby were not rerun before the clean-clone run.
 
-| row | limit | worst | where (corner, supply, temperature) | source | status |
-|---|---|---|---|---|---|
-| march_corners: checkerboard and inverse written and read back (16 words x 16 bits x 2), every corner, both temperature ends, 1.4 V | >= 512, <= 512 bits | 512 bits | tt temp=-20 vdd=1.4 | extracted | met |
-| march_typical: checkerboard and inverse written and read back at the typical corner | >= 512, <= 512 bits | 512 bits | tt | extracted | met |
-| read_access: read access, clock edge to latched output, worst bit of every read; extracted column once drawn | <= 5 ns | 5.8158 ns (5.0512 to 5.8158) | ss temp=-20 vdd=1.4 | extracted | missed |
-| rsnm: read static noise margin (butterfly), mean minus three sigma of 100 mismatch samples, 1.4 V | >= 60 mV | 183.15 mV (183.15 to 415.22) | sf vdd=1.4, 3sigma of 100 samples | schematic | met |
-| wm_assist: write margin with the assist (flip bitline voltage less the driven low level), mean minus three sigma, 1.4 V | >= 100 mV | 313.31 mV (313.31 to 887.33) | fs vdd=1.4, 3sigma of 100 samples | schematic | met |
-| wm_no_assist (stretch): write margin without the assist, printed beside wm_assist | printed (stretch) | 298.34 mV (158.53 to 733.61) | tt vdd=1.4, 3sigma of 100 samples | schematic | measured (stretch) |
-| nbl_depth: lowest bitline voltage while a write drives it, every corner, supply and temperature | >= -250, <= -100 mV | -117.82 mV (-224.02 to -117.82) | ff temp=-20 vdd=1.4 | extracted | met |
-| disturb: cells of the 15 unselected rows that keep their data while writes drive their bitlines negative | >= 240, <= 240 cells | 240 cells | ff temp=85 vdd=1.98 | extracted | met |
-| standby_leakage: macro supply current per bit, clock stopped, wordlines low, bitlines precharged | <= 5 nA | 0.45488 nA | ff temp=85 vdd=1.98 | extracted | met |
-| active_power: macro supply power while reads and writes alternate at 50 MHz | <= 300 uW | 504.26 uW | tt | extracted | missed |
-| model_wm: model's predicted write-margin mean at 1.6 V less that of 100 transistor samples | >= -15, <= 15 mV | -3.6166 mV (-3.6166 to -1.0294) | fs | model | met |
-| vmin_model (stretch): model's lowest supply for 99.9% macro yield | <= 1.3 V | 1 V | tt | model | met (stretch) |
-| logic_bench: self-checking bench of the control logic around a behavioural model of the array | <= 0 errors | 0 errors | no corner (RTL run once) | RTL (Icarus) | met |
-| logic_reset: logic outputs still unknown in Icarus after the reset sequence | <= 0 outputs | 0 outputs | no corner (RTL run once) | RTL (Icarus) | met |
-| flow_violations: routing, DRC and antenna violations of the logic after the stock OpenROAD flow | <= 0 violations | 0 violations | no corner (three Liberty corners) | flow (OpenSTA, routed) | met |
-| flow_setup_slack: worst setup slack of the routed logic at the slow and fast corners with a 5% derate | >= 0 ns | -0.8025 ns | no corner (three Liberty corners) | flow (OpenSTA, routed) | missed |
-| flow_hold_slack: worst hold slack of the routed logic at the slow and fast corners with a 5% derate | >= 0 ns | 0.3485 ns | no corner (three Liberty corners) | flow (OpenSTA, routed) | met |
-| sa_offset: sense-amplifier input offset, sigma of 30 fixed-seed mismatch samples, 1.4 V | <= 40 mV | 25.939 mV (18.037 to 25.939) | tt vdd=1.4, sigma of 30 samples | schematic | met |
-| split_at_sae: bitline split when SAE rises, at least 6 x the 40 mV bound on the offset sigma (row sa_offset) | >= 240 mV | 706.66 mV (706.66 to 1501.1) | fs temp=85 vdd=1.4 | extracted | met |
-| t1_registers: T1: registers' outputs settled before WLEN and WDE rise | >= 0.15 ns | 0.1735 ns (0.1735 to 0.5537) | ff temp=-20 vdd=1.98 | extracted | met |
-| t2_precharge: T2: PRE_B high before WLEN and WDE rise; precharge on only after every wordline is down and WDE low | >= 0.15 ns | 0.1776 ns (0.1776 to 0.74) | ff temp=85 vdd=1.98 | extracted | met |
-| t3_sense: T3: SAE rises once the bitline split is 6 sigma of the sense offset (240 mV) | >= 0.15 ns | 0.1558 ns (0.1558 to 0.4318) | ff temp=-20 vdd=1.98 | extracted | met |
-| t4_kick: T4: kick after WL 90% and the bitline discharged; release and footer on after WL below 10%, then WDE falls | >= 0.15 ns | 0.163 ns (0.163 to 0.5747) | ff temp=-20 vdd=1.98 | extracted | met |
-| t4_footer_first: T4: the footer gate below 50% of VDD before the kick edge starts (KICKB below 90%) | >= 0 ns | 0.0373 ns (0.0373 to 0.1687) | ss temp=85 vdd=1.98 | extracted | met |
-| wl_unselected: highest voltage of any unselected wordline in any cycle, with all four address bits changing | <= 50 mV | 0.99 mV (0.36 to 0.99) | ff temp=85 vdd=1.98 | extracted | met |
-| t5_low_phase: T5: WL down <= 1.1 ns, WDE/SAE low and precharge on <= 5 ns, precharge <= 4 ns, sum <= 9.55 ns | >= 0.15 ns | 0.2178 ns (0.2178 to 0.8044) | ss temp=-20 vdd=1.4 | extracted | met |
-| write_stress: a stress cell (flip voltage -44 mV at fs, 1.4 V, 85 C) written with the assist, every corner, 1.4 V | >= 1, <= 1 cells | 0 cells (0 to 1) | fs temp=-20 vdd=1.4 | schematic | missed |
-| write_stress_needs_assist: the stress cell, where its flip voltage is below 0 V, is not written without the assist | >= 0, <= 0 cells | 0 cells | tt temp=-20 vdd=1.4 | schematic | met |
-| model_nbl_1v4: model's negative-bitline depth at 1.4 V: -VDD Ck / (Ck + Cg + Cx), MIMs from the netlist, Cx simulated | >= -250, <= -100 mV | -129.6 mV (-151.82 to -129.6) | ff | model | met |
-| model_nbl_1v98: model's negative-bitline depth at 1.98 V: -VDD Ck / (Ck + Cg + Cx), MIMs from the netlist, Cx simulated | >= -250, <= -100 mV | -214.29 mV (-214.29 to -182.55) | ss | model | met |
-| column_nbl_depth: lowest bitline voltage while the drawn column's write driver drives a write, extracted column | >= -250, <= -100 mV | -119.1 mV (-224.62 to -119.1) | ff temp=-20 vdd=1.4 | extracted column alone | met |
+| row | limit | figure | where | run (commit) | source | status |
+|---|---|---|---|---|---|---|
+| march_corners | 512 bits | 512 bits | ss 1.4 V, -20 C and 85 C | march (da8e222, 8edbab4) | extracted | met |
+| march_typical | 512 bits | 512 bits | tt | march (8edbab4) | extracted | met |
+| read_access | <= 5 ns | 3.685 ns (-20 C), 3.362 ns (85 C) | ss, 1.4 V | march (da8e222, 8edbab4) | extracted | met |
+| active_power | <= 300 uW | 485.1 uW | tt | march (8edbab4) | extracted | missed |
+| nbl_depth | -250 to -100 mV | -126.4 to -218.6 mV | ff 1.4 V -20 C (shallowest) | nbl, 20 points (9858b34) | extracted | met |
+| split_at_sae | >= 240 mV | 1048.6 mV | fs 1.4 V 85 C | nbl (9858b34) | extracted | met |
+| t1_registers | >= 0.15 ns | 1.234 ns | sf 1.4 V -20 C | nbl (9858b34) | extracted | met |
+| t2_precharge | >= 0.15 ns | 0.196 ns | ff 1.98 V -20 C | nbl (9858b34) | extracted | met |
+| t3_sense | >= 0.15 ns | 0.235 ns | ff 1.98 V -20 C | nbl (9858b34) | extracted | met |
+| t4_kick | >= 0.15 ns | 0.171 ns | ff 1.98 V -20 C | nbl (9858b34) | extracted | met |
+| t4_footer_first | >= 0 ns | 0.047 ns | fs 1.98 V 85 C | nbl (9858b34) | extracted | met |
+| wl_unselected | <= 50 mV | 1.2 mV | ff 1.98 V 85 C | nbl (9858b34) | extracted | met |
+| t8_open | >= 0.15 ns | 0.167 ns | ff 1.98 V 85 C | nbl (9858b34) | extracted | met |
+| nbl_polarity | <= 5 mV | 1.39 mV | ss 1.4 V -20 C | nbl (9858b34) | extracted | met |
+| t5_low_phase | >= 0.15 ns | 0.156 ns | ss 1.4 V -20 C | nbl (9858b34) | extracted | met |
+| sa_offset | <= 40 mV | 20.0 mV at sf; 15.5 to 24.7 mV at the five corners | 1.4 V, sigma of 30 | saoffset (9858b34; the sa branch for the five) | schematic | met |
+| write_stress | 1 cell | 0 cells | fs 1.4 V, both ends | stress (9858b34) | schematic | missed |
+| write_stress_needs_assist | 0 cells | 0 cells | fs 1.4 V | stress (9858b34) | schematic | met |
+| model_wm | -15 to 15 mV | -1.33 mV | tt | model (9858b34) | model | met |
+| model_nbl_1v4 | -250 to -100 mV | -140.9 mV | tt | nblmodel (9858b34) | model | met |
+| model_nbl_1v98 | -250 to -100 mV | -198.8 mV | tt | nblmodel (9858b34) | model | met |
+| flow_violations | 0 | 0 | three Liberty corners | flow (2968c65) | flow | met |
+| flow_setup_slack | >= 0 ns | 0.530 ns | ss_n40C_1v40 | flow (2968c65) | flow | met |
+| flow_hold_slack | >= 0 ns | 0.009 ns | ss_n40C_1v40 | flow (2968c65) | flow | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | logic (logic branch, 21fd069) | RTL (Icarus) | met |
+| column_nbl_depth | -250 to -100 mV | -132.7 to -221.8 mV | ff 1.4 V -20 C (shallowest) | `signoff run signoff/sram_column.toml` (4f5bad6) | extracted column alone | met |
 
 ## 7. Power
 
 Active power is row active_power in section 6: the march at tt, 1.8 V, 25 C, 50 MHz, with reads and writes
-alternating.
-
-Standby current per bit is row standby_leakage in section 6: ff, 1.98 V, 85 C, clock stopped low, ME low,
+alternating. Standby current per bit is row standby_leakage: ff, 1.98 V, 85 C, clock stopped low, ME low,
 wordlines low, bitlines precharged.
 
-Standby split, block by block. Source: benches/leakage.sp, run by
-`signoff sim signoff/sram16x16.toml leakage --corner ff` (ff, 1.98 V, 85 C). Each block's schematic sits
-alone on its own supply; the logic's and the timing block's clock pulses twice, as in the standby bench, and
-the current is averaged over the last 50 ns of 200 ns:
+Energy a cycle, block by block. Source: the energy bench (benches/energy.sp, one ammeter a block, three
+read-write pairs as in the march, idle cycles before and after), `signoff sim signoff/sram16x16.toml energy
+--corner tt` on commit 9858b34, tt, 1.8 V, 25 C, 50 MHz, 16 extracted columns. The drawn column has one
+supply, so its precharge, cells, write driver and sense amplifier are one line here; the column bench
+(`signoff sim signoff/sram_column.toml column --corner tt`) puts one column's write at 0.390 pJ, and the
+sadelay bench one sense amplifier's read at 0.121 pJ.
+
+| block | read (pJ) | write (pJ) | idle (pJ) |
+|---|---|---|---|
+| 16 columns | 3.95 | 6.42 | 0.00 |
+| sram_timing | 3.01 | 3.21 | 0.89 |
+| sram_ctrl (22 latches, clock buffer) | 1.09 | 0.78 | 0.43 |
+| sram_decoder | 0.42 | 0.55 | 0.00 |
+| macro | 8.47 | 10.96 | 1.31 |
+
+Reads and writes alternating at 50 MHz: 485.8 uW (the bench's pair_uw), against 485.1 uW in the march.
+
+Standby split, block by block. Source: benches/leakage.sp, `signoff sim signoff/sram16x16.toml leakage
+--corner ff` on commit 9858b34 (ff, 1.98 V, 85 C). Each block's schematic sits alone on its own supply; the
+timing block's clock pulses twice and drives the latches' OPEN, as in the standby bench, and the current is
+averaged over the last 50 ns of 200 ns:
 
 | block | one instance (pA) | instances | in the macro (nA) |
 |---|---|---|---|
 | sram_cell (one, holding 1) | 62.19 | 256 | 15.92 |
 | its bitlines (the pass gates' leakage) | 17.48 | 256 | 4.48 |
-| sram_precharge (one column, on) | 6.015e-05 | 16 | 0.00 |
-| sram_wdrv (one column, idle) | 684.1 | 16 | 10.95 |
+| sram_precharge (one column, on) | 6.9e-05 | 16 | 0.00 |
+| sram_wdrv (one column, idle) | 652.5 | 16 | 10.44 |
 | its bitlines (the off pull-downs and footer) | 740.4 | 16 | 11.85 |
-| sram_sa (one column, reset) | 2783 | 16 | 44.53 |
-| sram_decoder | 1283 | 1 | 1.28 |
-| sram_timing (clocked twice) | 5684 | 1 | 5.68 |
-| sram_ctrl (routed netlist: 22 flip-flops, gates, clock buffer, kit cells; clocked twice) | 9496 | 1 | 9.50 |
-| sum | | | 104.2 (0.407 nA a bit) |
+| sram_sa (one column, reset) | 2657 | 16 | 42.52 |
+| sram_decoder | 1959 | 1 | 1.96 |
+| sram_timing (clocked twice) | 10489 | 1 | 10.49 |
+| sram_ctrl (routed netlist: 22 latches, gates, clock buffer; OPEN from the timing block) | 5340 | 1 | 5.34 |
+| sum | | | 103.0 (0.402 nA a bit) |
 
-The standby bench on the whole macro (row standby_leakage) gives 0.455 nA a bit, 116.5 nA. The split above adds to
-104.2 nA, so 12 nA is not accounted for by the blocks alone (docs/failures.md, item 36; pending: standby_split).
-With the Yosys netlist of the logic, the two agreed.
+The standby bench on the whole macro gives row standby_leakage; before revision 2 it was 0.455 nA a bit
+against a split of 0.407 nA (pending: standby_split).
 
 ## 8. Sense amplifier offset (untrimmed)
 
@@ -302,12 +314,14 @@ a nanosecond (design review R2).
 - No feedback amplifier and no self-biased block: there is no stability or start-up figure.
 - Noise: no noise figure is given.
 - Unmet rows stand in signoff/pending with their best figures and attempts (docs/attempts/):
-  - read_access
-  - active_power
-  - write_stress (the project's stress cell)
-  - flow_setup_slack
+  - active_power: 485 uW against 300 uW after three attempts (the analysis is in
+    docs/attempts/active_power.md);
+  - write_stress (the project's stress cell).
+- The split at SAE is 1.05 to 1.88 V (nbl), not the 300 mV that revision 2 aimed at: the replica bitline
+  trips early, but its detector, the WLEN pull-down and the decoder take eight gates to close the wordline.
+- The stage budgets CLK to WLEN (0.75 ns) and wordline to SAE (0.72 ns) are exceeded at ss, 1.4 V, -20 C
+  (1.15 and 1.05 ns); read access is met with 1.3 ns to spare.
 - The macro's top level is not drawn. Only the column is drawn; the area above is an estimate.
 - The wires between the blocks are estimated capacitors. The routed logic's wire capacitance (the flow's
   SPEF) is not in its SPICE.
-- The crossings of design review R5 were run once (docs/crossings.md). Their nbl, column, saoffset and
-  stress figures predate the routed logic.
+- The crossings of design review R5 were run once (docs/crossings.md). Their figures predate revision 2.

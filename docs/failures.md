@@ -203,3 +203,20 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    WLEN itself waits for WDED), so every row held (ff, 1.4 V, -20 C: -126 mV). Starting it from WDE locked
    the write (WDE falls only after the footer conducts). Fix: the planted slip starts the delay from the
    buffered clock CK, the early signal of revision 2: -41 to -55 mV at ss and ff, 1.4 V, -20 C.
+51. **A read's address changed under way at ss, 1.4 V, -20 C** (nbl's cycle whose inputs change at the hold
+   time, 0.6 ns then): RD fell 1.4 ns into the read and no wordline rose. Cause: OPEN fell 0.44 ns after CLK
+   through the NOR, two inverters and the latches' own clkbuf (0.38 ns more), so the latches were still open
+   when the inputs moved. Fix: OPEN falls one NAND after CKN (OPEN = CKN & ENDED); the datasheet's hold is
+   1.0 ns (OpenSTA binds; the SPICE sweep gives 0.668 ns there).
+52. **RD dipped 0.27 V at ff, 1.98 V, -20 C as WLEN rose** (T1 -0.056 ns: the latch output crossed 90%
+   again). Cause: the WLEN complex gate's 6 um stack on the bare latch output coupled its inner nodes' swing
+   back through the gate. Fix: RD and WR are buffered by two inverters inside sram_timing.
+53. **T2 at -0.02 ns and a write's WDE ahead of PRE_B** once WLEN rose straight from CK. Cause: PRE_B's 90%
+   comes from its 90 fF edge, WLEN's 10% from two gates. Fix: PRE_B from an early tap (30 um PMOS off CKN), and
+   WLEN and WDE wait for PBD, PRE_B through a high-threshold inverter and a poly RC (T2 0.196 ns at ff).
+54. **T5 missed at ss, 1.4 V, -20 C** (-0.33 ns, wordlines down 1.43 ns after CLK fell; then -0.013 and
+   0.11 ns on precharge-on). Cause: WLEN's fall waited for WLENB through a 2 um PMOS, and the kick release,
+   WDE and the precharge's 4 um stack were slow. Fix: CKN pulls WLEN down directly; KICK's driver NMOS 6 um;
+   the PRE_B stack 8 um (0.156 ns).
+55. **T8 at 0.11 ns** (OPEN rose 0.11 ns after SAE fell below 10%). Cause: the NOR's pull-up let OPEN rise as
+   soon as SAE passed the PMOS threshold. Fix: a weak pull-up in ENDED's NOR and two inverters (0.167 ns).

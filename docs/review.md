@@ -66,6 +66,36 @@ docs/datasheet.md, section 7, and no longer adds up to the whole (pending: stand
 | C6 the worst read nearly absent | 30 of 32 march reads followed a same-data write or a read | march: after the reads of rows 0, 5, 10 and 14 of its last phase the word just read is written back, so the next read follows a write of the opposite data and changes Q (bits_ok still counts 512 bits); nbl: every read follows a write of the opposite data and changes Q | rows march_corners, read_access; nbl read_ok | met: 512 bits at every corner; every nbl read right |
 | C7 the standby split leaves out the bitlines | the leakage bench tied the bitlines to an unreported source | the cell's and the write driver's bitlines have their own sources, reported as leak_cell_bitlines_pa and leak_wdrv_bitlines_pa | benches/leakage.sp; the split below | met with the Yosys netlist of the logic (the split 0.398 nA a bit, as the whole macro); open since the routed logic: the split adds to 0.407 nA a bit against the macro's 0.455 (pending: standby_split; failures, item 36) |
 
+## Review of the drawn column and of revision 2 (D1 to D12, E1 to E8)
+
+Each finding of the shared design review's last two rounds, with its severity, the failing case, the fix
+taken here and the run or test that shows it. "nbl" is `signoff sim signoff/sram16x16.toml nbl` at all 20
+points (five corners, 1.4 and 1.98 V, -20 and 85 C) on commit 9858b34, 16 extracted columns' loads and the
+routed logic; "march" is the march at one point on the commit named; figures are extracted unless named.
+
+| finding | severity | failing case | fix taken | shown by | status |
+|---|---|---|---|---|---|
+| D1 a read waits for the registers | serious | ss, 1.4 V, -20 C: WLEN 2.6 to 2.8 ns after CLK, read access 5.81 ns | sram_ctrl is 22 latches open while OPEN is high (the low phase, once the access has ended); the address is decoded before CLK rises; WLEN rises from CK (once PRE_B is high, E1) with no delayed clock; T1 timed with the inputs at the datasheet's setup time; T8 a project row | march at ss, 1.4 V: 3.6846 ns at -20 C (da8e222), 3.3615 ns at 85 C (8edbab4); nbl: t1_registers 1.234 ns, t8_open 0.167 ns, wl_unselected 1.2 mV with inputs changing right after CLK falls, at the hold time and in an ME-low cycle | fixed |
+| D2 active power 495 uW | serious | march at tt: a read 7.8 pJ, a write 11.5 pJ; split at SAE 0.71 to 1.17 V | energy bench with one ammeter a block (benches/energy.sp); SAE and the read wordline's close from a replica bitline (four cells, sram_timing); the kick delay shared in the timing block; the replica register gone | energy bench at tt (9858b34): 485.8 uW, table in docs/datasheet.md section 7; march at tt (8edbab4): 485.1 uW | open: pending after three attempts (docs/attempts/active_power.md); the split at SAE is still 1.05 to 1.88 V, since the trip's detector, WLEN and the decoder are eight gates long |
+| D3 the model's Vmin | serious | vmin_model at the search's floor, extrapolated | not taken here | - | open: issue 12 |
+| D4 the flow's setup check mixes SPICE and Liberty | serious | -0.80 ns against SPICE strobes | flow/sram_ctrl.sdc times pin to latch to decoder against the next CLK edge plus CLK-to-WLEN (measured on nbl) less 150 ps; OPEN a clock with the timing block's latencies; hold against OPEN's fall | `flow/run_flow.sh` (2968c65's SDC): setup slack 0.530 ns, hold slack 0.009 ns, no violation | fixed |
+| D5 BL and BLB loaded unequally | moderate | BLB writes 11 to 20 mV deeper | the FG lane moved to the driver's centre line, the kick chain's lanes mirrored in pairs (layout/sram_wdrv.tcl); a project row nbl_polarity (<= 5 mV) | nbl: polarity_gap_mv at most 1.39 mV; column bench: at most 0.60 mV at its 12 points | fixed |
+| D6 the sense amplifier's pairs only mirrored | moderate | single devices placed mirrored | input pair and latch NMOS each two halves a side, common-centroid (dummy, a, b, b, a, dummy) with dummies at the row ends (netlist/sram_sa.spice, layout/sram_sa.tcl) | `signoff run signoff/sram_column.toml`: SIGNOFF PASS (DRC, LVS, extraction, column_nbl_depth); saoffset: sigma 15.5 to 24.7 mV at the five corners (sa branch), 20.0 mV at sf on 9858b34 | fixed |
+| D7 the nbl bench understates the control loads | moderate | 6.3 fF a stand-in column on SAE against 7 fF of wire alone | each port's load measured on the extracted column (benches/column_loads.sp at tt) and typed into benches/gen_macro.py: SAE 10.4, KICK 11.5, WDE 4.5, PRE_B 4.6, DIN 7.6, a wordline 2.8 fF | nbl rows above | fixed |
+| D8 the replica register is another cell | minor | clkbuf_4 and dfxtp_1 against the routed cells | the replica register and CKD are gone (revision 2) | netlist/sram_timing.spice | fixed |
+| D9 wordline driver and output path slow | moderate | ss, 1.4 V, -20 C: WL rise 0.58 ns, SAE to Q 0.79 to 0.93 ns | row driver PMOS 8 um, PL driver PMOS 6 um, row NAND2 NMOS 1.5 um; the sense amplifier's Q is its NAND latch node (no output inverter) | nbl at ss, 1.4 V, -20 C: WLEN to WL 50% 0.79 to 0.80 ns (budget 1.0), WL 10-90% 0.31 ns (0.4), SAE to Q 0.70 to 0.77 ns (0.9); CLK to WLEN 1.15 ns and WL to SAE 1.05 ns are over their stage budgets (0.75 and 0.72 ns) | fixed for the three budgets it names; read access met with 1.3 ns to spare |
+| D10 no guard ring on VNEG | minor | junctions forward biased by up to 0.25 V | p+ ring tied to VSS around the footer, both pull-downs and the NOR pull-downs | `signoff run signoff/sram_column.toml`: DRC and LVS pass | fixed |
+| D11 CI too heavy | serious | 430 CPU-minutes | not taken here | - | open: issue 12 (pending: ci_budget) |
+| D12 the stress cell and a static margin | minor | write_stress 0 at fs | not taken here | stress at fs, 1.4 V (9858b34): 0 cells, as before | open: issue 12 (pending: write_stress) |
+| E1 T2 cannot hold once WLEN rises from CK | serious | PRE_B 90% about 0.9 ns after WLEN at ss | PRE_B's rise from its own early tap off CKN (a 30 um hvt PMOS into the 48 precharge gates), and WLEN waits for PRE_B through a high-threshold detector and a poly RC (PBD) | nbl: t2_precharge 0.196 ns (ff, 1.98 V, -20 C) | fixed |
+| E2 the flow cannot meet a 0.8 ns setup | serious | dlxtp_1 1.5 to 2.1 ns D to Q at ss_n40C_1v40 | setup a datasheet figure, 2.0 ns, the SDC's input delay and the benches' input edges; the SPICE sweep gives 0.945 ns | flow: setup slack 0.530 ns; `make input-timing`: setup 0.945 ns, hold 0.668 ns at ss, 1.4 V, -20 C | fixed |
+| E3 the named energy cuts do not reach 300 uW | serious | about 367 uW estimated | the read wordline closes from the trip (TRIP pulls WLEN down); the energy table names the rest | energy bench: see D2 | open with D2 |
+| E4 SAE to Q budget | moderate | 0.78 to 0.92 ns at 700 mV | 0.9 ns budget; the output inverter removed | sadelay (sa branch): 0.82 ns at a 300 mV split; nbl: 0.70 to 0.77 ns | fixed |
+| E5 the latches reopen in an ME-low cycle | moderate | an input changed after hold starts a read mid-cycle | OPEN = CKN & ENDED: low through every high phase | nbl cycle 7 (ME low, inputs changing 1 ns after CLK rises): t8_open holds, wl_unselected 1.2 mV | fixed |
+| E6 hold is worst where the latches close latest | moderate | no sweep at ss, 1.4 V, -20 C | `make input-timing` sweeps there too; nbl cycle 5 changes its inputs at the hold time (1.0 ns) | input-timing at ss, 1.4 V, -20 C: hold 0.668 ns; nbl: every read right at all 20 points | fixed |
+| E7 the bench table's CPU lines | moderate | 221 against 200 CPU-minutes | not taken here | - | open: issue 12 |
+| E8 stale text | minor | - | fixed in the plan | - | fixed |
+
 ## Notes for the lock's owner (found here, not changed here)
 
 - In this kit's model library the section "sf" makes nfet_01v8 fast and pfet_01v8_hvt slow (Idsat at 85 C,

@@ -36,8 +36,14 @@ Status: pending, best figure as in the README.
 The input registers became latches that are open in the low phase (sram_ctrl), so the address is decoded
 before CLK rises and the read starts from the clock edge: WLEN rises from CK once PRE_B is above its
 detector's threshold (T2), with no delayed clock. SAE and the read wordline's close come from a replica
-bitline of four cells in sram_timing. Run: `signoff sim signoff/sram16x16.toml march --corner ss --at
-vdd=1.4 --at temp=-20` on commit 2968c65 (16 extracted columns, the routed logic): bits_ok 512,
-t_access_ns 3.6846. The nbl bench's stages at the same point: CLK to WLEN 1.15 ns, WLEN to the wordline's
-50% 0.80 ns, the wordline's 10-90% rise 0.31 ns, the wordline's 50% to SAE 0.92 ns, SAE to Q 0.75 to
-0.89 ns. Status: met; the row leaves the pending list.
+bitline of four cells in sram_timing.
+
+Runs, each `signoff sim signoff/sram16x16.toml march --corner ss --at vdd=1.4 --at temp=T` on 16 extracted
+columns with the routed logic:
+- -20 C, commit da8e222: bits_ok 512, t_access_ns 3.6846.
+- 85 C, commit 8edbab4: bits_ok 512, t_access_ns 3.3615.
+
+The nbl bench's stages at ss, 1.4 V, -20 C on commit 9858b34 (every read): CLK to WLEN 1.15 to 1.16 ns,
+WLEN to the wordline's 50% 0.79 to 0.80 ns, the wordline's 10-90% rise 0.31 ns, the wordline's 50% to SAE
+1.05 to 1.06 ns, SAE to Q 0.70 to 0.77 ns; t_access 3.70 to 3.79 ns. Status: met; the row leaves the
+pending list.
