@@ -302,7 +302,7 @@ column_nbl_depth (the drawn column alone). The model's charge-sharing prediction
 ![one assisted write at fs, 1.4 V, 85 C](plots/nbl_write.png)
 
 (docs/plots/nbl_write.py, from the nbl bench at fs, 1.4 V, 85 C, extracted column:
-`signoff sim signoff/sram16x16.toml nbl --corner fs --at vdd=1.4 --at temp=85`.)
+`signoff sim signoff/sram16x16.toml nbl --corner fs --at vdd=1.4 --at temp=85` on commit 38e362e.)
 
 The waveform shows a write of 0 into row 0. WDE pulls the driven bitline to ground, the wordline rises, and
 the cell flips. The footer gate FG then falls, and KICKB falls one gate later, taking the bitline and VNEG
