@@ -3,7 +3,8 @@
 # nbl_post.py: figures of the nbl bench from its waveforms
 # ------------------------------------------------------------------------------------------------------------
 # Usage: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD. Any missing file, column or
-# edge fails; so does a wrong read, a lost cell, or Q moving outside a read.
+# edge fails the run. A write that does not flip its cell, a wrong read, Q moving outside a read and a lost
+# cell are counted in function_errors (row nbl_function), so the other figures of such a run still print.
 
 import os
 import sys
@@ -35,7 +36,7 @@ def main(argv):
         raise ValueError(f"CLK has {len(up)} rising edges; the bench drives {len(ops)} cycles")
     down = waves.crossings(t, w["v(clk)"], vdd / 2, -1, "clk")
     stored = list(gen_macro.NBL_STORED)
-    wrong, moved, first_read = 0, [], min(k for k, o in enumerate(ops) if o[0] and not o[1])
+    wrong, moved, unflipped, first_read = 0, [], [], min(k for k, o in enumerate(ops) if o[0] and not o[1])
     depths = {"v(xcol.bl)": [], "v(xcol.blb)": []}
     for k, (me, we, addr, data) in enumerate(ops):
         start, end = up[k], (up[k + 1] if k + 1 < len(up) else t[-1])
@@ -64,8 +65,9 @@ def main(argv):
                 q, qb = flips[addr]
                 flip = waves.first_crossing(t, w[q] - w[qb], 0.0, 0, opens, closes, "q - qb")
                 if flip is None:
-                    raise ValueError(f"cycle {k}: the cell of row {addr} did not flip in a write that should flip it")
-                print(f"depth_flip_mv = {waves.value_at(t, w[driven], flip) * 1e3:.2f}")
+                    unflipped.append(k)
+                else:
+                    print(f"depth_flip_mv = {waves.value_at(t, w[driven], flip) * 1e3:.2f}")
             stored[addr] = data
         else:
             sae = waves.first_crossing(t, w["v(sae)"], vdd / 2, +1, start, end, "sae")
@@ -91,10 +93,9 @@ def main(argv):
     print(f"depth_bl_mv = {shallow_bl * 1e3:.2f}")
     print(f"depth_blb_mv = {shallow_blb * 1e3:.2f}")
     print(f"polarity_gap_mv = {abs(shallow_bl - shallow_blb) * 1e3:.2f}")
-    if wrong or moved or held != len(rows):
-        # a misread or a lost cell voids the run, so every row that the bench serves fails with it
-        raise ValueError(f"{wrong} read(s) wrong, Q moved outside a read in cycles {moved}, "
-                         f"{len(rows) - held} cell(s) lost")
+    print(f"function_errors = {len(unflipped) + wrong + len(moved) + len(rows) - held}")
+    print(f"  function: writes that did not flip in cycles {unflipped}, {wrong} read(s) wrong, Q moved outside a "
+          f"read in cycles {moved}, {len(rows) - held} cell(s) lost")
     predecode = [f"xdec.ph{p}" for p in range(4)] + ["xdec.a0b", "xdec.a1b"]
     _, _, _, slack, peaks = orderings.analyse(w, ops, vdd, "", ["xcol"], ["xcol"], ["q"], lambda data, i: data & 1,
                                               predecode=predecode)

@@ -75,3 +75,25 @@ def test_kick_before_footer_is_negative(tmp_path, capsys):
 def test_missing_column_fails(tmp_path, capsys):
     with pytest.raises(ValueError, match="no column"):
         run(tmp_path, capsys, names=[n for n in NAMES if n != "v(xcol.xwd.fg)"])
+
+
+def test_a_write_that_does_not_flip_is_a_function_error(tmp_path, capsys):
+    # cycle 2 writes 0 into row 0 (holding 1); its Q and QB stay put: one unflipped write and one lost cell
+    w = synth.macro(gen_macro.nbl_ops(), stored=gen_macro.NBL_STORED, step=20e-12)
+    t = w["time"]
+    s = synth.T0 + 2 * synth.PERIOD
+    later = t > s
+    w["v(xcol.xc0.q)"][later] = 1.4
+    w["v(xcol.xc0.qb)"][later] = 0.0
+    synth.write_table(tmp_path / "nbl.txt", w, NAMES)
+    nbl_post.main(["nbl_post.py", str(tmp_path), "1.4"])
+    out = capsys.readouterr().out
+    figures = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in out.splitlines()
+               if "=" in line and not line.startswith(" ") and line.split("=")[0].strip() in ("function_errors",)}
+    assert figures["function_errors"] >= 2
+    assert out.count("depth_mv =") == 6                # every write's depth still prints
+
+
+def test_a_clean_run_has_no_function_error(tmp_path, capsys):
+    f = run(tmp_path, capsys)
+    assert f["function_errors"] == [0]

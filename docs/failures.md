@@ -220,3 +220,14 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    the PRE_B stack 8 um (0.156 ns).
 55. **T8 at 0.11 ns** (OPEN rose 0.11 ns after SAE fell below 10%). Cause: the NOR's pull-up let OPEN rise as
    soon as SAE passed the PMOS threshold. Fix: a weak pull-up in ENDED's NOR and two inverters (0.167 ns).
+56. **kick_early was not counted as caught in the clean-clone CI run of 2af6246**, although 18 of its 20 nbl
+   runs read -40 to -60 mV: at fs, 1.4 V, both temperatures, the early kick left the cell unflipped, the
+   post script raised, and those two runs gave no value, so spec:nbl_depth errored instead of failing.
+   Cause: the post voided a run for any functional fault, which also hid its depths. Fix: functional faults
+   (a write that does not flip, a wrong read, Q moving outside a read, a lost cell) are counted in
+   function_errors, held at 0 by the project's row nbl_function; the post fails a run only when a file,
+   column or edge is missing.
+36a. The standby split reconciles again with revision 2: the blocks sum to 103.0 nA (benches/leakage.sp at
+   ff, 1.98 V, 85 C, commit 9858b34) against the standby bench's 103.4 nA (0.40379 nA a bit, clean-clone CI
+   run of 2af6246); the replica register and its clocked flip-flops, which the leakage bench could not put in
+   their standby state, are gone. The pending item standby_split is closed.
