@@ -227,7 +227,7 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    (a write that does not flip, a wrong read, Q moving outside a read, a lost cell) are counted in
    function_errors, held at 0 by the project's row nbl_function; the post fails a run only when a file,
    column or edge is missing.
-36a. The standby split reconciles again with revision 2: the blocks sum to 103.0 nA (benches/leakage.sp at
+57. **The standby split reconciles again with revision 2**: the blocks sum to 103.0 nA (benches/leakage.sp at
    ff, 1.98 V, 85 C, commit 9858b34) against the standby bench's 103.4 nA (0.40379 nA a bit, clean-clone CI
    run of 2af6246); the replica register and its clocked flip-flops, which the leakage bench could not put in
    their standby state, are gone. The pending item standby_split is closed.
