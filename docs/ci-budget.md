@@ -1,5 +1,35 @@
 # CI budget (design review R7)
 
+The clean-clone CI run of commit 2445f51 (revision 2; `.ci/run` under `/usr/bin/time -v`, set-up included,
+8 cores, nothing else running, 2026-12-26) took 65.1 minutes of wall time and 403.9 CPU-minutes of user and
+system time; its largest process held 2.43 GB. It exited 0: SIGNOFF OPEN for sram16x16 (active_power and
+write_stress missed, both in signoff/pending), SIGNOFF PASS for sram_column, pytest 114 passed, every planted
+fault caught (kick_early, logic_slip, reservoir_on_kick_model; column_open and reservoir_on_kick). The limits
+are 200 CPU-minutes and 40 minutes on 8 cores (design review D11): both are missed (pending: ci_budget; issue
+12). The run before it, of 2af6246, took 66.1 minutes and 425.7 CPU-minutes and failed only on kick_early
+(docs/failures.md, item 56).
+
+Per bench in the run of 2445f51, from ngspice's `rusage all` in each run's log (elapsed seconds of each
+single-threaded run, eight at once), or from the run folders' file times where a deck prints no rusage:
+
+| bench | runs | each | sum (CPU-min) |
+|---|---|---|---|
+| march | 11 | 1344 to 1556 s | 268.7 |
+| margins (file times) | 500 | 4 to 9 s | 45.5 |
+| nbl | 20 | 49 to 103 s | 26.1 |
+| fault kick_early (nbl again) | 20 | 48 to 89 s | 22.0 |
+| model | 5 | 175 to 205 s (its cpu_s) | 15.8 |
+| disturb | 1 | 770 s | 12.8 |
+| saoffset | 150 | 1 to 3 s | 4.6 |
+| standby | 1 | 144 s | 2.4 |
+| stress (file times) | 10 | 4 to 6 s | 0.8 |
+
+The march costs 1344 to 1556 s a run against 808 to 968 s before revision 2 (18,466 timepoints at ss, 1.4 V,
+-20 C against 17,048); nbl costs 49 to 103 s against 40 to 55 s, since it integrates with trtol 3 (failures
+item 49). The figures below this section are those of the runs before revision 2.
+
+## Before revision 2
+
 The clean-clone CI run of commit b56c448 (`.ci/run`, set-up included, 8 cores, 2026-12-26) took 59.5 minutes
 of wall time and 371.7 CPU-minutes of user and system time (`/usr/bin/time -v`). The limits are the issue's
 60 minutes and R7's 3.5 CPU-hours (210 CPU-minutes). Verdicts: SIGNOFF OPEN for sram16x16, with every miss in

@@ -149,45 +149,52 @@ measured on the nbl bench.
 
 ## 6. Characteristics
 
-Source of this table: the runs of revision 2 named in its run column, each one bench through `signoff sim`
-on the commit named (16 extracted columns wherever the source says extracted). The clean-clone CI run of
-the final commit, which runs every row at every point, is recorded in the README. 3sigma is the mean less
-three sigma of fixed-seed mismatch samples.
+Source of this table: the clean-clone CI run of commit 2445f51 (`.ci/run`, 2026-12-26: `make test`, then
+`signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 65.1 minutes on 8 cores. Verdicts:
+SIGNOFF OPEN for sram16x16, where everything that failed stands in signoff/pending; SIGNOFF PASS for
+sram_column. signoff prints every macro row "on the schematic", since not every block is drawn; the source
+column says what each bench simulates ("extracted": 16 extracted columns, or the nbl bench's one with the
+other 15 as their measured loads). 3sigma is the mean less three sigma of fixed-seed mismatch samples; the
+range is over every point and value of the row.
 
-Rows not in the table keep the figures of the clean-clone CI run of b56c448 (README of that commit) until the
-next clean-clone run: rsnm 183.2 mV, wm_assist 313.3 mV, wm_no_assist 158.5 mV (stretch), disturb 240 cells,
-standby_leakage 0.455 nA a bit, vmin_model 1.0 V (stretch). Of their benches, revision 2 reran here only
-margins (fs, 1.4 V, 3 samples: rsnm 291.7 mV and wm_assist 485.8 mV at 3 sigma of 3, commit 9858b34) and
-the model (tt); disturb and standby were not rerun before the clean-clone run.
+The rows and their figures are these.
 
-| row | limit | figure | where | run (commit) | source | status |
-|---|---|---|---|---|---|---|
-| march_corners | 512 bits | 512 bits | ss 1.4 V, -20 C and 85 C | march (da8e222, 8edbab4) | extracted | met |
-| march_typical | 512 bits | 512 bits | tt | march (8edbab4) | extracted | met |
-| read_access | <= 5 ns | 3.685 ns (-20 C), 3.362 ns (85 C) | ss, 1.4 V | march (da8e222, 8edbab4) | extracted | met |
-| active_power | <= 300 uW | 485.1 uW | tt | march (8edbab4) | extracted | missed |
-| nbl_depth | -250 to -100 mV | -126.4 to -218.6 mV | ff 1.4 V -20 C (shallowest) | nbl, 20 points (9858b34) | extracted | met |
-| split_at_sae | >= 240 mV | 1048.6 mV | fs 1.4 V 85 C | nbl (9858b34) | extracted | met |
-| t1_registers | >= 0.15 ns | 1.234 ns | sf 1.4 V -20 C | nbl (9858b34) | extracted | met |
-| t2_precharge | >= 0.15 ns | 0.196 ns | ff 1.98 V -20 C | nbl (9858b34) | extracted | met |
-| t3_sense | >= 0.15 ns | 0.235 ns | ff 1.98 V -20 C | nbl (9858b34) | extracted | met |
-| t4_kick | >= 0.15 ns | 0.171 ns | ff 1.98 V -20 C | nbl (9858b34) | extracted | met |
-| t4_footer_first | >= 0 ns | 0.047 ns | fs 1.98 V 85 C | nbl (9858b34) | extracted | met |
-| wl_unselected | <= 50 mV | 1.2 mV | ff 1.98 V 85 C | nbl (9858b34) | extracted | met |
-| t8_open | >= 0.15 ns | 0.167 ns | ff 1.98 V 85 C | nbl (9858b34) | extracted | met |
-| nbl_polarity | <= 5 mV | 1.39 mV | ss 1.4 V -20 C | nbl (9858b34) | extracted | met |
-| t5_low_phase | >= 0.15 ns | 0.156 ns | ss 1.4 V -20 C | nbl (9858b34) | extracted | met |
-| sa_offset | <= 40 mV | 20.0 mV at sf; 15.5 to 24.7 mV at the five corners | 1.4 V, sigma of 30 | saoffset (9858b34; the sa branch for the five) | schematic | met |
-| write_stress | 1 cell | 0 cells | fs 1.4 V, both ends | stress (9858b34) | schematic | missed |
-| write_stress_needs_assist | 0 cells | 0 cells | fs 1.4 V | stress (9858b34) | schematic | met |
-| model_wm | -15 to 15 mV | -1.33 mV | tt | model (9858b34) | model | met |
-| model_nbl_1v4 | -250 to -100 mV | -140.9 mV | tt | nblmodel (9858b34) | model | met |
-| model_nbl_1v98 | -250 to -100 mV | -198.8 mV | tt | nblmodel (9858b34) | model | met |
-| flow_violations | 0 | 0 | three Liberty corners | flow (2968c65) | flow | met |
-| flow_setup_slack | >= 0 ns | 0.530 ns | ss_n40C_1v40 | flow (2968c65) | flow | met |
-| flow_hold_slack | >= 0 ns | 0.009 ns | ss_n40C_1v40 | flow (2968c65) | flow | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | logic (logic branch, 21fd069) | RTL (Icarus) | met |
-| column_nbl_depth | -250 to -100 mV | -132.7 to -221.8 mV | ff 1.4 V -20 C (shallowest) | `signoff run signoff/sram_column.toml` (4f5bad6) | extracted column alone | met |
+| row | limit | worst (range) | where | source | status |
+|---|---|---|---|---|---|
+| march_corners | 512 to 512 bits | 512 bits | tt temp=-20 vdd=1.4 | extracted | met |
+| march_typical | 512 to 512 bits | 512 bits | tt | extracted | met |
+| read_access | <= 5 ns | 3.802 ns (3.3615 to 3.8017) | ss temp=-20 vdd=1.4 | extracted | met |
+| rsnm | >= 60 mV | 183.1 mV (183.147 to 415.224) | sf vdd=1.4, 3sigma of 100 samples | schematic | met |
+| wm_assist | >= 100 mV | 314.6 mV (314.601 to 889.26) | fs vdd=1.4, 3sigma of 100 samples | schematic | met |
+| wm_no_assist | printed | 158.5 mV (158.528 to 733.791) | fs vdd=1.4, 3sigma of 100 samples | schematic | printed (stretch) |
+| nbl_depth | -250 to -100 mV | -126.4 mV (-218.56 to -126.37) | ff temp=-20 vdd=1.4 | extracted | met |
+| disturb | 240 to 240 cells | 240 cells | ff temp=85 vdd=1.98 | extracted | met |
+| standby_leakage | <= 5 nA | 0.4038 nA | ff temp=85 vdd=1.98 | extracted | met |
+| active_power | <= 300 uW | 485.1 uW | tt | extracted | missed |
+| model_wm | -15 to 15 mV | -3.614 mV (-3.61422 to -1.06005) | fs | model | met |
+| vmin_model | <= 1.3 V | 1 V | tt | model | met (stretch) |
+| logic_bench | <= 0 errors | 0 errors | tt | RTL (Icarus) | met |
+| logic_reset | <= 0 outputs | 0 outputs | tt | RTL (Icarus) | met |
+| flow_violations | <= 0 violations | 0 violations | tt | flow (OpenSTA, routed) | met |
+| flow_setup_slack | >= 0 ns | 0.5302 ns | tt | flow (OpenSTA, routed) | met |
+| flow_hold_slack | >= 0 ns | 0.0088 ns | tt | flow (OpenSTA, routed) | met |
+| sa_offset | <= 40 mV | 24.71 mV (15.5101 to 24.7126) | tt vdd=1.4, sigma of 30 samples | schematic | met |
+| split_at_sae | >= 240 mV | 1049 mV (1048.61 to 1880.78) | fs temp=85 vdd=1.4 | extracted | met |
+| t1_registers | >= 0.15 ns | 1.234 ns (1.2343 to 1.873) | sf temp=-20 vdd=1.4 | extracted | met |
+| t2_precharge | >= 0.15 ns | 0.1963 ns (0.1963 to 0.6492) | ff temp=-20 vdd=1.98 | extracted | met |
+| t3_sense | >= 0.15 ns | 0.235 ns (0.235 to 0.7947) | ff temp=-20 vdd=1.98 | extracted | met |
+| t4_kick | >= 0.15 ns | 0.1709 ns (0.1709 to 0.6014) | ff temp=-20 vdd=1.98 | extracted | met |
+| t4_footer_first | >= 0 ns | 0.047 ns (0.047 to 0.2232) | fs temp=85 vdd=1.98 | extracted | met |
+| wl_unselected | <= 50 mV | 1.2 mV (0.42 to 1.2) | ff temp=85 vdd=1.98 | extracted | met |
+| nbl_function | <= 0 errors | 0 errors | tt temp=85 vdd=1.98 | extracted | met |
+| t8_open | >= 0.15 ns | 0.167 ns (0.167 to 1.1732) | ff temp=85 vdd=1.98 | extracted | met |
+| nbl_polarity | <= 5 mV | 1.39 mV (0.02 to 1.39) | ss temp=-20 vdd=1.4 | extracted | met |
+| t5_low_phase | >= 0.15 ns | 0.1556 ns (0.1556 to 0.7636) | ss temp=-20 vdd=1.4 | extracted | met |
+| write_stress | 1 to 1 cells | 0 cells (0 to 1) | fs temp=-20 vdd=1.4 | schematic | missed |
+| write_stress_needs_assist | 0 to 0 cells | 0 cells | tt temp=-20 vdd=1.4 | schematic | met |
+| model_nbl_1v4 | -250 to -100 mV | -129.5 mV (-151.738 to -129.512) | ff | model | met |
+| model_nbl_1v98 | -250 to -100 mV | -214.2 mV (-214.179 to -182.431) | ss | model | met |
+| column_nbl_depth (sram_column) | -250 to -100 mV | -132.7 mV (-221.6 to -132.7) | ff temp=-20 vdd=1.4 | extracted column alone | met |
 
 ## 7. Power
 
