@@ -1,5 +1,5 @@
 * ==============================================================================================================
-* column: negative-bitline depth of each write polarity, one sram_column
+* column.sp: negative-bitline depth of each write polarity
 * ==============================================================================================================
 .param vdd=1.8
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
-* leakage: standby supply current of each block alone, each on its own supply (architecture, design review R8)
-* Standby state: CLK low (the logic's clock after two pulses), precharge on, WLEN, WDE, KICK, SAE low, ME low, bitlines at VDD, a cell holding 1.
-* Every figure is the block's supply (or bitline source's) current averaged over the last 50 ns of 200 ns, in pA (per instance).
+* ------------------------------------------------------------------------------------------------------------
+* leakage.sp: standby current of each block alone
+* ------------------------------------------------------------------------------------------------------------
+* Figures in pA an instance, averaged over the last 50 ns of 200 ns.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../netlist/sram_cell.spice

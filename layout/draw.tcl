@@ -1,6 +1,7 @@
-# Drawing procedures shared by layout/sram_cell.tcl and layout/sram_precharge.tcl (sourced by both, from the
-# project's root): units, the mirror about the block's centre line XM (each script sets XM), rectangles,
-# kit devices placed by the centre of their diffusion, contacts, vias and labels.
+# ------------------------------------------------------------------------------------------------------------
+# draw.tcl: drawing procedures shared by the block scripts
+# ------------------------------------------------------------------------------------------------------------
+# Sourced from the project's root; each script sets XM, its centre line.
 
 proc u {x} { return [expr {round($x * 200)}] }   ;# um -> internal units (5 nm)
 proc mx {x} { return [expr {2 * $::XM - $x}] }   ;# mirror about the centre line

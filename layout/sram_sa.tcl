@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------
-# sram_sa: StrongARM sense amplifier and NAND2 SR latch (Magic)
+# sram_sa.tcl: StrongARM sense amplifier and NAND2 SR latch
 # ----------------------------------------------------------------------------------------------------
 # Run from the project's root (make layout); writes build/layout/sram_sa.mag and sram_sa.gds.
 # Schematic: netlist/sram_sa.spice; device names below are the schematic's (fingers are drawn from raw

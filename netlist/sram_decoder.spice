@@ -1,10 +1,7 @@
-* sram_decoder: row decoder of sram16x16. Two 2-to-4 predecoders (A1:A0 gated by WLEN, A3:A2 static),
-* one static NAND2 and one inverter driver per row. Row r = 4*j + k takes PL(k) (from A1:A0) and PH(j).
-* Every edge of a wordline follows WLEN through the same four stages (NAND3, inverter, NAND2, driver),
-* so the replica in sram_timing (same gates, same loads) tracks it.
-* Budget (architecture): WL 10-90% rise <= 0.4 ns and fall to 10% <= 1.1 ns after CLK falls, at ss;
-* unselected WLs <= 50 mV while bitlines are negative (the driver NMOS holds them).
-* The wordline wires and the cells' gate load are outside, on the WL nets of sram16x16.
+* ------------------------------------------------------------------------------------------------------------
+* sram_decoder.spice: predecoders and row drivers of sram16x16
+* ------------------------------------------------------------------------------------------------------------
+* Row r = 4*j + k takes PL(k) and PH(j); the replica in sram_timing copies one row's path.
 
 * Local gates. Junction areas from W and a 0.29 um diffusion; series stacks share their inner diffusion.
 .subckt dec_inv A Y VDD VSS wn=0.42 wp=0.84

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------------
-* sram_sa: StrongARM sense amplifier with a NAND2 SR latch
+* sram_sa.spice: StrongARM sense amplifier with a NAND2 SR latch
 * ------------------------------------------------------------------------------------------------------
 * SAE low resets the latch (OUTL, OUTR, X, Y high) and the SR latch holds Q. SAE high: the side with the
 * higher bitline pulls its output low; BL > BLB (cell Q = 1) gives Q = 1.

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------------------
+# spice_ports.py: the logic's kit-cell netlist as a SPICE subcircuit
+# ------------------------------------------------------------------------------------------------------------
 """Write sram_ctrl's netlist of kit cells (Yosys JSON) as a SPICE subcircuit.
 
 Usage: spice_ports.py NETLIST.json KIT_CELLS.spice OUT.spice [SOURCE]
