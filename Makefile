@@ -91,12 +91,12 @@ signoff: setup ctrl layout
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$rc
 
 # The crossings of design review R5, once and outside CI: each block's shortest bench at the corners of
-# crossings/crossings.toml; docs/crossings.md records the figures of build/crossings.txt.
+# crossings/crossings.toml; doc/crossings.md records the figures of build/crossings.txt.
 crossings: setup ctrl layout
 	signoff sim crossings/crossings.toml nbl column margins saoffset stress --out build/crossings 2>&1 | tee build/crossings.txt
 
 # Setup and hold at the pins, once and outside CI: the inputs bench where they are worst (ff, 1.98 V, -20 C;
-# ss, 1.4 V, 85 C; ss, 1.4 V, -20 C, where the latches close latest); docs/datasheet.md records them.
+# ss, 1.4 V, 85 C; ss, 1.4 V, -20 C, where the latches close latest); doc/datasheet.md records them.
 input-timing: setup ctrl
 	@rm -f build/input_timing_*.txt
 	signoff sim $(CONFIG) inputs --corner ff --at vdd=1.98 --at temp=-20 --out build/inputs_ff > build/input_timing_ff.txt 2>&1 & \
@@ -106,7 +106,7 @@ input-timing: setup ctrl
 	@cat build/input_timing_ff.txt build/input_timing_ss_hot.txt build/input_timing_ss_cold.txt
 	@for f in ff ss_hot ss_cold; do grep -q "setup_ns=" build/input_timing_$$f.txt || { echo "input-timing: no figures at $$f"; exit 1; }; done
 
-# The datasheet's plots (docs/plots/*.png), outside CI, each from data that a bench wrote here: the butterfly
+# The datasheet's plots (doc/plots/*.png), outside CI, each from data that a bench wrote here: the butterfly
 # at the corner of the least read margin, one assisted write of the nbl bench, the model's P_bit and
 # P_sense against supply at every corner, and the column's layout.
 # matplotlib draws them; it is installed only for this target.
@@ -116,12 +116,12 @@ plots: setup ctrl layout
 	@mkdir -p $(PLOTS)
 	signoff sim $(CONFIG) margins --corner sf --at vdd=1.4 --samples 0 --out $(PLOTS)/margins_sf | tail -2
 	signoff sim $(CONFIG) nbl --corner fs --at vdd=1.4 --at temp=85 --out $(PLOTS)/nbl_fs | tail -1
-	python3 docs/plots/butterfly.py docs/plots/butterfly.png "sram_cell, sf, 1.4 V, 85 C (schematic)" $(PLOTS)/margins_sf/spec/margins/sf_vdd_1.4
-	python3 docs/plots/nbl_write.py docs/plots/nbl_write.png "write of 0 into row 0 with the assist: fs, 1.4 V, 85 C (nbl bench, extracted column)" $(PLOTS)/nbl_fs/spec/nbl/fs_temp_85.0_vdd_1.4
+	python3 doc/plots/butterfly.py doc/plots/butterfly.png "sram_cell, sf, 1.4 V, 85 C (schematic)" $(PLOTS)/margins_sf/spec/margins/sf_vdd_1.4
+	python3 doc/plots/nbl_write.py doc/plots/nbl_write.png "write of 0 into row 0 with the assist: fs, 1.4 V, 85 C (nbl bench, extracted column)" $(PLOTS)/nbl_fs/spec/nbl/fs_temp_85.0_vdd_1.4
 	signoff sim $(CONFIG) model -j 3 --out $(PLOTS)/model | tail -2
-	python3 docs/plots/pbit.py docs/plots/pbit.png $(PLOTS)/model/spec/model/tt $(PLOTS)/model/spec/model/ss \
+	python3 doc/plots/pbit.py doc/plots/pbit.png $(PLOTS)/model/spec/model/tt $(PLOTS)/model/spec/model/ss \
 	  $(PLOTS)/model/spec/model/ff $(PLOTS)/model/spec/model/sf $(PLOTS)/model/spec/model/fs
-	$(PYTHON_EXE) docs/plots/column_layout.py
+	$(PYTHON_EXE) doc/plots/column_layout.py
 
 # The logic benches (Icarus): the self-checking bench and the reset test.
 logic:

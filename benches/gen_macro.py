@@ -111,7 +111,7 @@ def harness(title, ops, stop, saves, ics=(), extra=(), control=()):
     lines += list(extra)
     lines += list(ics)
     lines += [".option klu method=gear", f".tran 100p {stop * 1e9:.5g}n 0 0.2n", ".save " + " ".join(saves)]
-    # rusage prints the run's CPU time and timepoints to its log (docs/ci-budget.md)
+    # rusage prints the run's CPU time and timepoints to its log (doc/ci-budget.md)
     # numdgt 12: with 7 digits two timepoints under 1 ps apart late in a 1.4 us run print as one time,
     # which the post scripts refuse (failures, item 26)
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12", "run"]

@@ -4,7 +4,7 @@
 * column's write path (15 unselected cells, wire, precharge, write driver with its kick chain, controls
 * from kit cells) with the assist, and not written without it where the flip voltage is below 0 V.
 * It stands in for a cell far out in the mismatch tail (the first cut's fixed footer-to-kick gap let such a
-* cell charge the floating bitline and was not written: docs/failures.md, item 17).
+* cell charge the floating bitline and was not written: doc/failures.md, item 17).
 *  1. flip point: WL high, BLB at VDD, the cell holding Q = 1, BL ramped slowly down from VDD to the flip;
 *  2. write transient with the assist (DIN = 0 writes Q = 0, KICK fires);
 *  3. the same write without the assist (KICK never fires, the footer stays on).

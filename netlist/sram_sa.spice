@@ -5,7 +5,7 @@
 * higher bitline pulls its output low; BL > BLB (cell Q = 1) gives Q = 1.
 * Input and latch pairs are split in halves, drawn A B B A with a dummy at each row end (layout order
 * below). The kit's mismatch does not scale as one over the root of the area from a device to its halves:
-* see docs/failures.md for why the latch halves are wider than half the old device.
+* see doc/failures.md for why the latch halves are wider than half the old device.
 * The input gates take -250 mV (a boosted write) without harm: the pair is simply off then.
 .subckt sram_sa BL BLB SAE Q VDD VSS
 

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Draws docs/plots/nbl_write.png: one write with the negative-bitline assist, from the table nbl.txt that
+"""Draws doc/plots/nbl_write.png: one write with the negative-bitline assist, from the table nbl.txt that
 the nbl bench wrote (sram_ctrl, sram_timing, sram_decoder and one extracted sram_column): the selected
 wordline, the kick inverter's output KICKB, the footer gate FG, VNEG, the driven and the undriven bitline,
 and the written cell's two nodes, over the cycle of the bench's first write (cycle 2, which flips row 0).
-Usage (make plots): python3 docs/plots/nbl_write.py OUT.png TITLE RUN_FOLDER
+Usage (make plots): python3 doc/plots/nbl_write.py OUT.png TITLE RUN_FOLDER
 """
 
 import os

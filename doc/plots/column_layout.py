@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Draws docs/plots/sram_column.png, a picture of the drawn column, from build/layout/sram_column.gds (make
-layout). Run with the Python that has the klayout module: $PYTHON_EXE docs/plots/column_layout.py
+"""Draws doc/plots/sram_column.png, a picture of the drawn column, from build/layout/sram_column.gds (make
+layout). Run with the Python that has the klayout module: $PYTHON_EXE doc/plots/column_layout.py
 The picture is turned on its side (bitlines run left to right) so that the 8 x 87 um column stays legible."""
 
 import os
@@ -11,7 +11,7 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GDS = os.path.join(ROOT, "build", "layout", "sram_column.gds")
-PNG = os.path.join(ROOT, "docs", "plots", "sram_column.png")
+PNG = os.path.join(ROOT, "doc", "plots", "sram_column.png")
 # (layer, datatype, colour, name) of the SKY130 layers worth seeing
 LAYERS = [(64, 20, 0xC8E6C9, "nwell"), (65, 20, 0x4CAF50, "diff"), (66, 20, 0xE53935, "poly"),
           (67, 20, 0x90A4AE, "li1"), (68, 20, 0x1E88E5, "met1"), (69, 20, 0xAB47BC, "met2"),

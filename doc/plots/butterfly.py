@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Draws docs/plots/butterfly.png: the cell's butterfly (read condition: WL, BL and BLB at VDD) at the corner
+"""Draws doc/plots/butterfly.png: the cell's butterfly (read condition: WL, BL and BLB at VDD) at the corner
 where the read margin is least, from the tables that the margins bench wrote (margins_vtc_q, margins_vtc_qb)
 in each run folder given; the first folder is drawn bold, the others (mismatch samples) thin. The figure's
 RSNM in the title is the first folder's, from model.measure.butterfly_rsnm (the bench's own measurement).
-Usage (make plots): python3 docs/plots/butterfly.py OUT.png TITLE FOLDER [FOLDER ...]
+Usage (make plots): python3 doc/plots/butterfly.py OUT.png TITLE FOLDER [FOLDER ...]
 """
 
 import os

@@ -55,9 +55,9 @@ Devices come from the kit's generators; the wires are painted by the scripts. `m
 build/layout/*.gds (nothing of it is committed). signoff/sram_column.toml checks the column: KLayout and
 Magic DRC, netgen LVS, extraction, and its row column_nbl_depth on the extraction at tt, ss and ff.
 
-![the drawn column, turned on its side: precharge and 16 cells (left), write driver with its five MIMs, sense amplifier (right)](docs/plots/sram_column.png)
+![the drawn column, turned on its side: precharge and 16 cells (left), write driver with its five MIMs, sense amplifier (right)](doc/plots/sram_column.png)
 
-(docs/plots/column_layout.py draws it from build/layout/sram_column.gds.)
+(doc/plots/column_layout.py draws it from build/layout/sram_column.gds.)
 
 Area (signoff's sram_column.area_um2, `signoff run signoff/sram_column.toml` on commit 4f5bad6): 684.8 um2,
 8.00 x 85.60 um (drawn). The macro's area is estimated, not drawn: 16 columns 10,957 um2, the decoder beside
@@ -68,7 +68,7 @@ them about 750 um2, the timing block about 450 um2 and the logic about 600 um2 p
 
 Every figure below comes from the clean-clone CI run of commit 2445f51 (`.ci/run`, which calls `make test`:
 pytest, then `signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 65.1 minutes and 403.9
-CPU-minutes on 8 cores, exit 0. docs/datasheet.md, section 6, holds every row with its point and source;
+CPU-minutes on 8 cores, exit 0. doc/datasheet.md, section 6, holds every row with its point and source;
 extracted means 16 extracted columns (or the nbl bench's one with the other 15 as measured loads), with the
 decoder, the timing block and the routed logic as transistor-level schematics.
 
@@ -82,7 +82,7 @@ The rows that revision 2 moved are these.
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | read_access | <= 5 ns | 3.802 ns (3.362 ns at 85 C; 5.81 ns before revision 2) | ss, 1.4 V, -20 C | met |
-| active_power | <= 300 uW | 485.1 uW (three attempts, docs/attempts/active_power.md) | tt | missed |
+| active_power | <= 300 uW | 485.1 uW (three attempts, doc/attempts/active_power.md) | tt | missed |
 | flow_setup_slack | >= 0 ns | 0.530 ns | ss_n40C_1v40 | met |
 | flow_hold_slack | >= 0 ns | 0.009 ns | ss_n40C_1v40 | met |
 | split_at_sae | >= 240 mV | 1048.6 mV | fs, 1.4 V, 85 C | met |
@@ -107,8 +107,8 @@ Makefile makes the Python environment in .venv and builds the logic from source)
     make test     # tests: pytest, then `signoff run` on every configuration in signoff/, then the pending list
 
 Other targets: `make layout` (the drawn column), `make crossings` (design review R5's crossings, outside CI;
-docs/crossings.md), `make input-timing` (the pins' setup and hold, outside CI; docs/datasheet.md, section 4),
-`signoff sim signoff/sram16x16.toml energy --corner tt` (the energy table, docs/datasheet.md, section 7),
+doc/crossings.md), `make input-timing` (the pins' setup and hold, outside CI; doc/datasheet.md, section 4),
+`signoff sim signoff/sram16x16.toml energy --corner tt` (the energy table, doc/datasheet.md, section 7),
 `make plots` (the datasheet's plots; it installs matplotlib into .venv), `make logic` (the logic's benches).
 
 The project needs the sign-off tool `signoff` (installed on this machine; `signoff help`). Its last line is
@@ -117,9 +117,9 @@ in signoff/pending, the one list of what is unmet or not built yet, which `make 
 
 ## Documents
 
-- docs/datasheet.md: the datasheet (pins, timing, every figure with its source, area, power, the model)
-- docs/review.md: the design review's findings R1 to R8, the second review's cases and C1 to C7, with fixes and status
-- docs/crossings.md: each block's shortest bench at the crossings of R5
-- docs/failures.md: design failures met, their causes and fixes
-- docs/ci-budget.md: CPU time of each bench from one whole run
-- docs/attempts/: recorded attempts at rows that miss
+- doc/datasheet.md: the datasheet (pins, timing, every figure with its source, area, power, the model)
+- doc/review.md: the design review's findings R1 to R8, the second review's cases and C1 to C7, with fixes and status
+- doc/crossings.md: each block's shortest bench at the crossings of R5
+- doc/failures.md: design failures met, their causes and fixes
+- doc/ci-budget.md: CPU time of each bench from one whole run
+- doc/attempts/: recorded attempts at rows that miss

@@ -7,7 +7,7 @@ write_stress missed, both in signoff/pending), SIGNOFF PASS for sram_column, pyt
 fault caught (kick_early, logic_slip, reservoir_on_kick_model; column_open and reservoir_on_kick). The limits
 are 200 CPU-minutes and 40 minutes on 8 cores (design review D11): both are missed (pending: ci_budget; issue
 12). The run before it, of 2af6246, took 66.1 minutes and 425.7 CPU-minutes and failed only on kick_early
-(docs/failures.md, item 56).
+(doc/failures.md, item 56).
 
 Per bench in the run of 2445f51, from ngspice's `rusage all` in each run's log (elapsed seconds of each
 single-threaded run, eight at once), or from the run folders' file times where a deck prints no rusage:

@@ -62,7 +62,7 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    kick and converged to another solution in which every unselected cell of the column had flipped, both
    states at once. Fix: the whole-macro decks use gear integration, the default reltol and steps of at most
    0.2 ns; the same cycles then flip only the written cells. A march now costs about 19 CPU-minutes, over the
-   plan's 10 (docs/ci-budget.md).
+   plan's 10 (doc/ci-budget.md).
 19. **The footer-to-kick gap of the first cut let a resisting cell undo the assist** (design review C2; item
    17). Fix: the footer's gate is taken from the kick chain itself, one stage before the kick inverter's input
    (sram_wdrv: KICK -> KD -> KDB -> FG -> K4 -> KICKB), so it is below 50% before KICKB starts to fall at
@@ -72,7 +72,7 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    written** (benches/stress.sp, fs, 1.4 V, 85 C): the boost is a floating charge; the cell's pull-up current
    through its pass gate recharges the bitline at ~0.2 mV/ps, so the bitline stays below a -44 mV flip
    point for ~0.3 ns, too short for a cell that close to its trip point. A cell with a +22 mV flip point was
-   not written within the 2.5 ns of the write either. Open: docs/attempts/write_stress.md.
+   not written within the 2.5 ns of the write either. Open: doc/attempts/write_stress.md.
 21. **The stress cell's flip voltage by operating points was wrong near the trip point**: a cold operating
    point started from the held state landed on the flipped state while the held state still existed (a
    cell reported at +52 mV held at +9 mV in a transient). Fix: benches/stress.sp ramps the bitline slowly

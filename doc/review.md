@@ -15,9 +15,9 @@ README.
 | R2 the selected cell drains the boost; kick not ordered against WL | KICK from the replica of the decoder path with a dummy wordline of 32 pass-gate loads; the kick starts after WL 90% (T4); the MIM is sized with the cell flipping (four more MIMs on VNEG keep the depth inside the window over the MIM corner and supply); the margins bench takes the driven low level from a transient with its cell attached and flipping | nbl: depth_mv and depth_flip_mv of writes that flip and that hold; margins: vlow_assist_mv | fixed in the first cut; a cell much weaker than the nominal one can still charge VNEG between footer-off and kick (failures, item 13) |
 | R3 the low phase could not hold the delayed edges and the precharge | every falling edge starts at CK (CLK buffered, undelayed); WDED, RWLD only order the falling edges after CK | nbl: t5_slack_ns at 20 points | open: with case 2's ordering the step to precharge-on is 5 ns (lengthened as case 2 asks) and misses it by up to 0.25 ns at 1.4 V, ss, -20 C; the low-phase sum closes (row t5_low_phase, pending) |
 | R4 precharge, write driver and data not ordered | PRE_B rises from CK; D_Q is in T1; PRE_B falls only after RWLD (wordlines down) and WDED (WDE down) | nbl: t1_slack_ns, t2_slack_ns at 20 points (met); droop_mv on holding writes | fixed: the undriven bitline does not droop in holding writes (it rises above VDD by coupling); in flipping writes the selected cell itself pulls it down before it flips, which the driver does not cause |
-| R5 the hardest write is hot | the lock's sf corner is at 85 C; the crossings outside CI (ss hot, ff cold at 1.4 V, sf cold, sf and fs at 1.98 V at both ends, MIM high with fast devices and low with slow devices), `make crossings`; the margins bench rerun at all nine after it took the bitline ramp; the model prints P_bit from 1.0 to 1.98 V at every corner (docs/datasheet.md, section 9) | docs/crossings.md | met: every block held its rows at the nine crossings (their nbl, column, saoffset and stress figures predate the routed logic) |
-| R6 the macro simulated other logic than the one built | flow/run_flow.sh runs the stock OpenROAD flow on sram_ctrl (one clock-buffer level, no port buffers); `make ctrl` writes build/sram_ctrl.spice from its routed netlist, which every macro bench simulates; flow/sram_ctrl.sdc loads each output with its next stage and sets output delays from T1; the pins' setup and hold come from a sweep across the edge at ff, 1.98 V, -20 C and ss, 1.4 V, 85 C (`make input-timing`) | t1_registers on the routed netlist (nbl); flow.setup_slack_ns; docs/datasheet.md, section 4 | T1 met on transistors; flow_setup_slack missed (-0.80 ns at ss_n40C_1v40: the kit's ss Liberty is about 1.7 times its ss SPICE; pending, docs/attempts/flow_setup_slack.md) |
-| R7 the CI budget did not close | per-bench CPU times measured in one whole run | docs/ci-budget.md | see there |
+| R5 the hardest write is hot | the lock's sf corner is at 85 C; the crossings outside CI (ss hot, ff cold at 1.4 V, sf cold, sf and fs at 1.98 V at both ends, MIM high with fast devices and low with slow devices), `make crossings`; the margins bench rerun at all nine after it took the bitline ramp; the model prints P_bit from 1.0 to 1.98 V at every corner (doc/datasheet.md, section 9) | doc/crossings.md | met: every block held its rows at the nine crossings (their nbl, column, saoffset and stress figures predate the routed logic) |
+| R6 the macro simulated other logic than the one built | flow/run_flow.sh runs the stock OpenROAD flow on sram_ctrl (one clock-buffer level, no port buffers); `make ctrl` writes build/sram_ctrl.spice from its routed netlist, which every macro bench simulates; flow/sram_ctrl.sdc loads each output with its next stage and sets output delays from T1; the pins' setup and hold come from a sweep across the edge at ff, 1.98 V, -20 C and ss, 1.4 V, 85 C (`make input-timing`) | t1_registers on the routed netlist (nbl); flow.setup_slack_ns; doc/datasheet.md, section 4 | T1 met on transistors; flow_setup_slack missed (-0.80 ns at ss_n40C_1v40: the kit's ss Liberty is about 1.7 times its ss SPICE; pending, doc/attempts/flow_setup_slack.md) |
+| R7 the CI budget did not close | per-bench CPU times measured in one whole run | doc/ci-budget.md | see there |
 | R8 the standby split did not add up | leakage of each block alone from one run (benches/leakage.sp, ff, 85 C, 1.98 V); the periphery's pfet_01v8 (decoder: predecoder NAND3 and row NAND2 pull-ups; timing: the NAND pull-ups on the wordline and SAE paths, the replica's copies, the RWL inverter) all sit in gates whose output is high in standby, so they are on and leak nothing; the pfet_01v8 that were off in standby leaked 0.38 and 0.74 uA (failures, item 12) and are wide hvt PMOS now | table below; standby.na_per_bit | fixed |
 
 ### Standby split (R8, C7)
@@ -45,7 +45,7 @@ the clean-clone CI run, ff, 1.98 V, 85 C): the split adds up to the whole within
 before C7 (39.5 nA against the macro's 55.3 nA) lacked the two bitline lines.
 
 That table is from the Yosys netlist of the logic. With the routed logic (issue 7) the split is in
-docs/datasheet.md, section 7, and no longer adds up to the whole (pending: standby_split).
+doc/datasheet.md, section 7, and no longer adds up to the whole (pending: standby_split).
 
 ## Second review (issue 4)
 
@@ -58,8 +58,8 @@ docs/datasheet.md, section 7, and no longer adds up to the whole (pending: stand
 
 | finding | failing case | fix taken | shown by | status |
 |---|---|---|---|---|
-| C1 SAE waits for a full-swing bitline | ss, 1.4 V, -20 C: split at SAE 1.37 V, read access 5.73 ns, 316.8 uW | SAE = RD & CK & (RWS \| SAE) in one complex gate and a strong pfet_01v8 driver (L 0.18 um, 14 um) off the replica wordline, with a poly-resistor delay for T3's 150 ps at 1.98 V; CKD from a replica register (toggle flip-flop, latch, XOR, a copy of the static predecoder, an RC) in place of the long-channel chain; the StrongARM's input pair 3 um and latch NMOS 2 um; the SR latch's read-edge PMOS pfet_01v8 at L 0.18 um | rows split_at_sae, t3_sense, sa_offset, read_access, active_power (README) | split (705 mV least), T3 (0.156 ns) and sa_offset (25.9 mV) met; read_access 5.83 ns and active_power 489.8 uW missed (pending; docs/attempts/) |
-| C2 the assist rescues no write that needs it | fs, 1.4 V, 85 C: a resisting cell charged VNEG for 0.4 to 0.7 ns before the kick | the footer gate is driven from the kick chain itself, one stage before the kick inverter's input (KICK -> KD -> KDB -> FG -> K4 -> KICKB), so FG is below 50% before KICKB starts to fall by construction; the fixed footer lead of T4 is replaced by the project row t4_footer_first (>= 0 ns); a project row write_stress with benches/stress.sp (a stress cell, flip voltage -44 mV at fs, 1.4 V, 85 C) and write_stress_needs_assist | rows t4_kick, t4_footer_first, write_stress, write_stress_needs_assist | footer ordering met; write_stress missed at fs (three attempts: docs/attempts/write_stress.md); not written without the assist where its flip voltage is below 0 V: met |
+| C1 SAE waits for a full-swing bitline | ss, 1.4 V, -20 C: split at SAE 1.37 V, read access 5.73 ns, 316.8 uW | SAE = RD & CK & (RWS \| SAE) in one complex gate and a strong pfet_01v8 driver (L 0.18 um, 14 um) off the replica wordline, with a poly-resistor delay for T3's 150 ps at 1.98 V; CKD from a replica register (toggle flip-flop, latch, XOR, a copy of the static predecoder, an RC) in place of the long-channel chain; the StrongARM's input pair 3 um and latch NMOS 2 um; the SR latch's read-edge PMOS pfet_01v8 at L 0.18 um | rows split_at_sae, t3_sense, sa_offset, read_access, active_power (README) | split (705 mV least), T3 (0.156 ns) and sa_offset (25.9 mV) met; read_access 5.83 ns and active_power 489.8 uW missed (pending; doc/attempts/) |
+| C2 the assist rescues no write that needs it | fs, 1.4 V, 85 C: a resisting cell charged VNEG for 0.4 to 0.7 ns before the kick | the footer gate is driven from the kick chain itself, one stage before the kick inverter's input (KICK -> KD -> KDB -> FG -> K4 -> KICKB), so FG is below 50% before KICKB starts to fall by construction; the fixed footer lead of T4 is replaced by the project row t4_footer_first (>= 0 ns); a project row write_stress with benches/stress.sp (a stress cell, flip voltage -44 mV at fs, 1.4 V, 85 C) and write_stress_needs_assist | rows t4_kick, t4_footer_first, write_stress, write_stress_needs_assist | footer ordering met; write_stress missed at fs (three attempts: doc/attempts/write_stress.md); not written without the assist where its flip voltage is below 0 V: met |
 | C3 T1 without an address change; no bound on a wrong-row pulse | nbl accessed address 0 only | nbl toggles all four address bits (0 and 15, 5 and 10) with opposite data in the row it leaves; T1 includes the predecoder outputs (PH0-3, A0B, A1B); the peak of every unselected wordline in every cycle is printed (wl_peak_mv) | rows t1_registers, wl_unselected (project row, 50 mV); held_cells must be 16 or the nbl run fails; tests/test_orderings.py (a late predecoder, a wrong-row pulse) | met |
 | C4 the disturb row can pass with no negative bitline | disturb saved only CLK and Q | the deck saves every bitline and the 240 unselected cells; the post fails the run unless every write's driven bitline goes below -100 mV (prints disturb_depth_mv); cells_held counts a cell only when its node held and its read was right; reads alternate with row 0 (the inverse) so Q toggles on each | row disturb | met: 240 cells held, every write's driven bitline at -181 mV or deeper, ff, 1.98 V, 85 C |
 | C5 the post scripts have no tests | - | the orderings moved to benches/orderings.py; tests/test_orderings.py (known slacks, a kick before the footer gives a negative slack, a late predecoder, a wrong-row pulse, the worst access in either order, one flipped bit, a missing edge and a missing net fail), tests/test_march_post.py and tests/test_nbl_post.py (a known dip, a doubled and a reversed supply current, a missing column) on synthetic runs (tests/synth.py) | pytest | met |
@@ -76,7 +76,7 @@ routed logic; "march" is the march at one point on the commit named; figures are
 | finding | severity | failing case | fix taken | shown by | status |
 |---|---|---|---|---|---|
 | D1 a read waits for the registers | serious | ss, 1.4 V, -20 C: WLEN 2.6 to 2.8 ns after CLK, read access 5.81 ns | sram_ctrl is 22 latches open while OPEN is high (the low phase, once the access has ended); the address is decoded before CLK rises; WLEN rises from CK (once PRE_B is high, E1) with no delayed clock; T1 timed with the inputs at the datasheet's setup time; T8 a project row | march at ss, 1.4 V: 3.6846 ns at -20 C (da8e222), 3.3615 ns at 85 C (8edbab4); nbl: t1_registers 1.234 ns, t8_open 0.167 ns, wl_unselected 1.2 mV with inputs changing right after CLK falls, at the hold time and in an ME-low cycle | fixed |
-| D2 active power 495 uW | serious | march at tt: a read 7.8 pJ, a write 11.5 pJ; split at SAE 0.71 to 1.17 V | energy bench with one ammeter a block (benches/energy.sp); SAE and the read wordline's close from a replica bitline (four cells, sram_timing); the kick delay shared in the timing block; the replica register gone | energy bench at tt (9858b34): 485.8 uW, table in docs/datasheet.md section 7; march at tt (8edbab4): 485.1 uW | open: pending after three attempts (docs/attempts/active_power.md); the split at SAE is still 1.05 to 1.88 V, since the trip's detector, WLEN and the decoder are eight gates long |
+| D2 active power 495 uW | serious | march at tt: a read 7.8 pJ, a write 11.5 pJ; split at SAE 0.71 to 1.17 V | energy bench with one ammeter a block (benches/energy.sp); SAE and the read wordline's close from a replica bitline (four cells, sram_timing); the kick delay shared in the timing block; the replica register gone | energy bench at tt (9858b34): 485.8 uW, table in doc/datasheet.md section 7; march at tt (8edbab4): 485.1 uW | open: pending after three attempts (doc/attempts/active_power.md); the split at SAE is still 1.05 to 1.88 V, since the trip's detector, WLEN and the decoder are eight gates long |
 | D3 the model's Vmin | serious | vmin_model at the search's floor, extrapolated | not taken here | - | open: issue 12 |
 | D4 the flow's setup check mixes SPICE and Liberty | serious | -0.80 ns against SPICE strobes | flow/sram_ctrl.sdc times pin to latch to decoder against the next CLK edge plus CLK-to-WLEN (measured on nbl) less 150 ps; OPEN a clock with the timing block's latencies; hold against OPEN's fall | `flow/run_flow.sh` (2968c65's SDC): setup slack 0.530 ns, hold slack 0.009 ns, no violation | fixed |
 | D5 BL and BLB loaded unequally | moderate | BLB writes 11 to 20 mV deeper | the FG lane moved to the driver's centre line, the kick chain's lanes mirrored in pairs (layout/sram_wdrv.tcl); a project row nbl_polarity (<= 5 mV) | nbl: polarity_gap_mv at most 1.39 mV; column bench: at most 0.60 mV at its 12 points | fixed |

@@ -145,7 +145,7 @@ measured on the nbl bench.
 
 ![the drawn column, turned on its side: precharge and 16 cells (left), write driver with its five MIMs, sense amplifier (right)](plots/sram_column.png)
 
-(docs/plots/column_layout.py draws the column from build/layout/sram_column.gds; `make plots`.)
+(doc/plots/column_layout.py draws the column from build/layout/sram_column.gds; `make plots`.)
 
 ## 6. Characteristics
 
@@ -293,11 +293,11 @@ The RSNM mean is less straight in VDD than the WM mean: the model's RSNM mean at
 
 ![P_bit and P_sense against supply, one curve a corner](plots/pbit.png)
 
-(docs/plots/pbit.py, from the model_pbit.csv that the model bench wrote at each corner; `make plots`.)
+(doc/plots/pbit.py, from the model_pbit.csv that the model bench wrote at each corner; `make plots`.)
 
 ![butterfly of the nominal cell at sf, 1.4 V, 85 C](plots/butterfly.png)
 
-(docs/plots/butterfly.py, from the margins bench at sf, 1.4 V, 85 C without mismatch, schematic:
+(doc/plots/butterfly.py, from the margins bench at sf, 1.4 V, 85 C without mismatch, schematic:
 `signoff sim signoff/sram16x16.toml margins --corner sf --at vdd=1.4 --samples 0`.)
 
 ## 10. Negative-bitline write assist
@@ -308,7 +308,7 @@ column_nbl_depth (the drawn column alone). The model's charge-sharing prediction
 
 ![one assisted write at fs, 1.4 V, 85 C](plots/nbl_write.png)
 
-(docs/plots/nbl_write.py, from the nbl bench at fs, 1.4 V, 85 C, extracted column:
+(doc/plots/nbl_write.py, from the nbl bench at fs, 1.4 V, 85 C, extracted column:
 `signoff sim signoff/sram16x16.toml nbl --corner fs --at vdd=1.4 --at temp=85` on commit 38e362e.)
 
 The waveform shows a write of 0 into row 0. WDE pulls the driven bitline to ground, the wordline rises, and
@@ -320,9 +320,9 @@ a nanosecond (design review R2).
 
 - No feedback amplifier and no self-biased block: there is no stability or start-up figure.
 - Noise: no noise figure is given.
-- Unmet rows stand in signoff/pending with their best figures and attempts (docs/attempts/):
+- Unmet rows stand in signoff/pending with their best figures and attempts (doc/attempts/):
   - active_power: 485 uW against 300 uW after three attempts (the analysis is in
-    docs/attempts/active_power.md);
+    doc/attempts/active_power.md);
   - write_stress (the project's stress cell).
 - The split at SAE is 1.05 to 1.88 V (nbl), not the 300 mV that revision 2 aimed at: the replica bitline
   trips early, but its detector, the WLEN pull-down and the decoder take eight gates to close the wordline.
@@ -331,4 +331,4 @@ a nanosecond (design review R2).
 - The macro's top level is not drawn. Only the column is drawn; the area above is an estimate.
 - The wires between the blocks are estimated capacitors. The routed logic's wire capacitance (the flow's
   SPEF) is not in its SPICE.
-- The crossings of design review R5 were run once (docs/crossings.md). Their figures predate revision 2.
+- The crossings of design review R5 were run once (doc/crossings.md). Their figures predate revision 2.
