@@ -52,7 +52,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 BLOCKS := sram_cell sram_precharge sram_wdrv sram_sa
 layout: build/layout/sram_column.gds
 
-build/layout/sram_column.gds: $(BLOCKS:%=layout/%.tcl) layout/sram_column.tcl
+build/layout/sram_column.gds: $(BLOCKS:%=layout/%.tcl) layout/sram_column.tcl layout/draw.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	@for b in $(BLOCKS) sram_column; do \
 	  $(MAGIC) layout/$$b.tcl </dev/null > build/layout/$$b.log 2>&1 || { echo "layout: $$b failed (build/layout/$$b.log)"; exit 1; }; \

@@ -1,13 +1,13 @@
-* ==============================================================================================================
+* ------------------------------------------------------------------------------------------------------------
 * column.sp: negative-bitline depth of each write polarity
-* ==============================================================================================================
+* ------------------------------------------------------------------------------------------------------------
 .param vdd=1.8
 vdd vdd 0 {vdd}
 vb  vb  0 {vdd}
 * column supply through an ammeter: its charge over a write gives the energy
 vcol vdd vcolumn 0
 
-* ---- controls ------------------------------------------------------------------------------------------------
+* ---- controls ----------------------------------------------------------------------------------------------
 * PWLs with 100 ps edges into kit buffers, in sram_timing's order: PRE_B off, WDE, wordline, KICK, wordline
 * down, KICK released, WDE down, precharge on
 vspre  spre  0 pwl(0 0 2.00n 0 2.10n {vdd} 8.50n {vdd} 8.60n 0 12.00n 0 12.10n {vdd} 18.50n {vdd} 18.60n 0)
@@ -42,7 +42,7 @@ xw13 vb 0 0 vb vb wl13 sky130_fd_sc_hd__inv_1
 xw14 vb 0 0 vb vb wl14 sky130_fd_sc_hd__inv_1
 xw15 vb 0 0 vb vb wl15 sky130_fd_sc_hd__inv_1
 
-* ---- column --------------------------------------------------------------------------------------------------
+* ---- column ------------------------------------------------------------------------------------------------
 xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wde kick sae din q vcolumn 0 sram_column
 * Q's load as in the macro: an inv_2 input
 xlq q 0 0 vb vb ql sky130_fd_sc_hd__inv_2
@@ -62,7 +62,7 @@ let th_mid  = 0.5*vsup
 let th_low  = 0.1*vsup
 let th_bit  = 0.01*vsup
 
-* ---- depth of each polarity, and the lower of the two for the locked row ----
+* ---- depth of each polarity, and the lower of the two for the locked row -----------------------------------
 meas tran d_bl  min v(xdut.bl)  from=2n  to=10n
 meas tran d_blb min v(xdut.blb) from=12n to=20n
 let depth_bl  = d_bl*1000
@@ -74,13 +74,13 @@ echo "depth_mv = $&depth"
 let split = depth_blb - depth_bl
 echo "depth_split_mv = $&split"
 
-* ---- cell took both writes ----
+* ---- cell took both writes ---------------------------------------------------------------------------------
 meas tran q_after0 find v(xdut.xc0.q) at=9.5n
 meas tran q_after1 find v(xdut.xc0.q) at=19.5n
 let ok = (q_after0 lt th_low) and (q_after1 gt th_high)
 echo "cell_ok = $&ok"
 
-* ---- KICK against the wordline's 90% and the driven bitline at 1% of VDD ----
+* ---- KICK against the wordline's 90% and the driven bitline at 1% of VDD -----------------------------------
 meas tran t_wl0   when v(wl0)=$&th_high       rise=1
 meas tran t_bl0   when v(xdut.bl)=$&th_bit    fall=1
 meas tran t_kick0 when v(kick)=$&th_mid       rise=1
@@ -94,7 +94,7 @@ let margin1 = (t_kick1 - ready1)*1e9
 let margin = margin0*(margin0 le margin1) + margin1*(margin0 gt margin1)
 echo "kick_margin_ns = $&margin"
 
-* ---- kick edge: KICKB's fall, 10-90%, and the footer gate before it ----
+* ---- kick edge: KICKB's fall, 10-90%, and the footer gate before it ----------------------------------------
 meas tran t_k90 when v(xdut.xwd.kickb)=$&th_high fall=1
 meas tran t_k10 when v(xdut.xwd.kickb)=$&th_low  fall=1
 let edge = (t_k10 - t_k90)*1e12
@@ -109,7 +109,7 @@ meas tran t_fg_back when v(xdut.xwd.fg)=$&th_mid rise=1
 let release = (t_fg_back - t_release)*1e12
 echo "footer_release_ps = $&release"
 
-* ---- energy a write: the column's supply charge times VDD, mean of the two writes ----
+* ---- energy a write: the column's supply charge times VDD, mean of the two writes --------------------------
 meas tran q_write0 integ i(vcol) from=2n  to=12n
 meas tran q_write1 integ i(vcol) from=12n to=22n
 let energy = (q_write0 + q_write1)/2*vsup*1e12

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------------------------------------
 * column_loads.sp: charge each control port of one column draws
 * ------------------------------------------------------------------------------------------------------------
-* Each port steps 0 -> VDD in 100 ps, one at a time; its source's charge over 1 ns, over VDD, is the load that
-* the nbl bench's stand-in columns carry (the drawn column extracted, or its schematic).
+* A port's load is its source's charge over 1 ns after a 100 ps step to VDD, over VDD, one port at a time;
+* the nbl bench's stand-in columns carry these loads.
 .param vdd=1.8
 vdd vdd 0 {vdd}
 vpre_b pre_b 0 pwl(0 0 2.0n 0 2.1n {vdd})

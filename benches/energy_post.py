@@ -2,9 +2,7 @@
 # ------------------------------------------------------------------------------------------------------------
 # energy_post.py: each block's energy a cycle from the energy bench
 # ------------------------------------------------------------------------------------------------------------
-# Usage: energy_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD. Prints, for each block and
-# cycle type, the mean energy a cycle in pJ (energy_BLOCK_TYPE_pj), the macro's (energy_macro_TYPE_pj), and the
-# power of alternating reads and writes at the bench's clock (pair_uw). A missing column fails.
+# A missing column fails.
 
 import os
 import sys
@@ -27,6 +25,9 @@ def cycle_energy(t, current, vdd, start, stop):
     return -vdd * float(np.trapezoid(current[inside], t[inside]))
 
 
+# Prints each block's and the macro's mean energy a cycle type (energy_BLOCK_TYPE_pj, energy_macro_TYPE_pj)
+# and the power of alternating reads and writes at the bench's clock (pair_uw).
+# Run: energy_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD.
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
     vdd = float(argv[2]) if len(argv) > 2 else float(os.environ["SIGNOFF_VDD"])

@@ -1,28 +1,8 @@
 # ------------------------------------------------------------------------------------------------------------
 # input_timing_post.py: setup and hold at the pins from the input-timing sweep
 # ------------------------------------------------------------------------------------------------------------
-"""Post script of the input-timing bench (benches/input_timing.sp, typed out by benches/gen_macro.py).
-
-The deck ran one transient for each offset of TIMING_OFFSETS_PS: every input changes at that offset from
-its cycle's CLK edge, through the words of TIMING_WORDS. For each edge and each input that changes there,
-this script times the change at the pin (the input buffer's output crossing VDD/2, less CLK's crossing) and
-classifies what the register behind it took:
-    new   its output holds the word applied at this edge, 9 ns after the edge, and, when that edge starts an
-          access, no wordline but the addressed one rose above 50 mV in the cycle (design review R6: no
-          unaddressed word may change; 50 mV is the decoder's budget and the row wl_unselected), and the
-          latch output (with the predecoded lines, for the address) settled 150 ps before WLEN or WDE rose
-          (T1);
-    old   the same with the previous word (the change came after the register had closed);
-    bad   anything else (a level between 10% and 90% of VDD, or, for the address and control pins, another
-          wordline rose).
-Setup at a pin is the least lead before the edge from which every earlier change was taken as new; hold is
-the least delay after the edge from which every later change was left out (old). Both are on the sweep's
-25 ps grid, rounded towards the safe side; a negative hold means the input may change that long before the
-edge. Prints setup_ns and hold_ns (worst over every pin), then setup_<group>_ns and hold_<group>_ns for the
-groups a, d, we, me. Exits non-zero, printing no figure, when a table is missing or garbled, or when the
-sweep does not reach a clean 'new' before the edge and a clean 'old' after it for every pin.
-Run: SIGNOFF_DIR=<run folder> SIGNOFF_VDD=<supply> python3 benches/input_timing_post.py
-"""
+# One transient a sweep offset (TIMING_OFFSETS_PS): every input changes at that offset from its CLK edge.
+# A missing or garbled table, or a sweep that does not bracket a pin's window, prints no figure.
 
 import os
 import sys
@@ -85,7 +65,13 @@ def logic_level(voltage, vdd):
 
 def classify_edge(wave, cycle, vdd):
     """For the edge of this cycle: {pin: (offset at the pin in s, 'new' | 'old' | 'bad')} for each pin that
-    changes there. wave: the columns of one transient (time, v(clk), the pins, the registers, v(wl0..15))."""
+    changes there. wave: the columns of one transient (time, v(clk), the pins, the registers, v(wl0..15)).
+    The offset is the input buffer's output crossing VDD/2, less CLK's crossing.
+        new   the register holds this edge's word 9 ns after the edge; for an access, no wordline but the
+              addressed one rose above 50 mV (R6, row wl_unselected) and the latch output, with the
+              predecoded lines for the address, settled 150 ps before WLEN or WDE rose (T1)
+        old   the same with the previous word: the change came after the register had closed
+        bad   anything else: a level between 10% and 90% of VDD, or another wordline rose"""
     time = wave["time"]
     edge = first_crossing(time, wave["v(clk)"], vdd / 2, +1, rise(cycle) - 1e-9, rise(cycle) + 1e-9, "CLK")
     if edge is None:
@@ -142,7 +128,9 @@ def setup_hold(points, label="pin"):
     """points: (offset in s, verdict) of one pin at one edge, over the sweep, in any order.
     Returns (setup, hold) in s: setup = -(the latest offset up to which every change was taken as new),
     hold = the earliest offset from which every change was left out as old. Raises ValueError when the
-    earliest offset is not 'new' or the latest not 'old' (the sweep does not bracket the window)."""
+    earliest offset is not 'new' or the latest not 'old' (the sweep does not bracket the window).
+    Both are on the sweep's 25 ps grid, rounded towards the safe side; a negative hold means the input may
+    change that long before the edge."""
     if len(points) < 2:
         raise ValueError(f"{label}: fewer than two offsets")
     points = sorted(points)
@@ -165,6 +153,8 @@ def offset_of(tag):
     return (-1 if tag[0] == "m" else 1) * int(tag[1:])
 
 
+# Prints setup_ns and hold_ns (worst pin), then setup_GROUP_ns and hold_GROUP_ns for a, d, we, me.
+# Run: SIGNOFF_DIR=<run folder> SIGNOFF_VDD=<supply> python3 benches/input_timing_post.py
 def main():
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:

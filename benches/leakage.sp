@@ -40,7 +40,7 @@ xdec 0 0 0 0 0 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd_dec 0 s
 vtim vdd_tim 0 {vdd}
 xtim ckc 0 0 open t1 t2 t3 t4 t5 vdd_tim 0 sram_timing
 * input latches (kit cells), inputs low, open while the timing block's OPEN is high; CLK pulses twice, as in
-* the standby bench's two idle cycles; the window starts 110 ns after the last edge, as the standby bench's does
+* the standby bench's two idle cycles; the window starts 110 ns after the last edge, as in the standby bench
 vckc ckc 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0)
 vctl vdd_ctl 0 {vdd}
 xctl open 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

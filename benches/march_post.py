@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""Figures of the march bench from its waveforms (march.txt, written by ngspice's wrdata in the run folder).
-
-Prints: bits_ok (bits read back right, of 512), t_access_ns (worst read, CLK at 50% rising to a Q crossing
-50%), active_uw (macro supply power over the read-write pairs), split_sae_mv (smallest bitline split of any
-column at SAE 50% rising). Any missing file, column or edge fails.
-The read-back is benches/orderings.py's analyse(); the orderings T1 to T5 are timed by it on the nbl bench
-(benches/nbl_post.py), whose timepoints are finer: the march keeps bits, access time, power and split.
-With the first argument `disturb` it scores the disturb bench instead (disturb.txt; see disturb()).
-Usage: march_post.py [march|disturb] [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# march_post.py: figures of the march bench from its waveforms
+# ------------------------------------------------------------------------------------------------------------
+# The read-back is orderings.analyse(); the orderings T1 to T5 are timed on the nbl bench, whose steps are
+# finer. Any missing file, column or edge fails.
 
 import os
 import sys
@@ -92,6 +87,10 @@ def active_power(time, i_vdd, start, stop, vdd):
     return power
 
 
+# Prints bits_ok (of 512), t_access_ns (CLK 50% rising to the worst Q crossing 50%), active_uw (supply
+# power over the read-write pairs) and split_sae_mv (least split of any column at SAE 50% rising); with
+# `disturb` first it scores the disturb bench (disturb.txt) instead.
+# Run: march_post.py [march|disturb] [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD.
 def main(argv):
     args = argv[1:]
     bench = args.pop(0) if args and args[0] in ("march", "disturb") else "march"

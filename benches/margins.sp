@@ -1,19 +1,8 @@
-* margins: read and write margins of one sram_cell under mismatch (one deck = one sample)
-* One instance, xcell, serves every analysis of the run, so all figures see the same mismatch draw:
-*  1. butterfly (read condition: WL, BL, BLB at VDD): Q forced, QB read; then QB forced, Q read;
-*  2. flip point: WL high, BLB at VDD, cell holding Q = 1, BL ramped slowly down from VDD to the flip (a
-*     transient: under ngspice's HSPICE compatibility every .dc point is a cold operating point, which can
-*     land on the metastable point);
-*  3. write transient with the assist: xcell on its column (15 unselected cells, wire, precharge, write
-*     driver, sense-amplifier gate), WL and the controls from kit cells; DIN = 0 writes Q = 0, KICK fires;
-*  4. the same write without the assist: KICK never fires, the footer stays on.
-* The DC analyses cut xcell from its column and reach its nodes through forcing resistors (1 Ohm when
-* used, 1e15 Ohm otherwise); in DC the control sources take their dc values: precharge on, WL driver high,
-* WDE and KICK low. CPU time, tt_mm at 1.4 V as signoff runs it: about 4.2 s a run, most of it the models.
-* benches/margins_post.py reads the tables written here (wrdata) and prints rsnm_mv, flip_mv,
-* vlow_assist_mv, vlow_noassist_mv, wm_assist_mv = flip - vlow_assist, wm_noassist_mv = flip - vlow_noassist.
-* The driven low level is the lowest BL voltage during the write in which xcell is attached and flips
-* (design review R2), not the driver's alone.
+* ------------------------------------------------------------------------------------------------------------
+* margins.sp: read and write margins of one cell, one mismatch sample
+* ------------------------------------------------------------------------------------------------------------
+* One instance, xcell, serves every analysis, so all figures see the same mismatch draw; the DC analyses cut
+* it from its column (forcing resistors below). benches/margins_post.py reads the tables written here.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../netlist/sram_cell.spice
@@ -134,10 +123,9 @@ wrdata margins_vtc_q v(fqb) v(xcell.q)
 alter rfqb 1e15
 * 2. flip point: BL ramped slowly from VDD to -0.4 VDD in 100 ns (after 1 ns at VDD), WL high, BLB at VDD,
 *    the cell starting from the stored state Q = 1; the post script takes the BL level where Q and QB cross.
-*    A ramp, not operating points: a cold operating point could land on the metastable point (Q = QB) even
-*    at BL = VDD (seen at ff, 1.4 V, one mismatch sample; and at ss, 85 C nominal), or on the held state
-*    after it had ceased to exist. At 20 mV/ns the ramp lags the static flip by about the cell's regeneration
-*    time (~0.1 ns), 2 mV (conservative); steps of at most 0.5 ns keep the run's cost near the bisection's.
+*    A ramp, not operating points: a cold operating point can land on the metastable point (Q = QB), or on
+*    the held state after it has ceased to exist (failures 21, 31). At 20 mV/ns the ramp lags the static
+*    flip by about the cell's regeneration time (~0.1 ns), 2 mV (conservative); steps of at most 0.5 ns.
 let vlow = -0.4*vddc
 alter vfbl pwl = [ 0 $&vddc 1n $&vddc 101n $&vlow ]
 tran 0.5n 101n 0 0.5n
@@ -145,7 +133,8 @@ let bl = v(fbl)
 let q = v(xcell.q)
 let qb = v(xcell.qb)
 wrdata margins_flip bl q qb
-* 3. write with the assist: xcell on its column again
+* 3. write with the assist: xcell on its column again; the driven low level is the lowest BL during this
+*    write, with xcell attached and flipping (design review R2), not the driver's alone
 alter rfbl 1e15
 alter rfblb 1e15
 alter rfwl 1e15

@@ -2,9 +2,9 @@
 # ------------------------------------------------------------------------------------------------------------
 # nbl_post.py: figures of the nbl bench from its waveforms
 # ------------------------------------------------------------------------------------------------------------
-# Usage: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD. Any missing file, column or
-# edge fails the run. A write that does not flip its cell, a wrong read, Q moving outside a read and a lost
-# cell are counted in function_errors (row nbl_function), so the other figures of such a run still print.
+# Functional faults (a write that does not flip, a wrong read, Q moving outside a read, a lost cell) count in
+# function_errors (row nbl_function), so the run's other figures still print; a missing file, column or
+# edge fails the run.
 
 import os
 import sys
@@ -18,6 +18,7 @@ import orderings  # noqa: E402
 from model import measure, waves  # noqa: E402
 
 
+# Run: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD.
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
     vdd = float(argv[2]) if len(argv) > 2 else float(os.environ["SIGNOFF_VDD"])

@@ -14,7 +14,6 @@ T5_SUM = 9.55e-9          # the low phase's sum
 SPLIT_NEEDED = 0.240      # T3: 6 sigma of the sense offset, at the 40 mV bound of the row sa_offset
 
 
-
 def node(name):
     return f"v({name})"
 

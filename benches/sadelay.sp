@@ -1,6 +1,6 @@
-* ------------------------------------------------------------------------------------------------------
+* ------------------------------------------------------------------------------------------------------------
 * sadelay.sp: SAE to Q and energy a read of one sram_sa
-* ------------------------------------------------------------------------------------------------------
+* ------------------------------------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../netlist/sram_sa.spice

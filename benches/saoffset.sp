@@ -1,9 +1,8 @@
-* saoffset: input offset of one sram_sa under mismatch (one deck = one sample), by bisection
-* BL sits at VDD (a precharged bitline) and BLB at VDD - dv; SAE rises through a kit buffer with a real
-* edge; Q = 1 means the amplifier saw BL above BLB. The offset is the dv at which the decision turns:
-* ten halvings of a +-150 mV bracket leave it to 0.3 mV. A positive offset means BLB must lie that much
-* below BL for a 1 to be read. The second review's case 1 holds the bitline split at SAE to 6 times the
-* sigma of this offset (nbl prints the split).
+* ------------------------------------------------------------------------------------------------------------
+* saoffset.sp: input offset of one sram_sa, one mismatch sample
+* ------------------------------------------------------------------------------------------------------------
+* BL at VDD, BLB at VDD - dv; the offset is the dv at which Q turns (ten halvings of +-150 mV, 0.3 mV).
+* A positive offset means BLB must lie that much below BL for a 1 to be read.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../netlist/sram_sa.spice

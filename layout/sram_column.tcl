@@ -1,16 +1,10 @@
-# sram_column: one column of sram16x16, tiled in Magic from its four drawn blocks (schematic:
-# netlist/sram_column.spice). Run from the project's root after the block scripts (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sram_column.tcl </dev/null
-# Reads build/layout/{sram_sa,sram_wdrv,sram_cell,sram_precharge}.mag; writes build/layout/sram_column.mag
-# and build/layout/sram_column.gds.
-#
-# Floorplan (the same in every block script): every block is 8.00 um wide and carries the same five
-# vertical met2 tracks (VSS, BL, VDD, BLB, VSS), so the blocks join by abutment, bottom to top:
-#   sense amplifier (xsa), write driver (xwd), 16 cells (xc0 next to the driver ... xc15), precharge (xpre).
-# Odd rows are the cell flipped in y, so each pair shares the rail at its common edge (architecture,
-# matching). Instance names are the schematic's, so the extracted nets keep names such as xc0/Q.
-# The top cell adds only labels (on small patches of the labelled layer): the column's ports and the
-# bitlines BL and BLB.
+# ------------------------------------------------------------------------------------------------------------
+# sram_column.tcl: one column tiled from the four drawn blocks
+# ------------------------------------------------------------------------------------------------------------
+# Blocks abut bottom to top: xsa, xwd, xc0 ... xc15 (odd rows flipped in y, so each pair shares a rail),
+# xpre. Instance names are the schematic's, so extracted nets keep names such as xc0/Q.
+
+source layout/draw.tcl
 
 addpath build/layout
 units internal
@@ -19,22 +13,20 @@ drc off
 cellname rename (UNNAMED) sram_column
 load sram_column
 
-proc u {x} { return [expr {round($x * 200)}] }   ;# um -> internal units (5 nm)
-
 # height of a block: its FIXED_BBOX where the script set one, else its bounding box
 proc height {cell} {
     load $cell
-    set fb [property FIXED_BBOX]
-    if {$fb ne ""} {
-        set h [expr {[lindex $fb 3] - [lindex $fb 1]}]
+    set fixed_bbox [property FIXED_BBOX]
+    if {$fixed_bbox ne ""} {
+        set height [expr {[lindex $fixed_bbox 3] - [lindex $fixed_bbox 1]}]
     } else {
         select top cell
         lassign [box values] x1 y1 x2 y2
-        if {$x1 != 0 || $y1 != 0 || $x2 != [u 8.0]} { error "$cell: bounding box $x1 $y1 $x2 $y2 is not the floorplan's" }
-        set h [expr {$y2 - $y1}]
+        if {$x1 != 0 || $y1 != 0 || $x2 != [internal 8.0]} { error "$cell: bounding box $x1 $y1 $x2 $y2 is not the floorplan's" }
+        set height [expr {$y2 - $y1}]
     }
     load sram_column
-    return $h
+    return $height
 }
 
 # where a block's label NAME sits (internal units, relative to the block's origin)
@@ -47,8 +39,8 @@ proc label_at {cell name} {
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
-# place CELL with its lower-left corner at (0, Y) as instance NAME, flipped in y if FLIP
-proc place {cell name y flip} {
+# CELL with its lower-left corner at (0, Y) as instance NAME, flipped in y if FLIP
+proc place_block {cell name y flip} {
     box 0 $y 0 $y
     getcell $cell
     identify $name
@@ -56,55 +48,58 @@ proc place {cell name y flip} {
     select clear
 }
 
-# a port (or plain) label on a small patch of LAYER in the top cell at (x, y)
-proc tag {name layer x y port} {
+# port (or plain) label on a small patch of LAYER in the top cell, internal units
+proc label_patch {name layer x y port} {
     box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
     paint $layer
     label $name c $layer
     if {$port} { port make }
 }
 
-set hsa  [height sram_sa]
-set hwd  [height sram_wdrv]
-set hc   [height sram_cell]
-set hpre [height sram_precharge]
-set ycell [expr {$hsa + $hwd}]
-set ypre [expr {$ycell + 16 * $hc}]
-set htop [expr {$ypre + $hpre}]
+# ================================================================ blocks
+set height_sa        [height sram_sa]
+set height_wdrv      [height sram_wdrv]
+set height_cell      [height sram_cell]
+set height_precharge [height sram_precharge]
+set y_cells          [expr {$height_sa + $height_wdrv}]
+set y_precharge      [expr {$y_cells + 16 * $height_cell}]
+set height_column    [expr {$y_precharge + $height_precharge}]
 
-place sram_sa xsa 0 0
-place sram_wdrv xwd $hsa 0
-for {set r 0} {$r < 16} {incr r} {
-    place sram_cell xc$r [expr {$ycell + $r * $hc}] [expr {$r % 2}]
+place_block sram_sa   xsa 0           0
+place_block sram_wdrv xwd $height_sa 0
+for {set row 0} {$row < 16} {incr row} {
+    place_block sram_cell xc$row [expr {$y_cells + $row * $height_cell}] [expr {$row % 2}]
 }
-place sram_precharge xpre $ypre 0
+place_block sram_precharge xpre $y_precharge 0
 
-# ports, in the schematic's order: WL0..WL15 on each row's met1 band at the left edge
-lassign [label_at sram_cell WL] xw yw
-for {set r 0} {$r < 16} {incr r} {
-    set y0 [expr {$ycell + $r * $hc}]
-    set y [expr {$r % 2 ? $y0 + $hc - $yw : $y0 + $yw}]
-    tag WL$r metal1 $xw $y 1
+# ================================================================ labels
+# ports in the schematic's order: WL0 to WL15 on each row's met1 band at the left edge
+lassign [label_at sram_cell WL] x_wordline y_wordline
+for {set row 0} {$row < 16} {incr row} {
+    set y_row [expr {$y_cells + $row * $height_cell}]
+    set y [expr {$row % 2 ? $y_row + $height_cell - $y_wordline : $y_row + $y_wordline}]
+    label_patch WL$row metal1 $x_wordline $y 1
 }
 lassign [label_at sram_precharge PRE_B] x y
-tag PRE_B metal1 $x [expr {$ypre + $y}] 1
+label_patch PRE_B metal1 $x [expr {$y_precharge + $y}] 1
 foreach net {WDE KICK DIN} {
     lassign [label_at sram_wdrv $net] x y
-    tag $net metal1 $x [expr {$hsa + $y}] 1
+    label_patch $net metal1 $x [expr {$height_sa + $y}] 1
 }
 foreach net {SAE Q} {
     lassign [label_at sram_sa $net] x y
-    tag $net metal1 $x $y 1
+    label_patch $net metal1 $x $y 1
 }
-# supplies on their tracks near the top; the bitlines (plain labels) on theirs
-set ylab [expr {$htop - [u 0.3]}]
-tag VDD metal2 [u 4.00] $ylab 1
-tag VSS metal2 [u 0.20] $ylab 1
-tag BL metal2 [u 1.65] $ylab 0
-tag BLB metal2 [u 6.35] $ylab 0
+# supplies on their tracks near the top; the bitlines as plain labels
+set y_label [expr {$height_column - [internal 0.3]}]
+label_patch VDD metal2 [internal 4.00] $y_label 1
+label_patch VSS metal2 [internal 0.20] $y_label 1
+label_patch BL  metal2 [internal 1.65] $y_label 0
+label_patch BLB metal2 [internal 6.35] $y_label 0
 
-property FIXED_BBOX "0 0 [u 8.0] $htop"
-puts "sram_column: 8.000 x [format %.3f [expr {$htop / 200.0}]] um"
+# ================================================================ write
+property FIXED_BBOX "0 0 [internal 8.0] $height_column"
+puts "sram_column: 8.000 x [format %.3f [expr {$height_column / 200.0}]] um"
 file mkdir build/layout
 cd build/layout
 writeall force sram_column

@@ -26,16 +26,16 @@ xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE
 xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE KICK SAE D_L14 Q14 VDD VSS sram_column
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE KICK SAE D_L15 Q15 VDD VSS sram_column
 * ---- wordlines: decoder to the first column, 10 um ----
-cwl0 WL0 VSS 1.5f
-cwl1 WL1 VSS 1.5f
-cwl2 WL2 VSS 1.5f
-cwl3 WL3 VSS 1.5f
-cwl4 WL4 VSS 1.5f
-cwl5 WL5 VSS 1.5f
-cwl6 WL6 VSS 1.5f
-cwl7 WL7 VSS 1.5f
-cwl8 WL8 VSS 1.5f
-cwl9 WL9 VSS 1.5f
+cwl0  WL0  VSS 1.5f
+cwl1  WL1  VSS 1.5f
+cwl2  WL2  VSS 1.5f
+cwl3  WL3  VSS 1.5f
+cwl4  WL4  VSS 1.5f
+cwl5  WL5  VSS 1.5f
+cwl6  WL6  VSS 1.5f
+cwl7  WL7  VSS 1.5f
+cwl8  WL8  VSS 1.5f
+cwl9  WL9  VSS 1.5f
 cwl10 WL10 VSS 1.5f
 cwl11 WL11 VSS 1.5f
 cwl12 WL12 VSS 1.5f
@@ -43,31 +43,31 @@ cwl13 WL13 VSS 1.5f
 cwl14 WL14 VSS 1.5f
 cwl15 WL15 VSS 1.5f
 * ---- controls: timing block to the first column 20 um, WLEN 60 um, OPEN 40 um ----
-cpre PRE_B VSS 3f
-cwde WDE VSS 3f
-ckick KICK VSS 3f
-csae SAE VSS 3f
-cwlen WLEN VSS 9f
-copen OPEN VSS 6f
+cpre  PRE_B VSS 3f
+cwde  WDE   VSS 3f
+ckick KICK  VSS 3f
+csae  SAE   VSS 3f
+cwlen WLEN  VSS 9f
+copen OPEN  VSS 6f
 * ---- latch outputs: D_L 70 um, A_L 30 um ----
-cdq0 D_L0 VSS 10.5f
-cdq1 D_L1 VSS 10.5f
-cdq2 D_L2 VSS 10.5f
-cdq3 D_L3 VSS 10.5f
-cdq4 D_L4 VSS 10.5f
-cdq5 D_L5 VSS 10.5f
-cdq6 D_L6 VSS 10.5f
-cdq7 D_L7 VSS 10.5f
-cdq8 D_L8 VSS 10.5f
-cdq9 D_L9 VSS 10.5f
+cdq0  D_L0  VSS 10.5f
+cdq1  D_L1  VSS 10.5f
+cdq2  D_L2  VSS 10.5f
+cdq3  D_L3  VSS 10.5f
+cdq4  D_L4  VSS 10.5f
+cdq5  D_L5  VSS 10.5f
+cdq6  D_L6  VSS 10.5f
+cdq7  D_L7  VSS 10.5f
+cdq8  D_L8  VSS 10.5f
+cdq9  D_L9  VSS 10.5f
 cdq10 D_L10 VSS 10.5f
 cdq11 D_L11 VSS 10.5f
 cdq12 D_L12 VSS 10.5f
 cdq13 D_L13 VSS 10.5f
 cdq14 D_L14 VSS 10.5f
 cdq15 D_L15 VSS 10.5f
-caq0 A_L0 VSS 4.5f
-caq1 A_L1 VSS 4.5f
-caq2 A_L2 VSS 4.5f
-caq3 A_L3 VSS 4.5f
+caq0  A_L0  VSS 4.5f
+caq1  A_L1  VSS 4.5f
+caq2  A_L2  VSS 4.5f
+caq3  A_L3  VSS 4.5f
 .ends sram16x16

@@ -1,8 +1,8 @@
-* sram_column: one bit of sram16x16: 16 cells on a bitline pair, the precharge, the write driver with the
-* negative-bitline boost, and the sense amplifier with its output latch.
-* Drawn (layout/sram_column.tcl): the bitline wires are the layout's, so this schematic has no wire-load
-* capacitor; the schematic alone (benches that include it) runs without them.
-* The four blocks' schematics, so that the column stands alone (its own configuration, LVS):
+* ------------------------------------------------------------------------------------------------------------
+* sram_column.spice: one bit column, the LVS schematic of the drawn column
+* ------------------------------------------------------------------------------------------------------------
+* No wire-load capacitors: the drawn column's extraction carries them (a capacitor here would fail LVS).
+* its blocks, so that the column stands alone
 .include sram_cell.spice
 .include sram_precharge.spice
 .include sram_wdrv.spice

@@ -3,60 +3,58 @@
 * ------------------------------------------------------------------------------------------------------------
 * Row r = 4*j + k takes PL(k) and PH(j); the replica in sram_timing copies one row's path.
 
-* Local gates. Junction areas from W and a 0.29 um diffusion; series stacks share their inner diffusion.
+* ================================================================ gates
+* junction areas from W and a 0.29 um diffusion; series stacks share their inner diffusion
 .subckt dec_inv A Y VDD VSS wn=0.42 wp=0.84
-xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dec_inv
 .subckt dec_nand2 A B Y VDD VSS wn=0.84 wp=0.84
-xmna Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
-xmnb N1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn} ps={2*(wn+0.29)}
-xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna Y  A N1  VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
+xmnb N1 B VSS VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn}          ps={2*(wn+0.29)}
+xmpa Y  A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y  B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dec_nand2
 .subckt dec_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
-xmna Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
-xmnb N1 B N2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={wn} ps={wn}
-xmnc N2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn} ps={2*(wn+0.29)}
-xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna Y  A N1  VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
+xmnb N1 B N2  VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={wn}          ps={wn}
+xmnc N2 C VSS VSS sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn}          ps={2*(wn+0.29)}
+xmpa Y  A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y  B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc Y  C VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dec_nand3
 
-* The same gates with regular-threshold PMOS (pfet_01v8), on the wordline's critical edges (design review R8
-* lists each pfet_01v8 of the periphery). Used only where the gate's output is high in standby (WLEN low):
-* there the PMOS are on and leak nothing.
+* pfet_01v8 copies for the wordline's edges: only where the output is high in standby (PMOS on, no leakage)
 .subckt dec_nand2_s A B Y VDD VSS wn=0.84 wp=0.84
-xmna Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
-xmnb N1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn} ps={2*(wn+0.29)}
-xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna Y  A N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
+xmnb N1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn}          ps={2*(wn+0.29)}
+xmpa Y  A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y  B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dec_nand2_s
 .subckt dec_nand3_s A B C Y VDD VSS wn=1.26 wp=0.84
-xmna Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
-xmnb N1 B N2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={wn} ps={wn}
-xmnc N2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn} ps={2*(wn+0.29)}
-xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna Y  A N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*(wn+0.29)} ps={wn}
+xmnb N1 B N2  VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={wn}          ps={wn}
+xmnc N2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn}          ps={2*(wn+0.29)}
+xmpa Y  A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y  B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc Y  C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dec_nand3_s
 
+* ================================================================ decoder
 .subckt sram_decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 * address complements: each true and complement line drives two predecoder gates
 xia0 A0 A0B VDD VSS dec_inv wn=0.42 wp=0.84
 xia1 A1 A1B VDD VSS dec_inv wn=0.42 wp=0.84
 xia2 A2 A2B VDD VSS dec_inv wn=0.42 wp=0.84
 xia3 A3 A3B VDD VSS dec_inv wn=0.42 wp=0.84
-* low predecoder, gated by WLEN: WLEN is the last input to arrive, on the NMOS next to the output;
-* pfet_01v8 (output high in standby: no leakage) for a fast fall of the wordlines
+* low predecoder: WLEN, the last input, on the NMOS next to the output; pfet_01v8 for a fast wordline fall
 xnl0 WLEN A1B A0B NL0 VDD VSS dec_nand3_s wp=3.0
 xnl1 WLEN A1B A0  NL1 VDD VSS dec_nand3_s wp=3.0
 xnl2 WLEN A1  A0B NL2 VDD VSS dec_nand3_s wp=3.0
 xnl3 WLEN A1  A0  NL3 VDD VSS dec_nand3_s wp=3.0
-* PL drivers: each line takes 4 row NAND2 inputs (about 7 fF) and 50 um of wire (8 fF); hvt PMOS 4 um for
-* the wordline's rise at ss, 1.4 V, -20 C (read access): as pfet_01v8 (off in standby) 4 x 2 um leaked 0.38 uA
-* at ff, 85 C, 1.98 V (leakage bench), a third of the macro's standby budget
-* NMOS 3 um: the PL fall starts the wordlines' fall (T5: CLK fall to every WL below 10% <= 1.1 ns at ss, 1.4 V, -20 C)
+* PL drivers: 4 row NAND2 inputs (7 fF) and 50 um of wire (8 fF) a line
+* hvt PMOS 6 um: the wordline's rise at ss, 1.4 V, -20 C (read access); hvt, off in standby
+* NMOS 3 um: the PL fall starts the wordlines' fall (T5: every WL below 10% 1.1 ns after CLK falls)
 xil0 NL0 PL0 VDD VSS dec_inv wn=3.0 wp=6.0
 xil1 NL1 PL1 VDD VSS dec_inv wn=3.0 wp=6.0
 xil2 NL2 PL2 VDD VSS dec_inv wn=3.0 wp=6.0
@@ -79,13 +77,12 @@ cph0 PH0 VSS 7.5f
 cph1 PH1 VSS 7.5f
 cph2 PH2 VSS 7.5f
 cph3 PH3 VSS 7.5f
-* rows: NAND2 (PL on the output-side NMOS, the later input; pfet_01v8, on in standby) and the wordline driver
-* (hvt: 16 x 4 um of pfet_01v8 would leak 0.56 uA).
-* Driver: about 45 fF of wordline (32 pass gates and 128 um of wire across the sixteen 8 um columns) in
-* <= 0.4 ns 10-90% at ss, 1.4 V, -20 C; hvt PMOS 4 um; NMOS 5 um: the fall to 10% within 1.1 ns of CLK
-* falling at ss, 1.4 V, -20 C (T5) is the end of an eight-gate chain (3 um left 2 ps of the 150 ps margin
-* with the drawn column), and the NMOS holds unselected lines low while bitlines are negative.
-* Row NAND2 pull-ups 2.5 um (pfet_01v8, on in standby): NB's rise starts the wordline's fall (T5).
+* rows: NAND2 with PL, the later input, on the output-side NMOS, and the wordline driver
+* NAND2 pull-ups 2.5 um (pfet_01v8, on in standby): NB's rise starts the wordline's fall (T5)
+* driver: 45 fF of wordline (32 pass gates, 128 um of wire) in 0.4 ns 10-90% at ss, 1.4 V, -20 C
+* driver PMOS 8 um, hvt: off in standby
+* driver NMOS 5 um: the last of an eight-gate chain to T5's 1.1 ns; holds unselected lines low under a
+* negative bitline
 xnr0  PL0 PH0 NB0  VDD VSS dec_nand2_s wn=1.5 wp=2.5
 xdr0  NB0  WL0  VDD VSS dec_inv wn=5.0 wp=8.0
 xnr1  PL1 PH0 NB1  VDD VSS dec_nand2_s wn=1.5 wp=2.5

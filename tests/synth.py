@@ -1,22 +1,23 @@
-"""Synthetic macro waveforms with known edges, for the cases of benches/orderings.py, march_post.py and
-nbl_post.py. Every signal is a piecewise-linear wave built from ramps at stated times, so each crossing
-(and so each access time, slack and depth) is known by construction.
-
-Timing of a cycle k that starts at s = T0 + k * PERIOD (CLK rising at 50%), the high phase PERIOD / 2, all
-in seconds, edges of EDGE from their start (a level's 50% is EDGE / 2 after the start):
-  the logic's outputs (sram_ctrl's RD, WR, A_L, D_L, on the benches' nets rd, wr, a_q, d_q) and the
-  predecoded lines change at s + 0.5 ns; PRE_B rises at s + 0.2 ns;
-  WLEN and WDE rise at s + 1.0 ns; the addressed wordline at s + 1.5 ns;
-  writes: the driven bitline falls from s + 1.2 ns to 0 V by s + 1.5 ns; FG starts to fall at s + 2.4 ns,
-  KICKB at s + 2.6 ns (so FG is below 50% 0.2 ns before KICKB is below 90%), and the bitline dips to DEPTH
-  at the kick; reads: the bitline on the stored 0's side falls at RATE from the wordline's 50%, SAE rises
-  at s + 2.5 ns, and Q changes ACCESS after s;
-  low phase from CLK falling (f): wordlines down at f + 0.3 ns, WLEN at f + 0.2 ns, the kick released at
-  f + 0.6 ns, FG back at f + 0.5 ns, SAE down at f + 0.3 ns, WDE down at f + 1.2 ns, PRE_B down (precharge
-  on) at f + 1.6 ns, bitlines back at VDD by f + 2.0 ns, OPEN up at open_at after f (2.0 ns).
-"""
+# ------------------------------------------------------------------------------------------------------------
+# synth.py: synthetic macro waveforms with known edges
+# ------------------------------------------------------------------------------------------------------------
+# Piecewise-linear waves from ramps at stated times: every crossing, slack and depth is known by construction.
 
 import numpy as np
+
+# ---- cycle timing
+# Cycle k starts at s = T0 + k * PERIOD (CLK rising at 50%); edges take EDGE, a level's 50% is EDGE / 2 in.
+#   s + 0.2 ns   PRE_B rises
+#   s + 0.5 ns   the logic's outputs (rd, wr, a_q, d_q) and the predecoded lines change
+#   s + 1.0 ns   WLEN and WDE rise; s + 1.5 ns the addressed wordline
+#   writes       the driven bitline falls from s + 1.2 ns to 0 V by s + 1.5 ns; FG starts to fall at
+#                s + 2.4 ns, KICKB at s + 2.6 ns (FG below 50% 0.2 ns before KICKB below 90%); the bitline
+#                dips to DEPTH at the kick
+#   reads        the stored 0's bitline falls at RATE from the wordline's 50%; SAE rises at s + 2.5 ns;
+#                Q changes ACCESS after s
+#   low phase    from CLK falling (f): WLEN down at f + 0.2 ns, wordlines and SAE at f + 0.3 ns, FG back at
+#                f + 0.5 ns, the kick released at f + 0.6 ns, WDE down at f + 1.2 ns, precharge on at
+#                f + 1.6 ns, bitlines at VDD by f + 2.0 ns, OPEN up open_at after f (2.0 ns)
 
 T0 = 2e-9
 PERIOD = 20e-9

@@ -1,6 +1,6 @@
-"""Known-answer cases of benches/input_timing_post.py: the setup and hold window of one pin from a sweep, and
-the classification of one edge of a synthetic record (new word, old word, a wordline that should not rise)."""
-
+# ------------------------------------------------------------------------------------------------------------
+# test_input_timing_post.py: known-answer cases for benches/input_timing_post.py
+# ------------------------------------------------------------------------------------------------------------
 import os
 import sys
 

@@ -1,6 +1,6 @@
-"""Known-answer cases for benches/march_post.py (design review C5): the supply power over a window, and the
-read-back of a synthetic run through the same analyse() the march uses."""
-
+# ------------------------------------------------------------------------------------------------------------
+# test_march_post.py: known-answer cases for benches/march_post.py
+# ------------------------------------------------------------------------------------------------------------
 import os
 import sys
 

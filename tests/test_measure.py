@@ -1,6 +1,6 @@
-"""Cases for model/measure.py and benches/margins_post.py: butterflies, sweeps and waveforms whose answers are
-known by hand, worst picks in both orders, and inputs that must fail."""
-
+# ------------------------------------------------------------------------------------------------------------
+# test_measure.py: cases for model/measure.py and benches/margins_post.py
+# ------------------------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

@@ -1,6 +1,6 @@
-"""Known-answer cases for benches/nbl_post.py (design review C5): a synthetic nbl run (tests/synth.py) written
-as ngspice's wrdata would, with a known dip, known orderings, and a missing column that must fail."""
-
+# ------------------------------------------------------------------------------------------------------------
+# test_nbl_post.py: known-answer cases for benches/nbl_post.py
+# ------------------------------------------------------------------------------------------------------------
 import os
 import sys
 

@@ -1,6 +1,6 @@
-"""Known-answer cases for benches/orderings.py (design review C5): synthetic runs (tests/synth.py) whose
-edges are placed by construction, so every slack, access time and read-back is known."""
-
+# ------------------------------------------------------------------------------------------------------------
+# test_orderings.py: known-answer cases for benches/orderings.py
+# ------------------------------------------------------------------------------------------------------------
 import os
 import sys
 

@@ -1,5 +1,6 @@
-"""Cases for model/waves.py: edges with known times, picks in both orders, and inputs that must fail."""
-
+# ------------------------------------------------------------------------------------------------------------
+# test_waves.py: cases for model/waves.py
+# ------------------------------------------------------------------------------------------------------------
 import math
 
 import numpy as np

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Draws doc/plots/butterfly.png: the cell's butterfly (read condition: WL, BL and BLB at VDD) at the corner
-where the read margin is least, from the tables that the margins bench wrote (margins_vtc_q, margins_vtc_qb)
-in each run folder given; the first folder is drawn bold, the others (mismatch samples) thin. The figure's
-RSNM in the title is the first folder's, from model.measure.butterfly_rsnm (the bench's own measurement).
-Usage (make plots): python3 doc/plots/butterfly.py OUT.png TITLE FOLDER [FOLDER ...]
-"""
+# ------------------------------------------------------------------------------------------------------------
+# butterfly.py: the cell's butterfly where the read margin is least
+# ------------------------------------------------------------------------------------------------------------
+# From the margins bench's tables (margins_vtc_q, margins_vtc_qb); the first folder bold with its RSNM in the
+# title (model.measure.butterfly_rsnm), the others (mismatch samples) thin.
+"""Usage (make plots): python3 doc/plots/butterfly.py OUT.png TITLE FOLDER [FOLDER ...]"""
 
 import os
 import sys

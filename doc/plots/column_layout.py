@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Draws doc/plots/sram_column.png, a picture of the drawn column, from build/layout/sram_column.gds (make
-layout). Run with the Python that has the klayout module: $PYTHON_EXE doc/plots/column_layout.py
-The picture is turned on its side (bitlines run left to right) so that the 8 x 87 um column stays legible."""
+# ------------------------------------------------------------------------------------------------------------
+# column_layout.py: picture of the drawn column from its GDS
+# ------------------------------------------------------------------------------------------------------------
+# Turned on its side (bitlines left to right) so that the 8 x 87 um column stays legible.
+"""Usage (after make layout, the Python with klayout): $PYTHON_EXE doc/plots/column_layout.py"""
 
 import os
 import sys

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Draws doc/plots/nbl_write.png: one write with the negative-bitline assist, from the table nbl.txt that
-the nbl bench wrote (sram_ctrl, sram_timing, sram_decoder and one extracted sram_column): the selected
-wordline, the kick inverter's output KICKB, the footer gate FG, VNEG, the driven and the undriven bitline,
-and the written cell's two nodes, over the cycle of the bench's first write (cycle 2, which flips row 0).
-Usage (make plots): python3 doc/plots/nbl_write.py OUT.png TITLE RUN_FOLDER
-"""
+# ------------------------------------------------------------------------------------------------------------
+# nbl_write.py: one write with the negative-bitline assist
+# ------------------------------------------------------------------------------------------------------------
+# From the nbl bench's table nbl.txt: the bench's first write (cycle 2, which flips row 0), one extracted
+# column with the logic, timing block and decoder.
+"""Usage (make plots): python3 doc/plots/nbl_write.py OUT.png TITLE RUN_FOLDER"""
 
 import os
 import sys

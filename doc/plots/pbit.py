@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Draws doc/plots/pbit.png: the model's bit-failure probability P_bit and the sense amplifier's failure
-probability P_sense against supply, one curve a corner, from the table model_pbit.csv that the model bench
-(model/run_model.py) wrote in each corner's run folder; the model's lines are fitted at 1.4 and 1.98 V, so
-the curves below 1.4 V are extrapolated (drawn dashed).
-Usage (make plots): python3 doc/plots/pbit.py OUT.png RUN_FOLDER [RUN_FOLDER ...]  (folder name = corner)
-"""
+# ------------------------------------------------------------------------------------------------------------
+# pbit.py: the model's P_bit and P_sense against supply
+# ------------------------------------------------------------------------------------------------------------
+# One curve a corner from each run folder's model_pbit.csv (the folder's name is the corner); the model is
+# fitted at 1.4 and 1.98 V, so the curves below 1.4 V are extrapolated and drawn dashed.
+"""Usage (make plots): python3 doc/plots/pbit.py OUT.png RUN_FOLDER [RUN_FOLDER ...]"""
 
 import csv
 import os
