@@ -23,55 +23,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.measure import butterfly_rsnm, flip_point, lowest_in_window, read_columns  # noqa: E402
-
-TRAN_COLUMNS = ["time", "v(bl_c)", "v(wl_c)", "v(kick)", "v(wde)", "v(xcell.q)", "v(xcell.qb)"]
-
-
-def first_crossing(time, value, level, rising, after=0.0):
-    """Time at which value first crosses level (rising or falling) at or after 'after', interpolated."""
-    above = value > level
-    for i in range(1, len(time)):
-        if time[i] < after:
-            continue
-        if (rising and above[i] and not above[i - 1]) or (not rising and above[i - 1] and not above[i]):
-            return time[i - 1] + (level - value[i - 1]) * (time[i] - time[i - 1]) / (value[i] - value[i - 1])
-    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after:g} s")
-
-
-def write_figures(path, vdd, assisted):
-    """Lowest BL level during the write window (WDE high), whether xcell flipped, and the stimulus checks."""
-    wave = read_columns(path, TRAN_COLUMNS)
-    t, bl, wl, kick, wde = (wave[name] for name in TRAN_COLUMNS[:5])
-    q, qb = wave["v(xcell.q)"], wave["v(xcell.qb)"]
-    wde_rise = first_crossing(t, wde, 0.5 * vdd, True)
-    wde_fall = first_crossing(t, wde, 0.5 * vdd, False, wde_rise)
-    wl_up = first_crossing(t, wl, 0.9 * vdd, True)
-    wl_down = first_crossing(t, wl, 0.1 * vdd, False, wl_up)
-    figures = {}
-    if assisted:
-        kick_start = first_crossing(t, kick, 0.1 * vdd, True)
-        kick_end = first_crossing(t, kick, 0.1 * vdd, False, kick_start)
-        kick_fall_start = first_crossing(t, kick, 0.9 * vdd, False, kick_start)
-        bl_at_kick = float(np.interp(kick_start, t, bl))
-        if not (kick_start > wl_up and bl_at_kick <= 0.01 * vdd):
-            raise ValueError(f"{path}: KICK rose at {kick_start:.3e} s with WL at 90% from {wl_up:.3e} s and BL at"
-                             f" {bl_at_kick * 1e3:.1f} mV (must be within {10 * vdd:.1f} mV of VSS)")
-        if not kick_fall_start > wl_down:
-            raise ValueError(f"{path}: KICK fell at {kick_fall_start:.3e} s, before WL was below 10% ({wl_down:.3e} s)")
-        if not wde_fall > kick_end:
-            raise ValueError(f"{path}: WDE fell at {wde_fall:.3e} s, before KICK had fallen ({kick_end:.3e} s)")
-    elif np.max(kick) > 0.1 * vdd:
-        raise ValueError(f"{path}: KICK rose in the write without the assist")
-    figures["vlow"], _ = lowest_in_window(t, bl, wde_rise, wde_fall)
-    figures["flipped"] = float(np.interp(wl_down, t, q) < np.interp(wl_down, t, qb))
-    if assisted:
-        try:
-            t_flip = first_crossing(t, q - qb, 0.0, False, wde_rise)
-            figures["vbl_at_flip"] = float(np.interp(t_flip, t, bl))
-        except ValueError:  # xcell did not flip: the line is left out
-            pass
-    return figures
+from model.measure import butterfly_rsnm, flip_point, read_columns, write_figures  # noqa: E402
 
 
 def main():

@@ -1,17 +1,9 @@
-* model_column: the nominal write path of one column for the model (model/run_model.py), one supply a run
-* model/run_model.py runs this deck with mismatch off (the header's MC_MM_SWITCH=0) at 1.4, 1.6 and 1.98 V
-* and puts after this title line: the corner's $SIGNOFF_HEADER, the cells of $SIGNOFF_NETLIST (sram_cell,
-* sram_precharge, sram_wdrv, sram_sa), the kit's standard cells and .param vdd. Two circuits, simulated together:
-*  A. the write of xcell on its column (15 unselected cells, precharge, write driver, sense amplifier, drawn
-*     bitline wire), as benches/margins.sp writes it: DIN = 0 writes Q = 0 into a cell holding Q = 1; the
-*     first transient fires KICK (the assist), the second does not. The driven low level (lowest BL while
-*     WDE is high, xcell attached and flipping) is what the model subtracts from every instance's flip point.
-*  B. the capacitance that the kick shares its charge with: a second column, all wordlines low, DIN = 0 and
-*     WDE high (BL's pull-down on), the footer gate held low and the kick inverter's output KICKB held at VDD
-*     (1 Ohm to sources: the footer is off and no kick comes); a current pulse draws a known charge out of
-*     VNEG and the step of VNEG gives C_total = dQ / dV. The model subtracts the five MIMs (the kit's
-*     capacitance, read from $SIGNOFF_NETLIST) and keeps C_x, the bitline's and VNEG's own capacitance.
-* Writes model_col_assist, model_col_noassist (column A) and model_col_cap (column B) in the run's folder.
+* ------------------------------------------------------------------------------------------------------------
+* model_column.sp: the nominal write path's driven levels and the kick's capacitance
+* ------------------------------------------------------------------------------------------------------------
+* model/run_model.py inserts after this line: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, the kit's cells, .param vdd
+* A writes 0 into xcell as benches/margins.sp does, with the assist, then without; B measures the kick's
+* capacitance: a known charge drawn out of VNEG with the footer off and no kick, C_total = dQ / dV
 .param kick_on=1
 .csparam vddc={vdd}
 * as benches/margins.sp: with the bitlines driven the first Newton solve needs more than 100 iterations
@@ -20,7 +12,7 @@
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
 
-* ---- A: the column of xcell (nets named as in benches/margins.sp, whose write_figures reads them) ----
+* ---- A: the column of xcell (nets as in benches/margins.sp, for write_figures) ----
 xcell bl_c blb_c wl_c vdd 0 sram_cell
 * 15 unselected cells holding Q = 1 (BL side high): the case that leaks most charge back into a negative BL
 xu1  bl_c blb_c 0 vdd 0 sram_cell

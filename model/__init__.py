@@ -1,1 +1,3 @@
-"""sram16x16 model package: measurement code (measure) shared by the benches' post scripts and the model."""
+# ------------------------------------------------------------------------------------------------------------
+# __init__.py: the statistical model and the shared measurements
+# ------------------------------------------------------------------------------------------------------------

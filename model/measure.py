@@ -1,14 +1,15 @@
-"""Measurements of sram16x16: read margin from a butterfly, flip point of a sweep, depth of a waveform.
-
-Every function takes plain sequences of numbers (volts, seconds) and raises ValueError on an input that
-cannot carry the figure (too short, not finite, not increasing, no crossing), so that a garbled simulation
-never turns into a number. read_columns reads the tables that ngspice's wrdata writes.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# measure.py: measurements of sram16x16's waveforms and sweeps
+# ------------------------------------------------------------------------------------------------------------
+# Every function raises ValueError on an input that cannot carry its figure: a garbled simulation never
+# becomes a number.
 
 import math
 from collections import namedtuple
 
 import numpy as np
+
+from . import waves
 
 SQRT2 = math.sqrt(2.0)
 
@@ -213,3 +214,123 @@ def lowest_in_window(time, value, start, stop):
     vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
     i = int(np.argmin(vw))
     return float(vw[i]), float(tw[i])
+
+
+# ---------------------------------------------------------------- the write of one column
+
+WRITE_COLUMNS = ["time", "v(bl_c)", "v(wl_c)", "v(kick)", "v(wde)", "v(xcell.q)", "v(xcell.qb)"]
+
+
+def crossing_after(time, value, level, rising, after=0.0):
+    """Time at which value first crosses level (rising or falling) at or after 'after', interpolated; raises
+    ValueError when it never does."""
+    above = value > level
+    for i in range(1, len(time)):
+        if time[i] < after:
+            continue
+        if (rising and above[i] and not above[i - 1]) or (not rising and above[i - 1] and not above[i]):
+            return time[i - 1] + (level - value[i - 1]) * (time[i] - time[i - 1]) / (value[i] - value[i - 1])
+    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after:g} s")
+
+
+def write_figures(path, vdd, assisted):
+    """Lowest BL while WDE is high, whether xcell flipped, and the stimulus's order (benches/margins.sp,
+    benches/model_column.sp): KICK rises once WL is at 90% and BL within 1% of VDD of VSS, falls once WL is
+    below 10%, and WDE falls after KICK."""
+    wave = read_columns(path, WRITE_COLUMNS)
+    t, bl, wl, kick, wde = (wave[name] for name in WRITE_COLUMNS[:5])
+    q, qb = wave["v(xcell.q)"], wave["v(xcell.qb)"]
+    wde_rise = crossing_after(t, wde, 0.5 * vdd, True)
+    wde_fall = crossing_after(t, wde, 0.5 * vdd, False, wde_rise)
+    wl_up = crossing_after(t, wl, 0.9 * vdd, True)
+    wl_down = crossing_after(t, wl, 0.1 * vdd, False, wl_up)
+    figures = {}
+    if assisted:
+        kick_start = crossing_after(t, kick, 0.1 * vdd, True)
+        kick_end = crossing_after(t, kick, 0.1 * vdd, False, kick_start)
+        kick_fall_start = crossing_after(t, kick, 0.9 * vdd, False, kick_start)
+        bl_at_kick = float(np.interp(kick_start, t, bl))
+        if not (kick_start > wl_up and bl_at_kick <= 0.01 * vdd):
+            raise ValueError(f"{path}: KICK rose at {kick_start:.3e} s with WL at 90% from {wl_up:.3e} s and BL at"
+                             f" {bl_at_kick * 1e3:.1f} mV (must be within {10 * vdd:.1f} mV of VSS)")
+        if not kick_fall_start > wl_down:
+            raise ValueError(f"{path}: KICK fell at {kick_fall_start:.3e} s, before WL was below 10% ({wl_down:.3e} s)")
+        if not wde_fall > kick_end:
+            raise ValueError(f"{path}: WDE fell at {wde_fall:.3e} s, before KICK had fallen ({kick_end:.3e} s)")
+    elif np.max(kick) > 0.1 * vdd:
+        raise ValueError(f"{path}: KICK rose in the write without the assist")
+    figures["vlow"], _ = lowest_in_window(t, bl, wde_rise, wde_fall)
+    figures["flipped"] = float(np.interp(wl_down, t, q) < np.interp(wl_down, t, qb))
+    if assisted:
+        try:
+            t_flip = crossing_after(t, q - qb, 0.0, False, wde_rise)
+            figures["vbl_at_flip"] = float(np.interp(t_flip, t, bl))
+        except ValueError:  # xcell did not flip: the line is left out
+            pass
+    return figures
+
+
+# ---------------------------------------------------------------- reads and a write through the timing path
+
+# benches/model_access.sp: (operation, data) a cycle, all on row 0, and the rows' stored data at the start
+ACCESS_CYCLES = (("read", 1), ("write", 0), ("read", 0))
+ACCESS_STORED = [1] * 8 + [0] * 8
+ACCESS_COLUMNS = (["time", "v(clk)", "v(wlen)", "v(wde)", "v(kick)", "v(sae)", "v(wl0)", "v(bl)", "v(blb)", "v(q)",
+                   "v(xc0.q)", "v(xc0.qb)"] + [f"v(xc{r}.q)" for r in range(1, 16)])
+
+# split_one, split_zero: BL - BLB when SAE rises reading a 1, BLB - BL reading a 0 (V); sae_width: the
+# shorter SAE pulse of the reads (s); v_low: the driven bitline's lowest level while the written row's
+# wordline is above 90% (V); faults: what did not work, one line each (empty when all did)
+Access = namedtuple("Access", "split_one split_zero sae_width v_low faults")
+
+
+def access_figures(wave, vdd, cycles=ACCESS_CYCLES, stored=ACCESS_STORED):
+    """The access deck's figures and faults. Each cycle runs from its CLK rise to the next (the last to the
+    record's end) and must end with WLEN, WDE, KICK and SAE low again. A read needs SAE to rise, a split of
+    the data's sign at that moment and Q equal to the data at the cycle's end; a write needs the wordline
+    above 90% and the row holding the data at the cycle's end; every other row must keep its data.
+    Raises ValueError when the record is garbled or has not one CLK rise a cycle."""
+    t = wave["time"]
+    half = vdd / 2
+    ups = waves.crossings(t, wave["v(clk)"], half, +1, "clk")
+    if len(ups) != len(cycles):
+        raise ValueError(f"access: {len(ups)} CLK rises for {len(cycles)} cycles")
+    ends = ups[1:] + [float(t[-1])]
+    held = list(stored)
+    splits, widths, v_low, faults = {}, [], None, []
+    for k, ((operation, data), start, end) in enumerate(zip(cycles, ups, ends)):
+        for name in ("wlen", "wde", "kick", "sae"):
+            if waves.value_at(t, wave[f"v({name})"], end, name) > half:
+                faults.append(f"cycle {k}: {name.upper()} still high at the cycle's end")
+        if operation == "read":
+            rise = waves.first_crossing(t, wave["v(sae)"], half, +1, start, end, "sae")
+            if rise is None:
+                faults.append(f"cycle {k}: SAE never rose in the read")
+                continue
+            fall = waves.first_crossing(t, wave["v(sae)"], half, -1, rise, end, "sae")
+            widths.append((fall if fall is not None else end) - rise)
+            difference = (waves.value_at(t, wave["v(bl)"], rise, "bl")
+                          - waves.value_at(t, wave["v(blb)"], rise, "blb"))
+            splits[data] = difference if data else -difference
+            if not splits[data] > 0:
+                faults.append(f"cycle {k}: split {splits[data] * 1e3:.1f} mV of the wrong sign when SAE rose")
+            if (waves.value_at(t, wave["v(q)"], end, "q") > half) != bool(data):
+                faults.append(f"cycle {k}: Q does not hold the {data} read")
+        elif operation == "write":
+            driven = wave["v(bl)"] if data == 0 else wave["v(blb)"]
+            up = waves.first_crossing(t, wave["v(wl0)"], 0.9 * vdd, +1, start, end, "wl0")
+            down = waves.first_crossing(t, wave["v(wl0)"], 0.9 * vdd, -1, up, end, "wl0") if up else None
+            if up is None or down is None:
+                faults.append(f"cycle {k}: the wordline is not above 90% and back within the write")
+            else:
+                v_low = lowest_in_window(t, driven, up, down)[0]
+            q, qb = (waves.value_at(t, wave[f"v(xc0.{n})"], end, n) for n in ("q", "qb"))
+            if (q > qb) != bool(data):
+                faults.append(f"cycle {k}: the write of {data} did not flip row 0")
+            held[0] = data
+        else:
+            raise ValueError(f"access: unknown operation {operation}")
+    for row in range(1, len(held)):
+        if (wave[f"v(xc{row}.q)"][-1] > half) != bool(held[row]):
+            faults.append(f"row {row} lost its {held[row]}")
+    return Access(splits.get(1), splits.get(0), min(widths) if widths else None, v_low, faults)

@@ -1,42 +1,10 @@
 #!/usr/bin/env python3
-"""The command of signoff's bench model: simulates the model's blocks at one corner, fits, predicts, prints.
+# ------------------------------------------------------------------------------------------------------------
+# run_model.py: the model bench's command at one corner
+# ------------------------------------------------------------------------------------------------------------
+# Exits non-zero, printing no figure, when a deck at a fit supply fails or a table is missing or garbled.
 
-Run by signoff from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER (the corner's models, .temp, seed,
-.param vdd), SIGNOFF_NETLIST (sram_cell, sram_sa, sram_wdrv, sram_precharge) and SIGNOFF_CORNER set:
-
-    signoff sim signoff/sram16x16.toml model --corner tt        (the statistical model)
-    signoff sim signoff/sram16x16.toml nblmodel --corner tt     (run_model.py --nbl: the depth by charge sharing)
-
-At each of the supplies 1.4, 1.6 and 1.98 V (the corner's process and temperature), in $SIGNOFF_DIR/<deck>_<mV>/:
-  benches/model_cells.sp   100 cells, mismatch on: RSNM (butterfly) and flip point of each;
-  benches/model_column.sp  mismatch off: the driven low level of a write with and without the assist, and the
-                           capacitance C_x that the kick shares its charge with;
-  benches/model_sa.sp      40 sense amplifiers, mismatch on: the offset of each (1.4 and 1.98 V only).
-One ngspice a run, one thread (num_threads=1), MODEL_JOBS runs at a time (default 1). Each deck's title line
-is followed by .include of $SIGNOFF_HEADER, of $SIGNOFF_NETLIST and of the kit's standard cells, then
-.param vdd (which overrides the header's) and, for the mismatch decks, .param mc_mm_switch=1. The seed is the
-header's (.option seed=1): a deck differs between its runs only in vdd, so instance i draws the same
-mismatch at every supply.
-
-What the model takes per instance and what as one level:
-  RSNM_i and WM_i = flip_i - V_low, with flip_i per instance and V_low the nominal write's driven low level at
-  that supply (one level: the lowest BL while the nominal driver writes the nominal cell, which flips). The
-  driver's own mismatch and the flipping cell's pull on the bitline move V_low by a few mV at most, against
-  the flip points' ~50 mV sigma; the check compares model and transistors with the same V_low at 1.6 V, so
-  what it tests is how straight the flip point's mean and V_low are in VDD between 1.4 and 1.98 V.
-Fits: Gaussians at 1.4 and 1.98 V; each mean and sigma linear in VDD between them (model/sram_model.py).
-Check (row model_wm): wm_1v6_error_mv = the model's WM mean at 1.6 V less the mean of the 100 transistor
-samples at 1.6 V (same draws).
-
-Negative-bitline depth (--nbl, the bench nblmodel): depth = -VDD Ck / (Ck + Cg + Cx) at 1.4 and 1.98 V, Ck
-and Cg the driver's MIMs read from $SIGNOFF_NETLIST at the corner's capacitance, Cx from model_column.sp;
-only the two column runs are made.
-
-Prints 'name = number' lines (signoff prefixes the bench's name), writes model_pbit.csv (VDD, P_bit, P_sense, yield)
-in $SIGNOFF_DIR, and exits non-zero, printing no figure, when a run fails, a table is missing or garbled,
-a cell does not flip, or an offset lies outside the search's bracket.
-"""
-
+import collections
 import concurrent.futures
 import csv
 import math
@@ -50,20 +18,24 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from benches.model_gen import GROUP, N_CELLS, N_SA  # noqa: E402
-from benches.margins_post import write_figures  # noqa: E402
+from benches.model_gen import GROUP, N_CELLS, N_SA, SA_BRACKET, SA_HALVINGS  # noqa: E402
 from model import sram_model as sm  # noqa: E402
-from model.measure import butterfly_rsnm, flip_point, read_columns  # noqa: E402
+from model.measure import (ACCESS_COLUMNS, access_figures, butterfly_rsnm, flip_point, read_columns,  # noqa: E402
+                           write_figures)
 
-SUPPLIES = (1.4, 1.6, 1.98)      # fit at the ends, check at 1.6 V
-FIT_LOW, FIT_HIGH, CHECK = 1.4, 1.98, 1.6
-# The bitline split at SAE that P_sense takes: the project's row split_at_sae holds the macro's split to at
-# least 240 mV at every corner, supply and temperature (its worst measured is 705 mV), so 240 mV is the
-# split the model may count on.
+FIT_LOW, CHECK, FIT_HIGH = 1.4, 1.6, 1.98
+SUPPLIES = (FIT_LOW, CHECK, FIT_HIGH)
+# the table's P_sense: the split that row split_at_sae holds at every corner from 1.4 V up
 SPLIT_AT_SAE = 0.240
-V_FLOOR = 1.0                    # lowest supply of the P_bit table and of the Vmin search (lines extrapolated)
-RAMP_START = 1e-9                # the decks' ramps start after 1 ns held
-SA_BRACKET_MV = 150.0            # the offset search's bracket (benches/model_gen.py)
+# the search: 50 mV steps from the floor to the lower fit, at the corners where row vmin_model is judged
+V_FLOOR       = 1.0
+SEARCH_STEP   = 0.05
+SEARCH_CORNERS = ("tt",)
+# an amplifier decides within 2 ns at the fit supplies, where the timing block gives SAE 8 ns or more
+FIT_WINDOW    = 2e-9
+# below 1.4 V the window is SAE's pulse in the access deck, cut to 5 ns to bound the deck (conservative)
+MAX_WINDOW    = 5e-9
+RAMP_START    = 1e-9
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -79,20 +51,24 @@ def env(name):
     return value
 
 
+def tag(vdd):
+    return f"{vdd:g}".replace(".", "v")
+
+
 # ---------------------------------------------------------------- runs
 
-def deck_text(body_path, vdd, mismatch, header, netlist, stdcells):
+def deck_text(body_path, vdd, mismatch, header, netlist, stdcells, params=()):
     with open(body_path) as body:
         lines = body.read().splitlines()
     head = [lines[0], f".include {header}", f".include {netlist}", f".include {stdcells}", f".param vdd={vdd}"]
+    head += [f".param {name}={value:.6g}" for name, value in params]
     if mismatch:
         head.append(".param mc_mm_switch=1")
     return "\n".join(head + lines[1:]) + "\n"
 
 
 def run_deck(job):
-    """One ngspice run in its own folder; returns the folder. Fails on a non-zero exit, an error line in the
-    log, or a time-out."""
+    """One ngspice run in its own folder; fails on a non-zero exit, an error line or a time-out."""
     name, folder, text = job
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as init:
@@ -109,6 +85,29 @@ def run_deck(job):
     if done.returncode != 0 or bad:
         raise ModelError(f"{folder}: ngspice exit {done.returncode}; " + "; ".join(bad[:3]))
     return folder
+
+
+class Decks:
+    """The model's decks at one corner, each run once a supply in $SIGNOFF_DIR/<deck>_<mV>."""
+
+    MISMATCH = {"model_cells": True, "model_sa": True, "model_column": False, "model_access": False}
+
+    def __init__(self, folder, header, netlist, stdcells):
+        self.folder, self.header, self.netlist, self.stdcells = folder, header, netlist, stdcells
+        self.benches = os.path.join(ROOT, "benches")
+
+    def where(self, deck, vdd):
+        return os.path.join(self.folder, f"{deck.removeprefix('model_')}_{round(vdd * 1000)}")
+
+    def job(self, deck, vdd, params=()):
+        text = deck_text(os.path.join(self.benches, f"{deck}.sp"), vdd, self.MISMATCH[deck], self.header,
+                         self.netlist, self.stdcells, params)
+        return deck, self.where(deck, vdd), text
+
+    def run(self, jobs):
+        workers = max(1, min(3, int(os.environ.get("MODEL_JOBS", "1"))))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            list(pool.map(run_deck, jobs))
 
 
 # ---------------------------------------------------------------- measurements
@@ -141,10 +140,11 @@ def measure_cells(folder):
 
 
 def measure_sa(folder):
-    """Offsets (V) of every instance of model_sa, from its 'sa_offset <i> = <mV>' lines."""
+    """Offsets (V) of model_sa's instances after a held 0 (odd) and after a held 1 (even)."""
     with open(os.path.join(folder, "model_sa.log")) as log:
         found = dict(re.findall(r"^sa_offset (\d+) = (\S+)\s*$", log.read(), re.M))
-    return parse_offsets(found, N_SA, folder)
+    offsets = parse_offsets(found, N_SA, folder)
+    return offsets[0::2], offsets[1::2]
 
 
 def parse_offsets(found, count, where):
@@ -156,7 +156,7 @@ def parse_offsets(found, count, where):
             mv = float(found[str(i)])
         except ValueError:
             raise ModelError(f"{where}: offset of instance {i} is not a number: {found[str(i)]}") from None
-        if not math.isfinite(mv) or abs(mv) >= SA_BRACKET_MV - 1:
+        if not math.isfinite(mv) or abs(mv) > (SA_BRACKET - 2 * SA_BRACKET / 2 ** SA_HALVINGS) * 1e3:
             raise ModelError(f"{where}: offset of instance {i} ({mv} mV) is at the search's bracket")
         values.append(mv * 1e-3)
     return np.array(values)
@@ -181,12 +181,15 @@ def measure_column(folder, vdd):
     return assist["vlow"], plain["vlow"], c_total
 
 
+def measure_access(folder, vdd):
+    return access_figures(read_columns(os.path.join(folder, "model_access"), ACCESS_COLUMNS), vdd)
+
+
 # ---------------------------------------------------------------- the netlist's and the kit's capacitors
 
 def mims_of_driver(netlist_text):
-    """The MIMs of sram_wdrv in a netlist, as (kick, reservoir) lists of (w, l, mult) in um. A MIM's top plate
-    (first terminal) must be VNEG; its bottom plate on KICKB makes it part of C_kick, on VSS of the
-    reservoir. Any other wiring, or no kick MIM, fails."""
+    """The MIMs of sram_wdrv as (kick, reservoir) lists of (w, l, mult) in um: top plate on VNEG, bottom plate
+    on KICKB (C_kick) or VSS (reservoir). Any other wiring, or no kick MIM, fails."""
     lines, inside, joined = [], False, []
     for raw in netlist_text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -231,8 +234,8 @@ def mims_of_driver(netlist_text):
 
 
 def mim_parameters(header_text):
-    """sw_cap_mim_ca (F/um^2) and sw_cap_mim_dw (m) of the corner: from the parameters_cap_*.spice file that
-    the header includes, with the header's corner_factor (process variation must be off: MC_PR_SWITCH=0)."""
+    """sw_cap_mim_ca (F/um^2) and sw_cap_mim_dw (m) of the corner, from the header's parameters_cap file and
+    corner_factor; process variation must be off (MC_PR_SWITCH=0)."""
     if not re.search(r"^\.param\s+MC_PR_SWITCH\s*=\s*0\s*$", header_text, re.M | re.I):
         raise ModelError("the header does not set MC_PR_SWITCH=0")
     factor = re.search(r"^\.param\s+corner_factor\s*=\s*(\S+)\s*$", header_text, re.M | re.I)
@@ -255,10 +258,113 @@ def bank(mims, ca, dw):
     return sum(mult * sm.mim_capacitance(w, l, ca, dw) for w, l, mult in mims)
 
 
+# ---------------------------------------------------------------- candidate supplies
+
+# works: every deck ran and held its checks; reason: the first that did not (empty when all did)
+Candidate = collections.namedtuple("Candidate", "vdd works reason split sae_width v_low rsnm wm after_zero "
+                                                "after_one p_bit p_sense yield_")
+
+
+def failed(vdd, reason, access=None):
+    """A supply where a deck failed: its yield counts as 0."""
+    split = sae_width = v_low = None
+    if access is not None:
+        splits = [x for x in (access.split_one, access.split_zero) if x is not None]
+        split, sae_width, v_low = (min(splits) if splits else None), access.sae_width, access.v_low
+    return Candidate(vdd, False, reason, split, sae_width, v_low, None, None, None, None, None, None, 0.0)
+
+
+class Search:
+    """A supply's decks and its yield: the access deck first (a supply where the macro does not read and write
+    fails there), then the mismatch decks. A deck that fails counts as a failing supply, except at the fit
+    supplies, where it fails the run."""
+
+    def __init__(self, decks):
+        self.decks = decks
+        self.access, self.candidates, self.ran = {}, {}, set()
+
+    def ensure(self, deck, vdd, params=()):
+        if (deck, vdd) not in self.ran:
+            self.decks.run([self.decks.job(deck, vdd, params)])
+            self.ran.add((deck, vdd))
+        return self.decks.where(deck, vdd)
+
+    def access_at(self, vdd):
+        if vdd not in self.access:
+            try:
+                self.access[vdd] = measure_access(self.ensure("model_access", vdd), vdd)
+            except (ModelError, ValueError, OSError, subprocess.SubprocessError) as error:
+                self.access[vdd] = error
+        return self.access[vdd]
+
+    def works(self, vdd):
+        found = self.access_at(vdd)
+        return not isinstance(found, Exception) and not found.faults
+
+    def candidate(self, vdd):
+        if vdd not in self.candidates:
+            self.candidates[vdd] = self.evaluate(vdd)
+        return self.candidates[vdd]
+
+    def holds(self, vdd):
+        found = self.candidate(vdd)
+        return found.works and found.yield_ >= sm.YIELD_TARGET
+
+    def evaluate(self, vdd):
+        found = self.access_at(vdd)
+        if isinstance(found, Exception):
+            return failed(vdd, f"access: {found}")
+        if found.faults:
+            return failed(vdd, "access: " + found.faults[0], found)
+        window = FIT_WINDOW if vdd >= FIT_LOW else min(found.sae_width, MAX_WINDOW)
+        try:
+            rsnm, flip = measure_cells(self.ensure("model_cells", vdd))
+            after_zero, after_one = measure_sa(self.ensure("model_sa", vdd, [("sa_window", window)]))
+        except (ModelError, ValueError, OSError, subprocess.SubprocessError) as error:
+            return failed(vdd, str(error), found)
+        return self.yield_of(vdd, found, rsnm, flip, after_zero, after_one)
+
+    @staticmethod
+    def yield_of(vdd, access, rsnm, flip, after_zero, after_one):
+        g_r = sm.fit_gaussian(rsnm)
+        g_w = sm.fit_gaussian(sm.write_margin(flip, access.v_low))
+        g_0, g_1 = sm.fit_pair(after_zero, after_one)
+        pb = sm.p_bit(g_r, g_w)
+        ps = sm.p_sense(g_0, g_1, access.split_one, access.split_zero)
+        return Candidate(vdd, True, "", min(access.split_one, access.split_zero), access.sae_width, access.v_low,
+                         g_r, g_w, g_0, g_1, pb, ps, sm.macro_yield(pb, ps))
+
+
+def access_at_fit(search):
+    """The access deck at the lower fit: it must work, with SAE high at least the offset deck's window."""
+    found = search.access_at(FIT_LOW)
+    if isinstance(found, Exception):
+        raise ModelError(f"access deck at {FIT_LOW} V: {found}")
+    if found.faults:
+        raise ModelError(f"access deck at {FIT_LOW} V: " + "; ".join(found.faults))
+    if not found.sae_width >= FIT_WINDOW:
+        raise ModelError(f"access deck at {FIT_LOW} V: SAE is high {found.sae_width * 1e9:.2f} ns, less than the"
+                         f" offset deck's window")
+    return found
+
+
+def vmin_search(search):
+    """Vmin on the 50 mV grid from V_FLOOR to 1.4 V, or above 1.4 V where the yield fails there."""
+    if search.holds(FIT_LOW):
+        return sm.vmin_on_grid(sm.supply_grid(V_FLOOR, FIT_LOW, SEARCH_STEP), search.works, search.holds)
+    below = FIT_LOW
+    for vdd in sm.supply_grid(FIT_LOW, 1.95, SEARCH_STEP)[1:] + [FIT_HIGH]:
+        if search.holds(vdd):
+            return vdd, False, below
+        below = vdd
+    raise ModelError(f"the yield is below {sm.YIELD_TARGET} at every supply up to {FIT_HIGH} V")
+
+
 # ---------------------------------------------------------------- the model
 
 def main():
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner = env("SIGNOFF_CORNER")
     stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                             "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     with open(header) as f:
@@ -268,57 +374,64 @@ def main():
     ca, dw = mim_parameters(header_text)
     kick, reservoir = mims_of_driver(netlist_text)
     c_kick, c_res = bank(kick, ca, dw), bank(reservoir, ca, dw)
+    decks = Decks(folder, header, netlist, stdcells)
 
-    benches = os.path.join(ROOT, "benches")
-    nbl_only = "--nbl" in sys.argv[1:]
-    jobs = []
-    for vdd in (FIT_LOW, FIT_HIGH) if nbl_only else SUPPLIES:
-        tag = f"{round(vdd * 1000)}"
-        jobs.append(("model_column", os.path.join(folder, f"column_{tag}"),
-                     deck_text(os.path.join(benches, "model_column.sp"), vdd, False, header, netlist, stdcells)))
-        if nbl_only:
-            continue
-        jobs.append(("model_cells", os.path.join(folder, f"cells_{tag}"),
-                     deck_text(os.path.join(benches, "model_cells.sp"), vdd, True, header, netlist, stdcells)))
-        if vdd in (FIT_LOW, FIT_HIGH):
-            jobs.append(("model_sa", os.path.join(folder, f"sa_{tag}"),
-                         deck_text(os.path.join(benches, "model_sa.sp"), vdd, True, header, netlist, stdcells)))
-    workers = int(os.environ.get("MODEL_JOBS", "1"))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(3, workers))) as pool:
-        list(pool.map(run_deck, jobs))
-    if nbl_only:
-        return print_nbl(folder, c_kick, c_res)
+    if "--nbl" in sys.argv[1:]:
+        decks.run([decks.job("model_column", vdd) for vdd in (FIT_LOW, FIT_HIGH)])
+        return print_nbl(decks, c_kick, c_res)
 
-    rsnm, wm, wm_plain, offset, vlow, vlow_plain, c_x = {}, {}, {}, {}, {}, {}, {}
+    for cell in ("sram_timing", "sram_decoder"):
+        if not re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.M | re.I):
+            raise ModelError(f"$SIGNOFF_NETLIST has no {cell}: the access deck needs it on the bench's cell list")
+
+    # the fit supplies: any failure here fails the run
+    search = Search(decks)
+    plan = [("model_access", FIT_LOW, ())]
     for vdd in SUPPLIES:
-        tag = f"{round(vdd * 1000)}"
-        r, flip = measure_cells(os.path.join(folder, f"cells_{tag}"))
-        va, vn, c_total = measure_column(os.path.join(folder, f"column_{tag}"), vdd)
-        rsnm[vdd], wm[vdd], wm_plain[vdd] = r, flip - va, flip - vn
+        plan += [("model_column", vdd, ()), ("model_cells", vdd, ())]
+        if vdd != CHECK:
+            plan.append(("model_sa", vdd, [("sa_window", FIT_WINDOW)]))
+    decks.run([decks.job(*step) for step in plan])
+    search.ran.update((deck, vdd) for deck, vdd, _ in plan)
+
+    rsnm, flip, wm, wm_plain, offsets, vlow, vlow_plain, c_x = {}, {}, {}, {}, {}, {}, {}, {}
+    for vdd in SUPPLIES:
+        rsnm[vdd], flip[vdd] = measure_cells(decks.where("model_cells", vdd))
+        va, vn, c_total = measure_column(decks.where("model_column", vdd), vdd)
+        wm[vdd], wm_plain[vdd] = sm.write_margin(flip[vdd], va), sm.write_margin(flip[vdd], vn)
         vlow[vdd], vlow_plain[vdd] = va, vn
         c_x[vdd] = c_total - c_kick - c_res
         if not c_x[vdd] > 0:
             raise ModelError(f"C_x at {vdd} V is {c_x[vdd]:g} F: the measured total is below the MIMs'")
-        if vdd in (FIT_LOW, FIT_HIGH):
-            offset[vdd] = measure_sa(os.path.join(folder, f"sa_{tag}"))
+        if vdd != CHECK:
+            offsets[vdd] = measure_sa(decks.where("model_sa", vdd))
+    access = access_at_fit(search)
+    search.candidates[FIT_LOW] = Search.yield_of(FIT_LOW, access, rsnm[FIT_LOW], flip[FIT_LOW], *offsets[FIT_LOW])
 
-    def fitted(samples):
+    def line(samples):
         return sm.SupplyFit((FIT_LOW, sm.fit_gaussian(samples[FIT_LOW])), (FIT_HIGH, sm.fit_gaussian(samples[FIT_HIGH])))
 
-    fit_r, fit_w, fit_wp, fit_o = fitted(rsnm), fitted(wm), fitted(wm_plain), fitted(offset)
+    fit_r, fit_w, fit_wp = line(rsnm), line(wm), line(wm_plain)
+    pairs = {vdd: sm.fit_pair(*offsets[vdd]) for vdd in (FIT_LOW, FIT_HIGH)}
+    fit_0 = sm.SupplyFit((FIT_LOW, pairs[FIT_LOW][0]), (FIT_HIGH, pairs[FIT_HIGH][0]))
+    fit_1 = sm.SupplyFit((FIT_LOW, pairs[FIT_LOW][1]), (FIT_HIGH, pairs[FIT_HIGH][1]))
 
-    def predict(vdd):
+    def on_lines(vdd):
         pb = sm.p_bit(sm.gaussian_at(fit_r, vdd), sm.gaussian_at(fit_w, vdd))
-        ps = sm.p_sense(sm.gaussian_at(fit_o, vdd), SPLIT_AT_SAE)
+        ps = sm.p_sense(sm.gaussian_at(fit_0, vdd), sm.gaussian_at(fit_1, vdd), SPLIT_AT_SAE, SPLIT_AT_SAE)
         return pb, ps, sm.macro_yield(pb, ps)
 
-    v_min, at_floor = sm.vmin(lambda v: predict(v)[2], V_FLOOR, FIT_HIGH)
     with open(os.path.join(folder, "model_pbit.csv"), "w", newline="") as table:
         out = csv.writer(table)
         out.writerow(["vdd_v", "p_bit", "p_sense", "yield"])
-        for vdd in np.round(np.arange(V_FLOOR, FIT_HIGH + 1e-9, 0.01), 3):
-            pb, ps, y = predict(float(vdd))
+        for vdd in np.round(np.arange(FIT_LOW, FIT_HIGH + 1e-9, 0.01), 3):
+            pb, ps, y = on_lines(float(vdd))
             out.writerow([f"{vdd:.3f}", f"{pb:.6e}", f"{ps:.6e}", f"{y:.9f}"])
+
+    searched = corner in SEARCH_CORNERS
+    if searched:
+        v_min, at_floor, failed_below = vmin_search(search)
+    write_candidates(os.path.join(folder, "model_vmin.csv"), search)
 
     # the check: the model's WM mean at 1.6 V against the 100 transistor samples at 1.6 V (same draws)
     wm_model = sm.gaussian_at(fit_w, CHECK).mu
@@ -331,21 +444,84 @@ def main():
              ("wm_noassist_1v6_error_mv", (sm.gaussian_at(fit_wp, CHECK).mu - np.mean(wm_plain[CHECK])) * mv),
              ("rsnm_1v6_error_mv", (sm.gaussian_at(fit_r, CHECK).mu - np.mean(rsnm[CHECK])) * mv),
              ("wm_1v6_sigma_error_mv", (sm.gaussian_at(fit_w, CHECK).sigma - np.std(wm[CHECK], ddof=1)) * mv)]
-    for name, fit in (("rsnm", fit_r), ("wm_assist", fit_w), ("wm_noassist", fit_wp), ("sa_offset", fit_o)):
+    for name, fit in (("rsnm", fit_r), ("wm_assist", fit_w), ("wm_noassist", fit_wp)):
         for vdd, g in fit:
-            tag = "1v4" if vdd == FIT_LOW else "1v98"
-            lines += [(f"{name}_mu_{tag}_mv", g.mu * mv), (f"{name}_sigma_{tag}_mv", g.sigma * mv)]
+            lines += [(f"{name}_mu_{tag(vdd)}_mv", g.mu * mv), (f"{name}_sigma_{tag(vdd)}_mv", g.sigma * mv)]
     for vdd in (FIT_LOW, FIT_HIGH):
-        tag = "1v4" if vdd == FIT_LOW else "1v98"
-        pb, ps, y = predict(vdd)
-        lines += [(f"pbit_{tag}_log10", math.log10(max(pb, 1e-300))),
-                  (f"psense_{tag}_log10", math.log10(max(ps, 1e-300))),
-                  (f"vlow_assist_{tag}_mv", vlow[vdd] * mv), (f"vlow_noassist_{tag}_mv", vlow_plain[vdd] * mv),
-                  (f"cx_{tag}_ff", c_x[vdd] * ff)]
-    lines += [("yield_1v4_pct", predict(FIT_LOW)[2] * 100),
-              ("vmin_v", v_min), ("vmin_at_floor", float(at_floor)),
-              ("c_kick_ff", c_kick * ff), ("c_reservoir_ff", c_res * ff)]
+        after_zero, after_one = pairs[vdd]
+        lines += [(f"sa_offset_after0_mu_{tag(vdd)}_mv", after_zero.mu * mv),
+                  (f"sa_offset_after1_mu_{tag(vdd)}_mv", after_one.mu * mv),
+                  (f"sa_offset_sigma_{tag(vdd)}_mv", after_zero.sigma * mv)]
+    for vdd in (FIT_LOW, CHECK, 1.8, FIT_HIGH):
+        pb, ps, _ = on_lines(vdd)
+        lines += [(f"pbit_{tag(vdd)}_log10", log10(pb)), (f"psense_{tag(vdd)}_log10", log10(ps))]
+    for vdd in (FIT_LOW, FIT_HIGH):
+        lines += [(f"vlow_assist_{tag(vdd)}_mv", vlow[vdd] * mv),
+                  (f"vlow_noassist_{tag(vdd)}_mv", vlow_plain[vdd] * mv), (f"cx_{tag(vdd)}_ff", c_x[vdd] * ff)]
+    lines += [("c_kick_ff", c_kick * ff), ("c_reservoir_ff", c_res * ff)]
+    for vdd in sorted(search.candidates):
+        lines += candidate_lines(search.candidates[vdd])
+    lines.append(("vmin_searched", float(searched)))
+    if searched:
+        lines += [("vmin_v", v_min), ("vmin_at_floor", float(at_floor)), ("vmin_step_mv", SEARCH_STEP * mv),
+                  ("vmin_fails_below_v", failed_below if failed_below is not None else 0.0)]
     emit(lines)
+    for vdd in sorted(search.candidates):
+        found = search.candidates[vdd]
+        if not found.works:
+            print(f"  search: {found.vdd:g} V fails: {found.reason}")
+    for vdd in sorted(v for v in search.access if v not in search.candidates):
+        print(f"  search: {vdd:g} V, access deck only: " + access_note(search.access[vdd]))
+    if not searched:
+        print(f"  search: not run at {corner} (row vmin_model is judged at {', '.join(SEARCH_CORNERS)} only)")
+
+
+def log10(p):
+    return math.log10(max(p, 1e-300))
+
+
+def candidate_lines(found):
+    head = f"search_{tag(found.vdd)}"
+    lines = [(f"{head}_works", float(found.works))]
+    if found.split is not None:
+        lines.append((f"{head}_split_mv", found.split * 1e3))
+    if found.works:
+        lines += [(f"{head}_pbit_log10", log10(found.p_bit)), (f"{head}_psense_log10", log10(found.p_sense)),
+                  (f"{head}_yield_pct", found.yield_ * 100), (f"{head}_vlow_mv", found.v_low * 1e3)]
+    return lines
+
+
+def access_note(found):
+    if isinstance(found, Exception):
+        return f"fails: {found}"
+    return "fails: " + found.faults[0] if found.faults else "works"
+
+
+def write_candidates(path, search):
+    """model_vmin.csv: each supply the search simulated; blank where a deck failed first or was not run."""
+    def number(x, scale=1.0, form=".6g"):
+        return "" if x is None else format(x * scale, form)
+
+    with open(path, "w", newline="") as table:
+        out = csv.writer(table)
+        out.writerow(["vdd_v", "works", "split_mv", "sae_ns", "vlow_mv", "rsnm_mu_mv", "rsnm_sigma_mv", "wm_mu_mv",
+                      "wm_sigma_mv", "offset_after0_mu_mv", "offset_after1_mu_mv", "offset_sigma_mv", "p_bit",
+                      "p_sense", "yield", "reason"])
+        rows = dict(search.candidates)
+        for vdd, found in search.access.items():
+            if vdd not in rows:
+                reason = access_note(found)
+                rows[vdd] = failed(vdd, reason, None if isinstance(found, Exception) else found)._replace(
+                    works=None, reason="access deck only; " + reason, yield_=None)
+        for vdd in sorted(rows):
+            c = rows[vdd]
+            g = [c.rsnm, c.wm, c.after_zero, c.after_one]
+            out.writerow([f"{vdd:.3f}", "" if c.works is None else int(c.works), number(c.split, 1e3), number(c.sae_width, 1e9),
+                          number(c.v_low, 1e3), number(g[0] and g[0].mu, 1e3), number(g[0] and g[0].sigma, 1e3),
+                          number(g[1] and g[1].mu, 1e3), number(g[1] and g[1].sigma, 1e3),
+                          number(g[2] and g[2].mu, 1e3), number(g[3] and g[3].mu, 1e3),
+                          number(g[2] and g[2].sigma, 1e3), number(c.p_bit, form=".6e"),
+                          number(c.p_sense, form=".6e"), number(c.yield_, form=".9f"), c.reason])
 
 
 def emit(lines):
@@ -359,19 +535,16 @@ def emit(lines):
         print(f"{name} = {value:.6g}")
 
 
-def print_nbl(folder, c_kick, c_res):
-    """The bench nblmodel (run_model.py --nbl): the negative-bitline depth by charge sharing,
-    depth = -VDD Ck / (Ck + Cg + Cx), at 1.4 and 1.98 V, with Ck and Cg the MIMs read from the netlist at the
-    corner's capacitance and Cx from the nominal column deck at that supply. Kept apart from the statistical
-    runs so that a planted circuit fault reruns only these two short runs."""
+def print_nbl(decks, c_kick, c_res):
+    """nblmodel: depth = -VDD Ck / (Ck + Cg + Cx) at 1.4 and 1.98 V, Cx from the nominal column deck."""
     lines = [("c_kick_ff", c_kick * 1e15), ("c_reservoir_ff", c_res * 1e15)]
     for vdd in (FIT_LOW, FIT_HIGH):
-        tag = "1v4" if vdd == FIT_LOW else "1v98"
-        _, _, c_total = measure_column(os.path.join(folder, f"column_{round(vdd * 1000)}"), vdd)
+        _, _, c_total = measure_column(decks.where("model_column", vdd), vdd)
         c_x = c_total - c_kick - c_res
         if not c_x > 0:
             raise ModelError(f"C_x at {vdd} V is {c_x:g} F: the measured total is below the MIMs'")
-        lines += [(f"cx_{tag}_ff", c_x * 1e15), (f"nbl_{tag}_mv", sm.nbl_depth(vdd, c_kick, c_res, c_x) * 1e3)]
+        lines += [(f"cx_{tag(vdd)}_ff", c_x * 1e15),
+                  (f"nbl_{tag(vdd)}_mv", sm.nbl_depth(vdd, c_kick, c_res, c_x) * 1e3)]
     emit(lines)
 
 

@@ -1,18 +1,12 @@
-"""Statistical model of sram16x16: Gaussian fits of the cell's margins and the sense offset, their lines in
-VDD, bit-failure probability, macro yield, Vmin, and the negative-bitline depth by charge sharing.
-
-Pure functions on numbers and arrays (numpy, scipy); no simulator is called here. model/run_model.py runs the
-decks, measures with model/measure.py and feeds these functions. Voltages in volts, capacitances in farads.
-Each function raises ValueError on an input that cannot carry its answer (too few samples, a value that is
-not finite, a sigma that is not positive, two fits at the same supply), so that a bad input never becomes a
-number.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# sram_model.py: equations of the statistical model and the Vmin search
+# ------------------------------------------------------------------------------------------------------------
+# Pure functions on numbers (volts, farads); each raises ValueError on an input that cannot carry its answer.
 
 import math
 from collections import namedtuple
 
 import numpy as np
-from scipy.optimize import brentq
 from scipy.stats import norm
 
 BITS = 256             # 16 words x 16 bits
@@ -37,6 +31,24 @@ def fit_gaussian(samples):
     if not sigma > 0:
         raise ValueError("fit_gaussian: the samples do not spread (sigma = 0)")
     return Gaussian(float(np.mean(x)), sigma)
+
+
+def fit_pair(first, second):
+    """Two figures that differ only in their mean (the offset after a 0 and after a 1): each mean apart and
+    one pooled sigma,
+        s^2 = (sum (a - mu_a)^2 + sum (b - mu_b)^2) / (n_a + n_b - 2)."""
+    a, b = fit_gaussian(first), fit_gaussian(second)
+    na, nb = len(first), len(second)
+    sigma = math.sqrt(((na - 1) * a.sigma ** 2 + (nb - 1) * b.sigma ** 2) / (na + nb - 2))
+    return Gaussian(a.mu, sigma), Gaussian(b.mu, sigma)
+
+
+def write_margin(flip, v_low):
+    """WM = flip - V_low: positive where the driven bitline goes below the level at which the cell flips."""
+    flip, v_low = np.asarray(flip, dtype=float), float(v_low)
+    if not (np.all(np.isfinite(flip)) and math.isfinite(v_low)):
+        raise ValueError("write_margin: a level is not finite")
+    return flip - v_low
 
 
 def linear_in_vdd(vdd, point_a, point_b):
@@ -76,15 +88,16 @@ def p_bit(rsnm, wm):
     return pr + pw - pr * pw
 
 
-def p_sense(offset, split):
-    """A column misreads where its sense offset exceeds the bitline split at SAE: a 1 (BL above BLB by split)
-    is misread where offset > split, a 0 where offset < -split:
-        P_sense = Phi((-split - mu_o)/s_o) + Phi((mu_o - split)/s_o)."""
-    if not split > 0:
-        raise ValueError("p_sense: the split must be positive")
-    if not offset.sigma > 0:
+def p_sense(after_zero, after_one, split_one, split_zero):
+    """A column misreads a 1 (BL above BLB by split_one) where its offset after a held 0 exceeds that split, and
+    a 0 where its offset after a held 1 lies below minus split_zero:
+        P_sense = Phi((mu_0 - s_1)/sigma_0) + Phi((-s_0 - mu_1)/sigma_1)."""
+    if not (split_one > 0 and split_zero > 0):
+        raise ValueError("p_sense: the splits must be positive")
+    if not (after_zero.sigma > 0 and after_one.sigma > 0):
         raise ValueError("p_sense: sigma must be positive")
-    return float(norm.cdf((-split - offset.mu) / offset.sigma) + norm.sf((split - offset.mu) / offset.sigma))
+    return float(norm.sf((split_one - after_zero.mu) / after_zero.sigma)
+                 + norm.cdf((-split_zero - after_one.mu) / after_one.sigma))
 
 
 def macro_yield(pbit, psense, bits=BITS, columns=COLUMNS):
@@ -97,22 +110,32 @@ def macro_yield(pbit, psense, bits=BITS, columns=COLUMNS):
     return float(math.exp(bits * math.log1p(-pbit) + columns * math.log1p(-psense)))
 
 
-def vmin(yield_at, v_floor, v_top, target=YIELD_TARGET, step=1e-3):
-    """The least VDD in [v_floor, v_top] from which the yield holds target all the way up to v_top: the grid
-    (step apart) is walked down from v_top while yield_at(v) >= target, and the crossing below the last grid
-    point that held is found by Brent's method. Returns (vmin, at_floor); at_floor is True when the yield
-    still holds at v_floor (the answer is then 'v_floor or lower'). Raises ValueError when it fails at v_top."""
-    if not v_top > v_floor:
-        raise ValueError("vmin: v_top must lie above v_floor")
-    if yield_at(v_top) < target:
-        raise ValueError(f"vmin: the yield is below {target} at {v_top} V, the top of the range")
-    grid = np.arange(v_top, v_floor - step / 2, -step)
-    held = v_top
-    for v in grid[1:]:
-        if yield_at(v) < target:
-            return float(brentq(lambda x: yield_at(x) - target, v, held, xtol=1e-6)), False
-        held = v
-    return float(v_floor), True
+def supply_grid(v_floor, v_top, step):
+    """Supplies from v_floor to v_top, step apart, in mV-rounded volts; v_top - v_floor a whole number of steps."""
+    count = round((v_top - v_floor) / step)
+    if not (v_top > v_floor and step > 0 and abs(v_floor + count * step - v_top) < 1e-9):
+        raise ValueError(f"supply_grid: {v_floor} to {v_top} V is not a whole number of {step} V steps")
+    return [round(v_floor + k * step, 3) for k in range(count + 1)]
+
+
+def vmin_on_grid(grid, works, holds):
+    """Vmin on an ascending grid whose last supply holds. Bisection on works(v), the cheap functional check,
+    finds the lowest supply that works (all above it taken to work); from there up, the first supply where
+    holds(v), the full check, is true is Vmin. Returns (vmin, at_floor, failed_below): at_floor when the
+    grid's first supply holds (Vmin is that or lower), failed_below the supply a step down (None at the floor)."""
+    if not holds(grid[-1]):
+        raise ValueError(f"vmin_on_grid: the top of the grid, {grid[-1]} V, does not hold")
+    lo, hi = -1, len(grid) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if works(grid[mid]):
+            hi = mid
+        else:
+            lo = mid
+    k = hi
+    while not holds(grid[k]):
+        k += 1
+    return grid[k], k == 0, (grid[k - 1] if k > 0 else None)
 
 
 def mim_capacitance(w_um, l_um, ca, dw):

@@ -1,9 +1,7 @@
-"""Edge times of sampled waveforms, for the timing figures of the whole-macro benches.
-
-A waveform is two equal 1-D sequences: time (s, strictly increasing) and value (V). Every function
-raises ValueError when the input cannot carry the answer (ragged, not finite, time not increasing), so
-a garbled simulation never becomes a number; a crossing that does not happen is None, never zero.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# waves.py: edge times of sampled waveforms
+# ------------------------------------------------------------------------------------------------------------
+# A crossing that does not happen is None, never zero; a garbled waveform raises ValueError.
 
 import numpy as np
 

@@ -1,8 +1,6 @@
-"""Cases for the model (model/sram_model.py) and its command's measurements and readers (model/run_model.py):
-synthetic samples of known mean and sigma, probabilities, yields and a Vmin with known answers, worst picks in
-both orders, the charge-sharing depth and the MIMs of the netlist, and missing or garbled inputs that fail.
-The butterfly and flip-point measurements themselves have their cases in tests/test_measure.py."""
-
+# ------------------------------------------------------------------------------------------------------------
+# test_model.py: cases for model/sram_model.py and model/run_model.py
+# ------------------------------------------------------------------------------------------------------------
 import math
 import re
 import os
@@ -78,11 +76,42 @@ def test_p_bit_known_answers():
 
 
 def test_p_sense_both_signs_of_the_offset_mean():
-    # offset N(+-20 mV, 30 mV), split 110 mV: one tail 3 sigma out, the other 4.33 sigma out, either order
-    up = sm.p_sense(sm.Gaussian(0.020, 0.030), 0.110)
-    down = sm.p_sense(sm.Gaussian(-0.020, 0.030), 0.110)
-    assert up == pytest.approx(down, rel=1e-12)
-    assert up == pytest.approx(PHI_M3 + 7.3434e-06, rel=1e-4)   # Phi(-3) + Phi(-13/3)
+    # one offset N(+-20 mV, 30 mV) after either held state, split 110 mV: one tail 3 sigma out, the other
+    # 4.33 sigma out, in either order
+    up, down = sm.Gaussian(0.020, 0.030), sm.Gaussian(-0.020, 0.030)
+    assert sm.p_sense(up, up, 0.110, 0.110) == pytest.approx(sm.p_sense(down, down, 0.110, 0.110), rel=1e-12)
+    assert sm.p_sense(up, up, 0.110, 0.110) == pytest.approx(PHI_M3 + 7.3434e-06, rel=1e-4)   # Phi(-3) + Phi(-13/3)
+
+
+def test_p_sense_takes_each_held_state_with_its_own_read():
+    # after a 0 the offset is +50 mV, after a 1 it is -20 mV (sigma 30 mV). A 1 read with 110 mV fails 2 sigma
+    # out, a 0 read with 200 mV 6 sigma out. Swapping the splits or the states moves the answer.
+    after_zero, after_one = sm.Gaussian(0.050, 0.030), sm.Gaussian(-0.020, 0.030)
+    phi = {2: 0.022750131948179195, 3: PHI_M3, 5: 2.866515718791939e-07, 6: 9.865876450377e-10}
+    assert sm.p_sense(after_zero, after_one, 0.110, 0.200) == pytest.approx(phi[2] + phi[6], rel=1e-9)
+    assert sm.p_sense(after_zero, after_one, 0.200, 0.110) == pytest.approx(phi[5] + phi[3], rel=1e-9)
+    assert sm.p_sense(after_one, after_zero, 0.110, 0.200) == pytest.approx(7.3434e-06, rel=1e-4)   # Phi(-13/3)
+    with pytest.raises(ValueError):
+        sm.p_sense(after_zero, after_one, 0.110, 0.0)
+
+
+def test_fit_pair_pools_one_sigma_around_two_means():
+    g0, g1 = sm.fit_pair([1.0, 2.0, 3.0], [11.0, 13.0, 15.0])
+    assert (g0.mu, g1.mu) == pytest.approx((2.0, 13.0))
+    assert g0.sigma == g1.sigma == pytest.approx(math.sqrt((2.0 + 8.0) / 4))
+    with pytest.raises(ValueError):
+        sm.fit_pair([1.0, 2.0], [1.0, 2.0, 3.0])
+
+
+def test_write_margin_both_signs():
+    # flips at 300 mV, driven to -150 mV: 450 mV of margin; flips at -50 mV, driven only to +20 mV: -70 mV
+    assert sm.write_margin([0.30], -0.15) == pytest.approx([0.45])
+    assert sm.write_margin([-0.05], 0.02) == pytest.approx([-0.07])
+    assert sm.write_margin([-0.15], 0.30) == pytest.approx([-0.45])     # the arguments swapped
+    with pytest.raises(ValueError):
+        sm.write_margin([0.3, float("nan")], -0.1)
+    with pytest.raises(ValueError):
+        sm.write_margin([0.3], float("inf"))
 
 
 def test_macro_yield_known_answer():
@@ -93,29 +122,43 @@ def test_macro_yield_known_answer():
         sm.macro_yield(-0.1, 0.0)
 
 
-def test_vmin_known_answer():
-    # Y(v) = 1 - 1e-3 exp(-(v - 1.234)/0.05): exactly 0.999 at 1.234 V, rising with v
-    def yield_at(v):
-        return 1 - 1e-3 * math.exp(-(v - 1.234) / 0.05)
-    v, at_floor = sm.vmin(yield_at, 1.0, 1.98)
-    assert v == pytest.approx(1.234, abs=1e-5)
-    assert not at_floor
-
-
-def test_vmin_takes_the_highest_failure_below_the_top():
-    # the yield holds above 1.5 V, dips below the target between 1.40 and 1.45 V and holds again lower down:
-    # Vmin is where it last starts to hold going up (1.45 V), not the lowest point that holds
-    def yield_at(v):
-        return 0.99 if 1.40 <= v <= 1.45 else 0.9999
-    v, at_floor = sm.vmin(yield_at, 1.0, 1.98)
-    assert v == pytest.approx(1.45, abs=2e-3)
-    assert not at_floor
-
-
-def test_vmin_at_the_floor_and_failing_at_the_top():
-    assert sm.vmin(lambda v: 1.0, 1.0, 1.98) == (1.0, True)
+def test_supply_grid():
+    assert sm.supply_grid(1.0, 1.4, 0.05) == [1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.3, 1.35, 1.4]
     with pytest.raises(ValueError):
-        sm.vmin(lambda v: 0.5, 1.0, 1.98)
+        sm.supply_grid(1.0, 1.42, 0.05)
+
+
+GRID = [1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.3, 1.35, 1.4]
+
+
+def counted(check):
+    asked = []
+
+    def wrapped(v):
+        asked.append(v)
+        return check(v)
+    return wrapped, asked
+
+
+def test_vmin_on_grid_known_answer_and_few_full_checks():
+    # the macro functions from 1.1 V up, the yield holds from 1.2 V up: Vmin 1.2 V, 1.15 V failed below it
+    works, asked_works = counted(lambda v: v >= 1.1 - 1e-9)
+    holds, asked_holds = counted(lambda v: v >= 1.2 - 1e-9)
+    assert sm.vmin_on_grid(GRID, works, holds) == (1.2, False, 1.15)
+    assert len(asked_works) <= 4
+    assert asked_holds[1:] == [1.1, 1.15, 1.2]   # after the top: up from the lowest that works
+
+
+def test_vmin_on_grid_functional_limit_alone():
+    assert sm.vmin_on_grid(GRID, lambda v: v >= 1.25, lambda v: v >= 1.25) == (1.25, False, 1.2)
+    assert sm.vmin_on_grid(GRID, lambda v: v >= 1.35, lambda v: v >= 1.35) == (1.35, False, 1.3)
+
+
+def test_vmin_on_grid_at_the_floor_and_failing_at_the_top():
+    assert sm.vmin_on_grid(GRID, lambda v: True, lambda v: True) == (1.0, True, None)
+    assert sm.vmin_on_grid(GRID, lambda v: True, lambda v: v > 1.39) == (1.4, False, 1.35)
+    with pytest.raises(ValueError):
+        sm.vmin_on_grid(GRID, lambda v: True, lambda v: False)
 
 
 # ---------------------------------------------------------------- negative bitline
@@ -236,9 +279,18 @@ def test_measure_cells_fails_on_a_missing_table_or_a_cell_that_never_flips(tmp_p
 
 def test_parse_offsets_known_missing_garbled_and_at_the_bracket():
     assert rm.parse_offsets({"1": "-6.15", "2": "38.96"}, 2, "x") == pytest.approx([-6.15e-3, 38.96e-3])
-    for found in ({"1": "-6.15"}, {"1": "-6.15", "2": "nan"}, {"1": "-6.15", "2": "x1"}, {"1": "1", "2": "149.7"}):
+    assert rm.parse_offsets({"1": "-146.48", "2": "146.48"}, 2, "x") == pytest.approx([-0.14648, 0.14648])
+    for found in ({"1": "-6.15"}, {"1": "-6.15", "2": "nan"}, {"1": "-6.15", "2": "x1"}, {"1": "1", "2": "149.7"}, {"1": "-148.83", "2": "1"}):
         with pytest.raises(rm.ModelError):
             rm.parse_offsets(found, 2, "x")
+
+
+def test_measure_sa_splits_the_held_states(tmp_path, monkeypatch):
+    monkeypatch.setattr(rm, "N_SA", 4)
+    (tmp_path / "model_sa.log").write_text("sa_offset 1 = 20\nsa_offset 2 = -30\nsa_offset 3 = 24\nsa_offset 4 = -26\n")
+    after_zero, after_one = rm.measure_sa(str(tmp_path))
+    assert after_zero == pytest.approx([0.020, 0.024])
+    assert after_one == pytest.approx([-0.030, -0.026])
 
 
 def test_command_fails_without_its_inputs(tmp_path):
