@@ -13,7 +13,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: setup ctrl decks layout march test pytest signoff crossings input-timing plots logic logic-gates clean
+.PHONY: setup ctrl decks layout march march-vmin test pytest signoff crossings input-timing plots logic logic-gates clean
 
 # Python environment of the project: numpy and scipy (model, post scripts), pytest (tests).
 setup: $(VENV)/.done
@@ -67,8 +67,15 @@ decks: setup
 	python3 benches/model_gen.py --check
 
 # Main job: the march at typical, 1.8 V, 25 C (one run of the bench through signoff's designer mode).
+# The watcher prints the simulated time from the run's log as the deck reports it (every 100 ns).
 march: setup ctrl decks layout
-	signoff sim $(CONFIG) march --corner tt --at vdd=1.8 --at temp=25 --out build/march | tee build/march_tt.txt
+	@rm -rf build/march
+	@( last=""; while sleep 20; do \
+	    now=$$(grep -h "^simulated" build/march/spec/march/*/run.log 2>/dev/null | tail -1); \
+	    [ -n "$$now" ] && [ "$$now" != "$$last" ] && echo "march: $$now" && last=$$now; \
+	  done ) & watcher=$$!; \
+	signoff sim $(CONFIG) march --corner tt --at vdd=1.8 --at temp=25 --out build/march | tee build/march_tt.txt; \
+	rc=$${PIPESTATUS[0]}; kill $$watcher 2>/dev/null; exit $$rc
 	@grep -E "bits_ok=[0-9]+, t_access_ns=" build/march_tt.txt >/dev/null || { echo "march: no figures"; exit 1; }
 
 # Tests: the measurement code's and the logic netlist's cases, then the whole sign-off, then what is open.
@@ -89,6 +96,16 @@ signoff: setup ctrl layout
 	for c in $$rest; do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff_$$n.log; \
 	  [ "$$(cat build/signoff_$$n.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$c failed"; rc=1; }; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$rc
+
+# The march at typical at the model's Vmin, once and outside CI (design review D3): the model bench at tt
+# finds Vmin, then the whole macro runs its march there (about 20 minutes and 2.4 GB).
+march-vmin: setup ctrl decks layout
+	signoff sim $(CONFIG) model --corner tt --out build/model_vmin | tail -3
+	@v=$$(sed -n 's/^vmin_v = //p' build/model_vmin/spec/model/tt/command.log); \
+	test -n "$$v" || { echo "march-vmin: the model printed no vmin_v"; exit 1; }; \
+	echo "== march at tt, 25 C, $$v V (the model's Vmin)"; \
+	signoff sim $(CONFIG) march --corner tt --at vdd=$$v --at temp=25 --out build/march_vmin | tee build/march_vmin.txt
+	@grep -E "bits_ok=[0-9]+" build/march_vmin.txt >/dev/null || { echo "march-vmin: no figures"; exit 1; }
 
 # The crossings of design review R5, once and outside CI: each block's shortest bench at the corners of
 # crossings/crossings.toml; doc/crossings.md records the figures of build/crossings.txt.

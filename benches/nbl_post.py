@@ -18,11 +18,16 @@ import orderings  # noqa: E402
 from model import measure, waves  # noqa: E402
 
 
-# Run: nbl_post.py [FOLDER [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD.
+# Run: nbl_post.py [nbl|kick] [FOLDER [VDD]]; by default nbl, $SIGNOFF_DIR and $SIGNOFF_VDD.
+BENCHES = {"nbl": gen_macro.nbl_ops, "kick": gen_macro.kick_ops}
+
+
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
-    vdd = float(argv[2]) if len(argv) > 2 else float(os.environ["SIGNOFF_VDD"])
-    ops = gen_macro.nbl_ops()
+    args = argv[1:]
+    bench = args.pop(0) if args and args[0] in BENCHES else "nbl"
+    folder = args[0] if args else os.environ["SIGNOFF_DIR"]
+    vdd = float(args[1]) if len(args) > 1 else float(os.environ["SIGNOFF_VDD"])
+    ops = BENCHES[bench]()
     rows = [f"v(xcol.xc{r}.q)" for r in range(16)]
     flips = {r: (f"v(xcol.xc{r}.q)", f"v(xcol.xc{r}.qb)") for r in (0, 5, 10, 15)}
     names = ["time", "v(clk)", "v(open)", "v(wde)", "v(kick)", "v(pre_b)", "v(sae)", "v(q)", "v(xcol.bl)",
@@ -30,14 +35,15 @@ def main(argv):
     names += rows + [n[1] for n in flips.values()] + [f"v(a_l{b})" for b in range(4)]
     names += [f"v(d_l{b})" for b in range(16)] + [f"v(wl{r})" for r in range(16)]
     names += [f"v(xdec.ph{p})" for p in range(4)] + ["v(xdec.a0b)", "v(xdec.a1b)"]
-    w = measure.read_columns(os.path.join(folder, "nbl.txt"), names)
+    w = measure.read_columns(os.path.join(folder, f"{bench}.txt"), names)
     t = w["time"]
     up = waves.crossings(t, w["v(clk)"], vdd / 2, +1, "clk")
     if len(up) != len(ops):
         raise ValueError(f"CLK has {len(up)} rising edges; the bench drives {len(ops)} cycles")
     down = waves.crossings(t, w["v(clk)"], vdd / 2, -1, "clk")
     stored = list(gen_macro.NBL_STORED)
-    wrong, moved, unflipped, first_read = 0, [], [], min(k for k, o in enumerate(ops) if o[0] and not o[1])
+    first_read = min((k for k, o in enumerate(ops) if o[0] and not o[1]), default=len(ops))
+    wrong, moved, unflipped = 0, [], []
     depths = {"v(xcol.bl)": [], "v(xcol.blb)": []}
     for k, (me, we, addr, data) in enumerate(ops):
         start, end = up[k], (up[k + 1] if k + 1 < len(up) else t[-1])
@@ -100,6 +106,9 @@ def main(argv):
     predecode = [f"xdec.ph{p}" for p in range(4)] + ["xdec.a0b", "xdec.a1b"]
     _, _, _, slack, peaks = orderings.analyse(w, ops, vdd, "", ["xcol"], ["xcol"], ["q"], lambda data, i: data & 1,
                                               predecode=predecode)
+    if bench == "kick":
+        # writes only: no read orders T3, and T1, T2, T5, T8 are nbl's
+        slack = {key: slack[key] for key in ("t4", "footer")}
     orderings.print_slacks(slack, peaks)
     return 0
 
