@@ -13,7 +13,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: setup ctrl decks layout march march-vmin test pytest signoff crossings input-timing plots logic logic-gates clean
+.PHONY: setup ctrl decks layout march march-vmin reach test pytest signoff crossings input-timing plots logic logic-gates clean
 
 # Python environment of the project: numpy and scipy (model, post scripts), pytest (tests).
 setup: $(VENV)/.done
@@ -106,6 +106,16 @@ march-vmin: setup ctrl decks layout
 	echo "== march at tt, 25 C, $$v V (the model's Vmin)"; \
 	signoff sim $(CONFIG) march --corner tt --at vdd=$$v --at temp=25 --out build/march_vmin | tee build/march_vmin.txt
 	@grep -E "bits_ok=[0-9]+" build/march_vmin.txt >/dev/null || { echo "march-vmin: no figures"; exit 1; }
+
+# The assist's reach, once and outside CI (design review D12): the most negative unassisted flip voltage that
+# the column's write path still writes with the assist, at each corner at 1.4 V, -20 and 85 C, and at tt, 25 C
+# (benches/reach.sp, schematic); doc/datasheet.md records build/reach.txt.
+reach: setup
+	@mkdir -p build
+	signoff sim $(CONFIG) reach --corner tt,ss,ff,sf,fs --at vdd=1.4 --at temp=-20,85 -j 2 --out build/reach > build/reach.txt 2>&1; \
+	signoff sim $(CONFIG) reach --corner tt --at vdd=1.4 --out build/reach_tt >> build/reach.txt 2>&1; \
+	cat build/reach.txt
+	@test "$$(grep -c 'reach_mv=' build/reach.txt)" = 11 || { echo "reach: no figures at some point (build/reach.txt)"; exit 1; }
 
 # The crossings of design review R5, once and outside CI: each block's shortest bench at the corners of
 # crossings/crossings.toml; doc/crossings.md records the figures of build/crossings.txt.

@@ -86,9 +86,6 @@ def banner(name, text):
 
 
 GEAR = (".option klu method=gear", "0.2n")
-# march only: bypass and vntol 10 uV skip settled devices, steps up to 1 ns in quiet phases; t_access within
-# 10 ps of GEAR and the same bits at every point of the march's rows (doc/ci-budget.md)
-MARCH_STEP = (".option klu method=gear bypass=1 vntol=1e-5", "1n")
 PROGRESS = 100e-9     # march: the log names the simulated time this often
 
 
@@ -170,7 +167,7 @@ def march():
     saves = internal_saves() + ["i(vdd)"]
     names = " ".join(saves)
     return harness("march: checkerboard and inverse written and read back", ops,
-                   stop, saves, control=[f"wrdata march.txt {names}"], step=MARCH_STEP, progress=PROGRESS)
+                   stop, saves, control=[f"wrdata march.txt {names}"], progress=PROGRESS)
 
 
 # One drawn column's load on each shared net (fF), for the columns that the nbl and inputs benches stand in

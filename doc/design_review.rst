@@ -2,9 +2,9 @@
 Design review
 =============
 
-Each finding of the shared design review (``shared/design-review.md``) and of the second review (issue 4)
-has one line here: the case that fails, its severity, the fix taken or the reason for none, the test or run
-that covers it, and its status. Severity is the review's own; the first review filed R1 to R8 as serious and
+Each finding of the design review of the architecture ("sram16x16 — design review") and of the second
+review (issue 4) has one line here: the case that fails, its severity, the fix taken or the reason for none,
+the test or run that covers it, and its status. Severity is the review's own; the first review filed R1 to R8 as serious and
 graded neither the second review's cases nor C1 to C7.
 
 Unless a line names another run, figures are those of the clean-clone CI run of commit 2445f51
@@ -206,9 +206,12 @@ Issue 12 closes D3, D11, D12 and E7; their lines are completed there.
    * - D3 The model's Vmin contradicted by transistors
      - serious
      - vmin_model at the search's floor, 1.0 V, extrapolated
-     - open in issue 12
-     - open in issue 12
-     - open in issue 12
+     - the model reports Vmin only at a supply where its decks ran and worked: at tt an access deck (timing
+       block, decoder, one column) screens 1.0 to 1.4 V in 50 mV steps; cells and sense amplifiers run at the
+       lowest working supply; P_sense from the offsets and split measured there; a failing deck is yield 0
+     - vmin_model 1.05 V (model, tt; 1.0 V fails its write); ``make march-vmin`` runs the march there
+       (``doc/datasheet.md``, section 9.1); known-answer tests ``tests/test_model_search.py``
+     - fixed; the march at 1.05 V is in section 9.1
    * - D4 The flow's setup check mixes SPICE and Liberty
      - serious
      - -0.80 ns against SPICE strobes
@@ -261,9 +264,11 @@ Issue 12 closes D3, D11, D12 and E7; their lines are completed there.
    * - D12 The stress cell and a static margin
      - minor
      - write_stress 0 at fs
-     - open in issue 12
-     - open in issue 12
-     - open in issue 12
+     - the reach bench (``benches/reach.sp``, ``make reach``) finds the most negative flip voltage that the
+       assist writes at each corner, printed beside the static margin
+     - reach +11.8 to +53.2 mV at the five corners, 1.4 V, both ends (schematic; ``doc/datasheet.md``,
+       section 10.1)
+     - stated; write_stress stays pending: the undriven bitline floats in a write (failures 61)
    * - E1 T2 cannot hold once WLEN rises from CK
      - serious
      - ss: PRE_B's 90% about 0.9 ns after WLEN
@@ -313,4 +318,4 @@ Issue 12 closes D3, D11, D12 and E7; their lines are completed there.
      - the plan
      - fixed
 
-Findings F1 to F5 and G1 to G6 of the shared design review have no line here yet.
+Findings F1 to F5 and G1 to G6 of the design review have no line here yet: revision 3 (issue 15) takes them.

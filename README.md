@@ -118,7 +118,7 @@ in signoff/pending, the one list of what is unmet or not built yet, which `make 
 ## Documents
 
 - doc/datasheet.md: the datasheet (pins, timing, every figure with its source, area, power, the model)
-- doc/review.md: the design review's findings R1 to R8, the second review's cases and C1 to C7, with fixes and status
+- doc/design_review.rst: each design review finding with its failing case, severity, fix, the test or run that covers it, and status
 - doc/crossings.md: each block's shortest bench at the crossings of R5
 - doc/failures.md: design failures met, their causes and fixes
 - doc/ci-budget.md: CPU time of each bench from one whole run

@@ -101,12 +101,22 @@ WDE    ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾�
 KICK   ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________     (write: bitline below 0 V)
 ```
 
-The clock's phases are 10 ns each at 50 MHz. The orderings T1 to T8 of the architecture each hold with 150 ps
-of margin at every corner, supply and temperature; the nbl bench times them on the extracted column. The
-high phase needs the access: a read's Q at most 3.8 ns after CLK (section 6), a write's kick released only
-after the wordline falls with CLK. The low phase needs T5's chain: the wordlines down, the kick released,
-WDE down and the precharge on within 5 ns, and the precharge complete within 4 ns more (9.55 ns with
-margin); the latches then open (T8). Neither phase may be shortened below 10 ns without new runs.
+The clock's phases are 10 ns each at 50 MHz, and every bench runs them so. The orderings T1 to T8 of the
+architecture each hold with 150 ps of margin at every corner, supply and temperature; the nbl bench times them
+on the extracted column. The table below gives the phase that each part of a cycle needs at the slowest point,
+from the events of one nbl run (`signoff sim signoff/sram16x16.toml nbl --corner ss --at vdd=1.4 --at
+temp=-20`, extracted column, issue 12): the latest event after its clock edge, plus the orderings' 150 ps. No
+bench has run shorter phases.
+
+| phase | what must finish in it | latest event after the edge | phase needed |
+|---|---|---|---|
+| high | a write's kick edge (KICKB below 10%), before the wordline falls with CLK (T4) | 6.42 ns | 6.6 ns |
+| high | a read's Q | 3.79 ns (nbl), 3.80 ns (march, section 6) | 4.0 ns |
+| low | wordlines down, kick released, WDE and SAE low, precharge complete (T5's chain) | 6.26 ns | 6.4 ns |
+| low | the latches open (OPEN rises after a write, T8) and an input at the setup time passes them | 6.17 ns, then 2.0 ns of setup | 8.2 ns |
+
+At fs, 1.4 V, 85 C (the same bench) the same events come at 3.96, 2.76, 3.85 and 3.85 ns. A clock held
+high holds the access open (wordline high): stop the clock low (T7).
 
 Input setup and hold at the pins. Times run from the CLK pin's crossing of VDD/2 to the input pin's crossing
 of VDD/2. The datasheet figure is the larger of the flow's OpenSTA figure and the SPICE sweep:
@@ -254,42 +264,39 @@ The model's own 40-instance fits are in section 9.
 model/run_model.py (bench model; `signoff sim signoff/sram16x16.toml model --corner X`) simulates, at each
 corner, at 1.4, 1.6 and 1.98 V:
 - 100 cells, each with its own mismatch draw: the butterfly and the flip point of each;
-- 40 sense amplifiers: the offset of each (1.4 and 1.98 V only);
-- the nominal write path: the driven low level with and without the assist.
+- 40 sense amplifiers: the offset of each, half of them after a 0 and half after a 1 in the output latch
+  (1.4 and 1.98 V; the latch's state moves the offset by about 25 mV each way, doc/failures.md, item 59);
+- the nominal write path: the driven low level with and without the assist;
+- an access deck (timing block, decoder and one column, nominal): a read, an assisted write and a read of
+  row 0, which gives the split at SAE, SAE's window and the driven level at that supply.
 
-It fits a Gaussian to each figure at 1.4 and 1.98 V. It takes each mean and sigma as linear in VDD between
-them, and computes:
-- P_bit = 1 - (1 - Phi(-mu_R/s_R)) (1 - Phi(-mu_W/s_W));
-- P_sense = P(|offset| > 240 mV), the split that row split_at_sae guarantees;
-- the yield Y = (1 - P_bit)^256 (1 - P_sense)^16;
-- Vmin, the least VDD with Y >= 0.999.
+It fits a Gaussian to each figure at 1.4 and 1.98 V and takes each mean and sigma as linear in VDD between
+them. From these it computes P_bit = 1 - (1 - Phi(-mu_R/s_R)) (1 - Phi(-mu_W/s_W)), P_sense = P(|offset| >
+240 mV), the split that row split_at_sae guarantees from 1.4 V up, and the yield Y = (1 - P_bit)^256
+(1 - P_sense)^16, over 1.4 to 1.98 V. The model's check (row model_wm) compares its WM mean at 1.6 V with the
+100 cells simulated at 1.6 V, with the same draws.
 
-Below 1.4 V the lines are extrapolated. The model's check (row model_wm) compares its WM mean at 1.6 V with
-the 100 cells simulated at 1.6 V, with the same draws.
+Vmin is reported only at a supply where the model's decks ran and worked (design review D3). At tt, where row
+vmin_model is judged, the search bisects 1.0 to 1.4 V in 50 mV steps with the access deck; at the lowest
+supply whose access works it runs the cells and the sense amplifiers there, with the write margin taken
+from the flip points and the driven level measured at that supply, and P_sense from the offsets and the
+split measured there. A deck that fails at a supply counts as yield 0. The other corners print P_bit
+against supply and no Vmin, to keep the bench at its CPU budget.
 
-Source: model, from `signoff sim signoff/sram16x16.toml model -j 3 --out build/plots/model` (every corner,
-2026-12-25, on the design of the commit that adds this datasheet; `make plots` repeats it). The CI run
-prints the same figures; its rows model_wm and vmin_model are in section 6.
+The search at tt (`make march-vmin`, whose first step is `signoff sim signoff/sram16x16.toml model --corner
+tt`, on commit 8509412; model):
 
-| corner | RSNM mu, sigma at 1.4 V (mV) | WM with assist mu, sigma at 1.4 V (mV) | WM without assist mu at 1.4 V (mV) | offset sigma 1.4 / 1.98 V (mV) | log10 P_bit 1.4 / 1.98 V | log10 P_sense 1.4 / 1.98 V | yield at 1.4 V | Vmin (99.9%) | WM at 1.6 V: model, 100 cells, error (mV) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 306.7, 20.9 | 601.3, 53.9 | 457.3 | 24.5 / 35.5 | -28.5 / -67.2 | -21.7 / -10.4 | 100% | <= 1.0 V (search floor) | 736.9, 738.2, -1.33 | 135 |
-| ss | 341.3, 21.4 | 553.5, 52.6 | 402.5 | 23.7 / 32.3 | -25.4 / -62.0 | -23.4 / -12.9 | 100% | <= 1.0 V (search floor) | 690.2, 691.2, -1.03 | 130 |
-| ff | 281.4, 20.7 | 635.4, 54.0 | 500.5 | 27.5 / 17.0 | -31.5 / -66.1 | -17.4 / -44.4 | 100% | <= 1.0 V (search floor) | 769.5, 772.1, -2.61 | 116 |
-| sf | 236.1, 19.9 | 750.4, 50.2 | 603.2 | 35.4 / 16.4 | -32.0 / -53.9 | -10.9 / -46.5 | 100% | <= 1.0 V (search floor) | 886.4, 888.0, -1.61 | 112 |
-| fs | 352.9, 21.7 | 462.7, 55.2 | 320.4 | 16.9 / 15.4 | -16.6 / -42.7 | -44.8 / -53.5 | 100% | 1.034 V | 588.6, 592.2, -3.62 | 105 |
+| VDD | access deck | split at SAE | driven level | log10 P_bit | yield |
+|---|---|---|---|---|---|
+| 1.40 V | works | 1335 mV | -142.9 mV | -28.2 | 100% |
+| 1.15 V | works (screen) | 1115 mV | | | |
+| 1.05 V | works | 1011 mV | -0.5 mV (the kick comes after the wordline falls, doc/failures.md, item 60) | -6.6 | 99.994% |
+| 1.00 V | fails: the write's wordline never reaches 90% within the cycle | | | | 0 |
 
-Vmin at the floor. At tt, ss, ff and sf the yield still holds 99.9% at 1.0 V, the lowest supply the search
-takes, 0.4 V below the lower fit. That figure extrapolates lines fitted at 1.4 and 1.98 V, and states only
-that the model sees no failure above it. At fs (hardest write) the extrapolated crossing is 1.034 V. The
-stretch row vmin_model (at most 1.3 V at tt) is met by the model.
+The model's Vmin at tt is 1.05 V (row vmin_model, stretch, at most 1.3 V). The march at that supply is in
+section 9.1. At 1.05 V the write is unassisted: the kick chain falls behind the wordline below 1.15 V.
 
-At 1.98 V, P_sense is larger than P_bit at every corner but fs: the cells' margins grow with supply faster
-than the offset's sigma falls, and at tt and ss that sigma even grows (24 to 35 mV) against the fixed 240 mV
-split.
-
-The RSNM mean is less straight in VDD than the WM mean: the model's RSNM mean at 1.6 V is 3 to 9 mV off the
-100 cells' (rsnm_1v6_error_mv, printed, no row).
+### 9.1 The march at the model's Vmin
 
 ![P_bit and P_sense against supply, one curve a corner](plots/pbit.png)
 
@@ -315,6 +322,39 @@ The waveform shows a write of 0 into row 0. WDE pulls the driven bitline to grou
 the cell flips. The footer gate FG then falls, and KICKB falls one gate later, taking the bitline and VNEG
 below ground. The selected cell, now holding 0 on that side, draws the bitline back to ground within about
 a nanosecond (design review R2).
+
+### 10.1 Reach of the assist
+
+The static write margin (row wm_assist) is the flip voltage less the lowest level of the driven bitline in an
+assisted write, so it counts as written every cell whose flip voltage lies above that level (about -145 to
+-166 mV at 1.4 V). The reach is the dynamic figure beside it: the most negative unassisted flip voltage that
+the column's write path still writes with the assist. The reach bench (benches/reach.sp, schematic) sweeps the
+gate offset of the stress cell's BL-side pass gate, measures the flip voltage with a slow bitline ramp at each
+step, writes the cell through the column's write path with and without the assist, and bisects to 5 mV of
+flip voltage. Commands: `make reach` (issue 12, 35 CPU-seconds a point), and for the static figure
+`signoff sim signoff/sram16x16.toml margins --corner tt,ss,ff,sf,fs --at vdd=1.4 --at temp=-20,85 --samples 0`.
+
+| corner | temp (C) | reach (mV) | first not written (mV) | the cell at the reach is written by | assisted low level, nominal (mV) | wm_assist, nominal (mV) |
+|---|---|---|---|---|---|---|
+| tt | -20 | +37.3 | +32.6 | the driver, before the kick | -154.8 | 591.3 |
+| tt | 25 | +39.3 | +34.7 | the driver, before the kick | -156.8 | 600.4 |
+| tt | 85 | +39.9 | +35.2 | the driver, before the kick | -158.0 | 605.3 |
+| ss | -20 | +11.8 | +7.2 | the assist | -162.1 | 551.0 |
+| ss | 85 | +30.0 | +25.4 | the driver, before the kick | -165.7 | 566.7 |
+| ff | -20 | +46.1 | +41.4 | the driver, before the kick | -145.4 | 621.3 |
+| ff | 85 | +53.2 | +48.5 | the driver, before the kick | -149.3 | 634.5 |
+| sf | -20 | +29.6 | +25.0 | the assist | -154.6 | 736.0 |
+| sf | 85 | +51.6 | +46.9 | the assist | -161.1 | 752.3 |
+| fs | -20 | +22.2 | +17.6 | the driver, before the kick | -153.8 | 448.9 |
+| fs | 85 | +29.7 | +25.1 | the driver, before the kick | -155.0 | 461.1 |
+
+The reach is positive at every point: the write path writes no cell whose flip voltage is below 0 V, so the
+static margin overstates what the assist buys. The undriven bitline floats during a write and a cell that
+resists discharges it, and the floating boost is recharged by the same cell (doc/failures.md, item 61).
+The stress cell of row write_stress (flip voltage -44 mV at fs, 85 C) lies beyond the reach; that row stays
+pending. The sampled cells lie above the reach: with 100 samples a corner (margins bench at each corner's
+own temperature, 1.4 V, schematic) the flip voltage at mean - 3 sigma is 156.7 mV at fs, 127.0 mV above the
+reach there, and 234 to 400 mV above it at the other corners.
 
 ## 11. What is not done, and what is not met
 

@@ -231,3 +231,29 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    ff, 1.98 V, 85 C, commit 9858b34) against the standby bench's 103.4 nA (0.40379 nA a bit, clean-clone CI
    run of 2af6246); the replica register and its clocked flip-flops, which the leakage bench could not put in
    their standby state, are gone. The pending item standby_split is closed.
+58. **T5 kept 2 ps of its 150 ps margin with the drawn column** (commit 99af3e5): the wordline's fall to 10%
+   within 1.1 ns of CLK falling at ss, 1.4 V, -20 C ends an eight-gate chain, and a 3 um row-driver NMOS was
+   too weak for it. Fix: row-driver NMOS 5 um.
+59. **The sense amplifier's offset depends on what its output latch holds.** Without mismatch, at tt, the
+   offset is +24.8 mV after a 0 and -24.5 mV after a 1 at 1.4 V (+44.7 and -41.5 mV at 1.98 V; a nominal
+   run of the model's sense-amplifier deck with the latch preset, issue 12). The model's offset deck started every amplifier with its latch at the metastable
+   point, which folded this into the sigma (25.6 mV, against 16.3 mV about the two means). Cause, likely: the
+   NAND latch's inputs load OUTL and OUTR unequally, by the state they hold. Fix in the model: half its
+   amplifiers are measured after a 0 and half after a 1, and P_sense takes each read's worse case. The
+   saoffset bench (row sa_offset) still starts metastable (signoff/pending, sa_offset_history).
+60. **Below 1.15 V at tt the kick comes after the wordline has fallen**, so the write is unassisted there
+   (model access deck, issue 12: at 1.1 V KICK rises 12.19 ns after CLK, the wordline is below half at
+   12.20 ns; the driven level is -0.5 mV, against -111 mV at 1.15 V); at 1.0 V WLEN rises only after CLK has
+   fallen and the write's wordline never reaches 90%. Cause: the kick's long-channel delay stack and the
+   wordline path slow apart below the specified 1.4 V. Fix: none within 1.4 to 1.98 V; the model's Vmin
+   search counts the write margin with the driven level that its access deck measures at each supply, so an
+   unassisted write is judged as one.
+61. **The assist writes no cell whose flip voltage is below 0 V** (reach bench, issue 12: the most negative
+   flip voltage still written is +11.8 to +53.2 mV over the five corners at 1.4 V, both temperature ends;
+   schematic). Cause, besides the floating boost that the write_stress attempts named: the undriven bitline
+   floats during a write (the precharge is off and the driver only pulls down), and a cell that does not flip
+   at once discharges it through its 0 side to 0 to 4 mV by the time the kick starts. With that bitline held
+   at VDD by an ideal 1 Ohm (a scratch test, not a design) the reach is -116 to -163 mV at fs, ss and sf, which
+   would write the -44 mV stress cell. Fix: none yet; a keeper on the undriven bitline, or its precharge left
+   on through the write, is the candidate (its cost in T2, T5, energy and the drawn column is not measured;
+   signoff/pending, write_stress).
