@@ -103,13 +103,15 @@ nbl_depth -126.4 mV at its shallowest, disturb 240 cells, model_wm -3.61 mV, mod
 Set-up, the main job and the tests each need only these commands on a fresh machine of this kind (the
 Makefile makes the Python environment in .venv and builds the logic from source):
 
-    make march    # main job: the whole macro writes and reads a checkerboard at tt, 1.8 V, 25 C; prints bits_ok and t_access_ns
+    make march    # main job: the whole macro writes and reads a checkerboard at tt, 1.8 V, 25 C; shows the simulated time, then bits_ok and t_access_ns
     make test     # tests: pytest, then `signoff run` on every configuration in signoff/, then the pending list
 
 Other targets: `make layout` (the drawn column), `make crossings` (design review R5's crossings, outside CI;
 doc/crossings.md), `make input-timing` (the pins' setup and hold, outside CI; doc/datasheet.md, section 4),
 `signoff sim signoff/sram16x16.toml energy --corner tt` (the energy table, doc/datasheet.md, section 7),
-`make plots` (the datasheet's plots; it installs matplotlib into .venv), `make logic` (the logic's benches).
+`make plots` (the datasheet's plots; it installs matplotlib into .venv), `make logic` (the logic's benches),
+`make march-vmin` (the model's Vmin at tt, then the march there; doc/datasheet.md, section 9.1) and
+`make reach` (the assist's reach at every corner; doc/datasheet.md, section 10.1), each outside CI.
 
 The project needs the sign-off tool `signoff` (installed on this machine; `signoff help`). Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands

@@ -32,3 +32,13 @@ close to its trip point needs longer. Holding it needs C four times larger at th
 Ck/C to stay within -250 mV at 1.98 V (about 6 to 8 times the MIM area, ~20 um more column height), or a
 negative level that is held rather than kicked (a charge pump), which the architecture does not have.
 Status: pending, best figure 0 at fs (written at 8 of 10 points).
+
+## Finding after the three attempts (issue 12)
+The reach bench (benches/reach.sp, `make reach`, schematic) bisects the stress cell's pass-gate offset: the
+write path writes no cell whose flip voltage is below +11.8 to +53.2 mV, at any corner at 1.4 V (datasheet,
+section 10.1). At the first cell not written, the undriven bitline is at 0 to 4 mV when the kick starts: the
+precharge is off, the driver only pulls down, and the resisting cell discharges that bitline through its 0
+side. Held at VDD by an ideal 1 Ohm in a scratch copy (not a design), the reach moved to -116 to -163 mV at
+fs, ss and sf, enough for the -44 mV cell. The analysis above names only the floating boost; the floating
+undriven bitline is the larger part (doc/failures.md, item 61). A keeper on the undriven bitline, or its
+precharge left on through the write, is the next attempt; it changes T2, T5, the energy and the drawn column.
