@@ -286,22 +286,26 @@ Access = namedtuple("Access", "split_one split_zero sae_width v_low faults")
 
 def access_figures(wave, vdd, cycles=ACCESS_CYCLES, stored=ACCESS_STORED):
     """The access deck's figures and faults. Each cycle runs from its CLK rise to the next (the last to the
-    record's end) and must end with WLEN, WDE, KICK and SAE low again. A read needs SAE to rise, a split of
-    the data's sign at that moment and Q equal to the data at the cycle's end; a write needs the wordline
-    above 90% and the row holding the data at the cycle's end; every other row must keep its data.
+    record's end) and must end with WLEN, WDE, KICK and SAE low again; WLEN must rise before CLK falls, as the
+    macro benches require. A read needs SAE to rise, a split of the data's sign at that moment and Q equal
+    to the data at the cycle's end; a write needs the wordline above 90% before CLK falls and back down
+    within the cycle, and the row holding the data at the cycle's end; every other row must keep its data.
     Raises ValueError when the record is garbled or has not one CLK rise a cycle."""
     t = wave["time"]
     half = vdd / 2
     ups = waves.crossings(t, wave["v(clk)"], half, +1, "clk")
-    if len(ups) != len(cycles):
-        raise ValueError(f"access: {len(ups)} CLK rises for {len(cycles)} cycles")
+    downs = waves.crossings(t, wave["v(clk)"], half, -1, "clk")
+    if len(ups) != len(cycles) or len(downs) < len(cycles):
+        raise ValueError(f"access: {len(ups)} CLK rises and {len(downs)} falls for {len(cycles)} cycles")
     ends = ups[1:] + [float(t[-1])]
     held = list(stored)
     splits, widths, v_low, faults = {}, [], None, []
-    for k, ((operation, data), start, end) in enumerate(zip(cycles, ups, ends)):
+    for k, ((operation, data), start, end, clk_fall) in enumerate(zip(cycles, ups, ends, downs)):
         for name in ("wlen", "wde", "kick", "sae"):
             if waves.value_at(t, wave[f"v({name})"], end, name) > half:
                 faults.append(f"cycle {k}: {name.upper()} still high at the cycle's end")
+        if waves.first_crossing(t, wave["v(wlen)"], 0.1 * vdd, +1, start, clk_fall, "wlen") is None:
+            faults.append(f"cycle {k}: WLEN did not rise before CLK fell")
         if operation == "read":
             rise = waves.first_crossing(t, wave["v(sae)"], half, +1, start, end, "sae")
             if rise is None:
@@ -318,10 +322,10 @@ def access_figures(wave, vdd, cycles=ACCESS_CYCLES, stored=ACCESS_STORED):
                 faults.append(f"cycle {k}: Q does not hold the {data} read")
         elif operation == "write":
             driven = wave["v(bl)"] if data == 0 else wave["v(blb)"]
-            up = waves.first_crossing(t, wave["v(wl0)"], 0.9 * vdd, +1, start, end, "wl0")
+            up = waves.first_crossing(t, wave["v(wl0)"], 0.9 * vdd, +1, start, clk_fall, "wl0")
             down = waves.first_crossing(t, wave["v(wl0)"], 0.9 * vdd, -1, up, end, "wl0") if up else None
             if up is None or down is None:
-                faults.append(f"cycle {k}: the wordline is not above 90% and back within the write")
+                faults.append(f"cycle {k}: the wordline is not above 90% before CLK falls and back within the write")
             else:
                 v_low = lowest_in_window(t, driven, up, down)[0]
             q, qb = (waves.value_at(t, wave[f"v(xc0.{n})"], end, n) for n in ("q", "qb"))

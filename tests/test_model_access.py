@@ -68,6 +68,10 @@ def test_the_shorter_sae_pulse_either_order():
     ({"v(wl0)": pulse(4e-9, 10e-9) + pulse(24e-9, 30e-9, high=0.8 * VDD) + pulse(44e-9, 50e-9)},
      "cycle 1: the wordline is not above 90%"),
     ({"v(xc9.q)": step(30e-9, 0.0, VDD)}, "row 9 lost its 0"),
+    ({"v(wl0)": pulse(4e-9, 10e-9) + pulse(32.5e-9, 36e-9) + pulse(44e-9, 50e-9)},
+     "cycle 1: the wordline is not above 90% before CLK falls"),
+    ({"v(wlen)": pulse(3e-9, 11e-9) + pulse(32.5e-9, 35e-9) + pulse(43e-9, 51e-9)},
+     "cycle 1: WLEN did not rise before CLK fell"),
     ({"v(blb)": np.full_like(T, VDD), "v(bl)": np.interp(T, [0, 3e-9, 6e-9, 14e-9, 62e-9], [VDD, VDD, 0.2, VDD, VDD])},
      "cycle 0: split -820.0 mV"),
 ])
