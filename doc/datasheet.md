@@ -283,18 +283,20 @@ from the flip points and the driven level measured at that supply, and P_sense f
 split measured there. A deck that fails at a supply counts as yield 0. The other corners print P_bit
 against supply and no Vmin, to keep the bench at its CPU budget.
 
-The search at tt (`make march-vmin`, whose first step is `signoff sim signoff/sram16x16.toml model --corner
-tt`, on commit 8509412; model):
+The search at tt (`signoff sim signoff/sram16x16.toml model --corner tt`, the first step of `make march-vmin`,
+on commit aa79ebd; model). The access deck holds a write's wordline above 90% before CLK falls, as the macro
+benches do.
 
-| VDD | access deck | split at SAE | driven level | log10 P_bit | yield |
-|---|---|---|---|---|---|
-| 1.40 V | works | 1335 mV | -142.9 mV | -28.2 | 100% |
-| 1.15 V | works (screen) | 1115 mV | | | |
-| 1.05 V | works | 1011 mV | -0.5 mV (the kick comes after the wordline falls, doc/failures.md, item 60) | -6.6 | 99.994% |
-| 1.00 V | fails: the write's wordline never reaches 90% within the cycle | | | | 0 |
+| VDD | access deck | split at SAE | SAE pulse | driven level | log10 P_bit | yield |
+|---|---|---|---|---|---|---|
+| 1.40 V | works | 1335 mV | 8.71 ns | -142.9 mV | -28.2 | 100% |
+| 1.15 V | works (screen) | 1115 mV | 7.10 ns | -111.5 mV | | |
+| 1.10 V | works | 1044 mV | 6.25 ns | -0.5 mV (the kick comes after the wordline falls, doc/failures.md, item 60) | -7.8 | 99.9996% |
+| 1.05 V | fails: the write's wordline passes 90% only after CLK falls | 1011 mV | 4.91 ns | | | 0 |
 
-The model's Vmin at tt is 1.05 V (row vmin_model, stretch, at most 1.3 V). The march at that supply is in
-section 9.1. At 1.05 V the write is unassisted: the kick chain falls behind the wordline below 1.15 V.
+The model's Vmin at tt is 1.1 V (row vmin_model, stretch, at most 1.3 V); at 1.1 V the write is unassisted,
+since the kick chain falls behind the wordline below 1.15 V. P_sense underflows to 0 at every supply
+searched: the offsets' sigma is 16 mV against splits of 1 V and more.
 
 ### 9.1 The march at the model's Vmin
 

@@ -257,3 +257,9 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    would write the -44 mV stress cell. Fix: none yet; a keeper on the undriven bitline, or its precharge left
    on through the write, is the candidate (its cost in T2, T5, energy and the drawn column is not measured;
    signoff/pending, write_stress).
+62. **The model's first Vmin, 1.05 V at tt, was refused by the march there**: the march wrote and read 512 of
+   512 bits, but WLEN rose 7.5 ns after CLK and every write's wordline passed 90% only 0.30 to 0.36 ns after
+   CLK fell, which the march's post refuses (`make march-vmin` on commit 8509412). Cause: the model's access
+   deck asked only that the wordline pass 90% and fall again within the cycle. Fix: the access deck holds a
+   write's wordline above 90% before CLK falls and WLEN's rise to the high phase, as the macro benches do
+   (model/measure.py, access_figures); the model's Vmin is then 1.1 V.
