@@ -1,7 +1,7 @@
-# sram16x16: build, main job and tests. Run from the repository root. build/ and .venv/ are never committed.
-#   make march   the main job: the whole macro writes and reads a checkerboard at typical (tt, 1.8 V, 25 C)
-#                and prints the bits read back right and the read access time
-#   make test    the tests: pytest, then `signoff run` on every configuration in signoff/, then the pending list
+# ------------------------------------------------------------------------------------------------------------
+# Makefile: build, main job and tests of sram16x16
+# ------------------------------------------------------------------------------------------------------------
+# Run from the repository root; build/ and .venv/ are never committed.
 SHELL   := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,21 +1,10 @@
-"""Post script of the margins bench: reads the tables that benches/margins.sp wrote in $SIGNOFF_DIR and
-prints the cell's figures as 'name = number' lines (mV):
-
-    rsnm_mv           read static noise margin, smaller lobe of the butterfly (rsnm_q_low_mv, rsnm_q_high_mv:
-                      each lobe; rsnm_lobe_q_high = 1 when the Q = 1 lobe is the smaller)
-    flip_mv           BL level at which the cell flips, WL high, BLB at VDD (DC)
-    vlow_assist_mv    lowest BL voltage while the assisted write drives it, xcell attached and flipping
-    vlow_noassist_mv  the same for the write without the assist (KICK never fires)
-    wm_assist_mv      flip_mv - vlow_assist_mv
-    wm_noassist_mv    flip_mv - vlow_noassist_mv
-    flipped_assist, flipped_noassist     1 when xcell holds Q = 0 once its wordline is below 10% of VDD
-    vbl_at_flip_assist_mv                BL voltage when Q crosses QB during the assisted write
-
-It exits non-zero, printing no figure, when a table is missing or garbled, or when the write stimulus broke
-the ordering that the assist needs (KICK rising before WL is at 90% of VDD and the driven bitline within 1% of
-VDD of VSS; KICK falling before WL is below 10%; WDE falling before KICK has fallen).
-Run from the project's root: SIGNOFF_DIR=<folder where ngspice ran> python3 benches/margins_post.py
-"""
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------------------
+# margins_post.py: the margins bench's figures from its tables
+# ------------------------------------------------------------------------------------------------------------
+# Exits non-zero, printing no figure, when a table is missing or garbled, or when the write stimulus broke
+# the ordering that the assist needs (KICK before WL at 90% and the driven bitline within 1% of VDD of VSS,
+# KICK falling before WL is below 10%, WDE falling before KICK).
 
 import os
 import sys
