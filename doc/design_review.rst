@@ -177,7 +177,8 @@ First circuit (C1 to C7)
 Drawn column and revision 2 (D1 to D12, E1 to E8)
 =================================================
 
-Issue 12 closes D3, D11, D12 and E7; their lines are completed there.
+Issue 12 took D3, D11, D12 and E7; figures of those lines come from the clean-clone CI run of 0845d3f unless
+they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -209,9 +210,10 @@ Issue 12 closes D3, D11, D12 and E7; their lines are completed there.
      - the model reports Vmin only at a supply where its decks ran and worked: at tt an access deck (timing
        block, decoder, one column) screens 1.0 to 1.4 V in 50 mV steps; cells and sense amplifiers run at the
        lowest working supply; P_sense from the offsets and split measured there; a failing deck is yield 0
-     - vmin_model 1.05 V (model, tt; 1.0 V fails its write); ``make march-vmin`` runs the march there
-       (``doc/datasheet.md``, section 9.1); known-answer tests ``tests/test_model_search.py``
-     - fixed; the march at 1.05 V is in section 9.1
+     - vmin_model 1.1 V (model, tt; 1.05 V fails: the write's wordline passes 90% after CLK falls); the
+       march at 1.1 V reads 512 of 512 bits (``doc/datasheet.md``, section 9.1); known-answer tests
+       ``tests/test_model_search.py``, ``tests/test_model_access.py``
+     - fixed
    * - D4 The flow's setup check mixes SPICE and Liberty
      - serious
      - -0.80 ns against SPICE strobes
@@ -258,9 +260,12 @@ Issue 12 closes D3, D11, D12 and E7; their lines are completed there.
    * - D11 CI too heavy
      - serious
      - 430 CPU-minutes
-     - open in issue 12
-     - open in issue 12
-     - open in issue 12
+     - kick_early reruns a short bench of its own (faults 22 to under 4 CPU-minutes); the model's sense
+       amplifiers take coarser steps; three cheaper march steps tried, each moves t_access by more than
+       10 ps somewhere (``doc/attempts/ci_budget.md``); a whole-macro run's 2.4 GB is the kit's per-instance
+       model cards (0.78 MB a MOSFET)
+     - clean-clone CI run of 0845d3f: 68.3 minutes, 472.8 CPU-minutes, 2.43 GB (``doc/ci-budget.md``)
+     - open (pending: ci_budget); the march is 336 of the 472.8 CPU-minutes
    * - D12 The stress cell and a static margin
      - minor
      - write_stress 0 at fs
@@ -308,9 +313,9 @@ Issue 12 closes D3, D11, D12 and E7; their lines are completed there.
    * - E7 The bench table's CPU lines
      - moderate
      - 221 against 200 CPU-minutes
-     - open in issue 12
-     - open in issue 12
-     - open in issue 12
+     - each bench's CPU time measured against its line in one clean-clone run
+     - ``doc/ci-budget.md``: march 2.8, disturb 2.0, nbl 1.9, margins 1.4 and the model 1.3 times their lines
+     - open with D11
    * - E8 Stale text
      - minor
      - T4's and T5's wording, the fault boost_half, logic_slip's edge

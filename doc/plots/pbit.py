@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------------------------------------
 # pbit.py: the model's P_bit and P_sense against supply
 # ------------------------------------------------------------------------------------------------------------
-# One curve a corner from each run folder's model_pbit.csv (the folder's name is the corner); the model is
-# fitted at 1.4 and 1.98 V, so the curves below 1.4 V are extrapolated and drawn dashed.
+# One curve a corner from each run folder's model_pbit.csv (the folder's name is the corner), 1.4 to 1.98 V,
+# where the model is fitted.
 """Usage (make plots): python3 doc/plots/pbit.py OUT.png RUN_FOLDER [RUN_FOLDER ...]"""
 
 import csv
@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 FIT_LOW = 1.4
+FIT_HIGH = 1.98
 
 
 def table(folder):
@@ -40,19 +41,16 @@ def main(out, folders):
         t = table(folder)
         for name, style in (("p_bit", "-"), ("p_sense", ":")):
             y = np.maximum(t[name], floor)
-            fitted = t["vdd_v"] >= FIT_LOW - 1e-9
-            ax.semilogy(t["vdd_v"][fitted], y[fitted], style, color=f"C{k}",
+            ax.semilogy(t["vdd_v"], y, style, color=f"C{k}",
                         label=f"{corner} {'P_bit' if name == 'p_bit' else 'P_sense'}")
-            ax.semilogy(t["vdd_v"][~fitted], y[~fitted], "--" if name == "p_bit" else ":", color=f"C{k}",
-                        alpha=0.5)
     # the yield target: (1 - P)^256 >= 0.999 asks P_bit <= about 3.9e-6
     ax.axhline(1 - 0.999 ** (1 / 256), color="0.3", lw=0.8)
-    ax.text(1.005, 1 - 0.999 ** (1 / 256) * 1.0, " P_bit for 99.9% yield", fontsize=7, va="bottom")
-    ax.axvline(FIT_LOW, color="0.6", lw=0.6, ls="--")
+    ax.text(FIT_LOW + 0.005, 1 - 0.999 ** (1 / 256), " P_bit for 99.9% yield", fontsize=7, va="bottom")
+    ax.set_xlim(FIT_LOW, FIT_HIGH)
     ax.set_ylim(floor, 1)
     ax.set_xlabel("VDD (V)")
     ax.set_ylabel("probability")
-    ax.set_title("model: bit and sense failure probability against supply\n(fitted at 1.4 and 1.98 V; below 1.4 V extrapolated)", fontsize=9)
+    ax.set_title("model: bit and sense failure probability against supply\n(fitted at 1.4 and 1.98 V)", fontsize=9)
     ax.legend(fontsize=6, ncol=2, loc="upper right")
     ax.grid(True, lw=0.3, which="major")
     fig.tight_layout()

@@ -66,37 +66,32 @@ them about 750 um2, the timing block about 450 um2 and the logic about 600 um2 p
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2445f51 (`.ci/run`, which calls `make test`:
-pytest, then `signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 65.1 minutes and 403.9
-CPU-minutes on 8 cores, exit 0. doc/datasheet.md, section 6, holds every row with its point and source;
-extracted means 16 extracted columns (or the nbl bench's one with the other 15 as measured loads), with the
-decoder, the timing block and the routed logic as transistor-level schematics.
+Unless a line names another run, every figure below comes from the clean-clone CI run of commit 0845d3f
+(`.ci/run`, which calls `make test`: pytest, then `signoff run` on signoff/sram16x16.toml and
+signoff/sram_column.toml), 68.3 minutes and 472.8 CPU-minutes on 8 cores, exit 0. doc/datasheet.md, section 6, holds every row with its point and source;
+extracted means 16 extracted columns (or the nbl and kick benches' one with the other 15 as measured loads),
+with the decoder, the timing block and the routed logic as transistor-level schematics.
 
 Verdicts: SIGNOFF OPEN for sram16x16, where the two misses stand in signoff/pending; SIGNOFF PASS for
-sram_column. pytest: 114 passed. Planted faults, each caught: kick_early (spec:nbl_depth), logic_slip
+sram_column. pytest: 137 passed. Planted faults, each caught: kick_early (spec:kick_t4), logic_slip
 (spec:logic_bench), reservoir_on_kick_model (spec:model_nbl_1v4), column_open (lvs of sram_column) and
 reservoir_on_kick (spec:column_nbl_depth).
 
-The rows that revision 2 moved are these.
+The rows, and the figures outside CI, that issue 12 moved are these.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| read_access | <= 5 ns | 3.802 ns (3.362 ns at 85 C; 5.81 ns before revision 2) | ss, 1.4 V, -20 C | met |
-| active_power | <= 300 uW | 485.1 uW (three attempts, doc/attempts/active_power.md) | tt | missed |
-| flow_setup_slack | >= 0 ns | 0.530 ns | ss_n40C_1v40 | met |
-| flow_hold_slack | >= 0 ns | 0.009 ns | ss_n40C_1v40 | met |
-| split_at_sae | >= 240 mV | 1048.6 mV | fs, 1.4 V, 85 C | met |
-| t1_registers, t2, t3, t4, t5 | >= 0.15 ns | 1.234, 0.196, 0.235, 0.171, 0.156 ns | every point | met |
-| t8_open (project row) | >= 0.15 ns | 0.167 ns | ff, 1.98 V, 85 C | met |
-| nbl_polarity (project row) | <= 5 mV | 1.39 mV | ss, 1.4 V, -20 C | met |
-| nbl_function (project row) | 0 errors | 0 | every point | met |
-| wl_unselected | <= 50 mV | 1.2 mV | ff, 1.98 V, 85 C | met |
-| standby_leakage | <= 5 nA a bit | 0.404 nA | ff, 1.98 V, 85 C | met |
-| column_nbl_depth | -250 to -100 mV | -132.7 to -221.6 mV | ff, 1.4 V, -20 C (shallowest) | met |
+| figure | limit | value | where | source | status |
+|---|---|---|---|---|---|
+| vmin_model (stretch) | <= 1.3 V | 1.1 V; the march there reads 512 of 512 bits (datasheet, section 9.1) | tt | model; the march extracted | met |
+| kick_t4 (project row) | >= 0.15 ns | 0.178 ns | ff, 1.98 V, 85 C | extracted | met |
+| the assist's reach (no row) | | +11.8 to +53.2 mV (`make reach`, datasheet, section 10.1) | every corner, 1.4 V | schematic | printed |
+| CI (design review D11) | 200 CPU-minutes, 40 minutes | 472.8 CPU-minutes, 68.3 minutes | 8 cores | | missed |
 
-The other rows are as before: march_corners and march_typical 512 bits, rsnm 183.1 mV, wm_assist 314.6 mV,
-nbl_depth -126.4 mV at its shallowest, disturb 240 cells, model_wm -3.61 mV, model_nbl rows, sa_offset
-24.7 mV, logic rows 0, flow_violations 0: met. write_stress stays missed (pending).
+The other rows are as in the run of 2445f51: read_access 3.802 ns, active_power 485.1 uW (missed, three
+attempts), march_corners and march_typical 512 bits, rsnm 183.1 mV, wm_assist 314.6 mV, nbl_depth
+-126.4 mV at its shallowest, disturb 240 cells, standby 0.404 nA a bit, model_wm -3.61 mV, sa_offset
+24.7 mV, split_at_sae 1048.6 mV, T1 to T8 with 0.156 ns or more, the logic and flow rows, column_nbl_depth
+-132.7 to -221.6 mV. write_stress stays missed (pending): the write path writes no cell whose flip voltage is
+below +11.8 mV (doc/datasheet.md, section 10.1).
 
 ## Commands
 

@@ -159,8 +159,8 @@ measured on the nbl bench.
 
 ## 6. Characteristics
 
-Source of this table: the clean-clone CI run of commit 2445f51 (`.ci/run`, 2026-12-26: `make test`, then
-`signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 65.1 minutes on 8 cores. Verdicts:
+Source of this table: the clean-clone CI run of commit 0845d3f (`.ci/run`, 2026-12-26: `make test`, then
+`signoff run` on signoff/sram16x16.toml and signoff/sram_column.toml), 68.3 minutes on 8 cores. Verdicts:
 SIGNOFF OPEN for sram16x16, where everything that failed stands in signoff/pending; SIGNOFF PASS for
 sram_column. signoff prints every macro row "on the schematic", since not every block is drawn; the source
 column says what each bench simulates ("extracted": 16 extracted columns, or the nbl bench's one with the
@@ -182,12 +182,13 @@ The rows and their figures are these.
 | standby_leakage | <= 5 nA | 0.4038 nA | ff temp=85 vdd=1.98 | extracted | met |
 | active_power | <= 300 uW | 485.1 uW | tt | extracted | missed |
 | model_wm | -15 to 15 mV | -3.614 mV (-3.61422 to -1.06005) | fs | model | met |
-| vmin_model | <= 1.3 V | 1 V | tt | model | met (stretch) |
+| vmin_model | <= 1.3 V | 1.1 V (confirmed by the march at 1.1 V, section 9.1) | tt | model | met (stretch) |
 | logic_bench | <= 0 errors | 0 errors | tt | RTL (Icarus) | met |
 | logic_reset | <= 0 outputs | 0 outputs | tt | RTL (Icarus) | met |
 | flow_violations | <= 0 violations | 0 violations | tt | flow (OpenSTA, routed) | met |
 | flow_setup_slack | >= 0 ns | 0.5302 ns | tt | flow (OpenSTA, routed) | met |
 | flow_hold_slack | >= 0 ns | 0.0088 ns | tt | flow (OpenSTA, routed) | met |
+| kick_t4 (project row) | >= 0.15 ns | 0.1778 ns (0.1778 to 0.6014) | ff | extracted (kick bench) | met |
 | sa_offset | <= 40 mV | 24.71 mV (15.5101 to 24.7126) | tt vdd=1.4, sigma of 30 samples | schematic | met |
 | split_at_sae | >= 240 mV | 1049 mV (1048.61 to 1880.78) | fs temp=85 vdd=1.4 | extracted | met |
 | t1_registers | >= 0.15 ns | 1.234 ns (1.2343 to 1.873) | sf temp=-20 vdd=1.4 | extracted | met |
@@ -204,7 +205,7 @@ The rows and their figures are these.
 | write_stress_needs_assist | 0 to 0 cells | 0 cells | tt temp=-20 vdd=1.4 | schematic | met |
 | model_nbl_1v4 | -250 to -100 mV | -129.5 mV (-151.738 to -129.512) | ff | model | met |
 | model_nbl_1v98 | -250 to -100 mV | -214.2 mV (-214.179 to -182.431) | ss | model | met |
-| column_nbl_depth (sram_column) | -250 to -100 mV | -132.7 mV (-221.6 to -132.7) | ff temp=-20 vdd=1.4 | extracted column alone | met |
+| column_nbl_depth (sram_column) | -250 to -100 mV | -132.7 mV (-221.63 to -132.69) | ff temp=-20 vdd=1.4 | extracted column alone | met |
 
 ## 7. Power
 
@@ -300,9 +301,30 @@ searched: the offsets' sigma is 16 mV against splits of 1 V and more.
 
 ### 9.1 The march at the model's Vmin
 
+The whole macro's march at the model's Vmin, tt, 1.1 V, 25 C (`signoff sim signoff/sram16x16.toml march
+--corner tt --at vdd=1.1 --at temp=25`, the second step of `make march-vmin`, on commit aa79ebd; 16
+extracted columns, 50 MHz) wrote and read back 512 of 512 bits. Its worst read access was 7.70 ns and its
+power 200.5 uW; the split at SAE was at least 1043 mV. The march confirms the model's Vmin at tt for function
+at 50 MHz; below 1.4 V the read access is outside the specification's 5 ns, which binds at 1.4 V only.
+
+At 1.05 V the march (on commit 8509412, whose march deck then took device bypass and 1 ns steps, since
+withdrawn) also read 512 of 512 bits, but WLEN rose 7.5 ns after CLK and every write's wordline passed 90% of
+VDD only 0.30 to 0.36 ns after CLK fell, which the march's post refuses (doc/failures.md, item 62).
+
+The model at each corner, from the same CI run (model; offsets' sigma about the means after a 0 and after a 1):
+
+| corner | RSNM mu, sigma at 1.4 V (mV) | WM with assist mu, sigma at 1.4 V (mV) | WM without assist mu at 1.4 V (mV) | offset sigma 1.4 / 1.98 V (mV) | log10 P_bit 1.4 / 1.98 V | log10 P_sense 1.4 / 1.98 V | model_wm error (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 306.7, 20.9 | 602.4, 53.9 | 457.3 | 16.3 / 17.2 | -28.6 / -67.5 | -38.3 / -28.9 | -1.33 | 280 |
+| ss | 341.3, 21.4 | 554.2, 52.6 | 402.5 | 16.3 / 16.8 | -25.5 / -62.2 | -38.4 / -32.6 | -1.06 | 176 |
+| ff | 281.4, 20.7 | 637.1, 54.0 | 500.5 | 17.4 / 18.5 | -31.7 / -66.1 | -32.1 / -23.2 | -2.66 | 170 |
+| sf | 236.1, 19.9 | 751.9, 50.2 | 603.2 | 18.5 / 19.3 | -32.0 / -53.9 | -28.2 / -20.9 | -1.64 | 183 |
+| fs | 352.9, 21.7 | 463.9, 55.2 | 320.4 | 16.1 / 17.2 | -16.7 / -42.9 | -40.7 / -30.9 | -3.61 | 181 |
+
 ![P_bit and P_sense against supply, one curve a corner](plots/pbit.png)
 
-(doc/plots/pbit.py, from the model_pbit.csv that the model bench wrote at each corner; `make plots`.)
+(doc/plots/pbit.py, from the model_pbit.csv that the model bench wrote at each corner in the CI run of 0845d3f;
+`make plots` repeats it.)
 
 ![butterfly of the nominal cell at sf, 1.4 V, 85 C](plots/butterfly.png)
 
@@ -365,11 +387,15 @@ reach there, and 234 to 400 mV above it at the other corners.
 - Unmet rows stand in signoff/pending with their best figures and attempts (doc/attempts/):
   - active_power: 485 uW against 300 uW after three attempts (the analysis is in
     doc/attempts/active_power.md);
-  - write_stress (the project's stress cell).
+  - write_stress (the project's stress cell): the write path writes no cell whose flip voltage is below
+    +11.8 to +53.2 mV (section 10.1), since the undriven bitline floats in a write.
+- The sense amplifier's offset depends on the data its latch holds (about 25 mV each way at tt, 1.4 V); the
+  row sa_offset's bench starts each sample with the latch metastable (signoff/pending, sa_offset_history).
 - The split at SAE is 1.05 to 1.88 V (nbl), not the 300 mV that revision 2 aimed at: the replica bitline
   trips early, but its detector, the WLEN pull-down and the decoder take eight gates to close the wordline.
 - The stage budgets CLK to WLEN (0.75 ns) and wordline to SAE (0.72 ns) are exceeded at ss, 1.4 V, -20 C
-  (1.15 and 1.05 ns); read access is met with 1.3 ns to spare.
+  (1.15 and 1.05 ns); read access is met with 1.2 ns to spare.
+- Below 1.15 V at tt the kick comes after the wordline falls: writes there are unassisted (section 9).
 - The macro's top level is not drawn. Only the column is drawn; the area above is an estimate.
 - The wires between the blocks are estimated capacitors. The routed logic's wire capacitance (the flow's
   SPEF) is not in its SPICE.

@@ -259,7 +259,8 @@ What failed on the way, its cause and its fix; one short note each, newest last.
    signoff/pending, write_stress).
 62. **The model's first Vmin, 1.05 V at tt, was refused by the march there**: the march wrote and read 512 of
    512 bits, but WLEN rose 7.5 ns after CLK and every write's wordline passed 90% only 0.30 to 0.36 ns after
-   CLK fell, which the march's post refuses (`make march-vmin` on commit 8509412). Cause: the model's access
-   deck asked only that the wordline pass 90% and fall again within the cycle. Fix: the access deck holds a
-   write's wordline above 90% before CLK falls and WLEN's rise to the high phase, as the macro benches do
-   (model/measure.py, access_figures); the model's Vmin is then 1.1 V.
+   CLK fell, which the march's post refuses (`make march-vmin` on commit 8509412, whose march deck then took
+   device bypass and 1 ns steps, since withdrawn: the 0.3 ns is far beyond what those moved). Cause: the
+   model's access deck asked only that the wordline pass 90% and fall again within the cycle. Fix: the access
+   deck holds a write's wordline above 90% before CLK falls and WLEN's rise to the high phase, as the macro
+   benches do (model/measure.py, access_figures); the model's Vmin is then 1.1 V.

@@ -42,7 +42,7 @@ Short windows (the 186 ns window above, `signoff sim` at tt and at ss, 1.4 V, -2
 
 The best of them (bypass, vntol 10 uV, step 1 ns) then ran the whole march at four points against the march
 as committed: 1300 to 1430 s of analysis against 1713 to 1824 s (-24%), 512 bits at each, and t_access
-+0.7 ps at fs, 1.4 V, 85 C, +2.9 ps at ss, 1.4 V, -20 C, -0.3 ps at tt, 1.8 V, but -12.5 ps at ss, 1.4 V,
++0.7 ps at fs, 1.4 V, 85 C, +2.9 ps at ss, 1.4 V, -20 C, -1.3 ps at tt, 1.8 V, but -12.5 ps at ss, 1.4 V,
 85 C, where the first read of the march came 98 ps early (a settled device bypassed through a long quiet
 stretch). Not taken: the march stays on gear with its 0.2 ns step.
 
@@ -61,9 +61,9 @@ chgtol 1e-13, 3e-14 and 2e-14 C (with bypass, step 1 ns) cut the window's timepo
 
 ## Analysis
 A march is about 18,500 timepoints of about 4 Newton iterations over 3,358 kit devices whose evaluation is
-bound by memory. Every cheaper step tried moves some read by more than 10 ps at some point. At the 1713 to
-1850 s a run measured here, eleven runs alone are 315 to 340 CPU-minutes; in the CI's run they take about
-270 (doc/ci-budget.md). Under the 200 CPU-minutes with everything else would need the march at about 9
-CPU-minutes a run: half of what any accurate step gives. What is left is the bench's structure (fewer
-devices simulated at once, or the columns that a march does not address as lighter models), which the
-specification's "whole circuit on transistors" and the extracted column rule out for these rows.
+bound by memory. Every cheaper step tried moves some read by more than 10 ps at some point. In the clean-clone
+CI run of 0845d3f the eleven runs took 1715 to 1985 s each, 336 CPU-minutes (doc/ci-budget.md). Under the 200
+CPU-minutes with everything else, the march would need about 9 CPU-minutes a run: under a third of what it
+takes, and under half of what any step tried gives. What is left is the bench's structure (fewer devices
+simulated at once, or lighter models for the columns that an access does not address), which the
+specification's whole circuit on transistors and the extracted column rule out for these rows.
