@@ -99,7 +99,7 @@ signoff: setup ctrl layout
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$rc
 
 # The march at typical at the model's Vmin, once and outside CI (design review D3): the model bench at tt
-# finds Vmin, then the whole macro runs its march there (about 20 minutes and 2.4 GB).
+# finds Vmin, then the whole macro runs its march there (30 to 45 minutes and 2.4 GB).
 march-vmin: setup ctrl decks layout
 	signoff sim $(CONFIG) model --corner tt --out build/model_vmin | tail -3
 	@v=$$(sed -n 's/^vmin_v = //p' build/model_vmin/spec/model/tt/command.log); \
