@@ -97,3 +97,28 @@ def test_a_write_that_does_not_flip_is_a_function_error(tmp_path, capsys):
 def test_a_clean_run_has_no_function_error(tmp_path, capsys):
     f = run(tmp_path, capsys)
     assert f["function_errors"] == [0]
+
+
+def run_kick(tmp_path, capsys, **kw):
+    w = synth.macro(gen_macro.kick_ops(), stored=gen_macro.NBL_STORED, step=20e-12, **kw)
+    synth.write_table(tmp_path / "kick.txt", w, NAMES)
+    nbl_post.main(["nbl_post.py", "kick", str(tmp_path), "1.4"])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if "=" in line and not line.startswith(" "):
+            name, value = line.split("=")
+            figures.setdefault(name.strip(), []).append(float(value))
+    return figures
+
+
+def test_kick_bench_times_its_writes_only(tmp_path, capsys):
+    f = run_kick(tmp_path, capsys)
+    assert f["depth_mv"] == pytest.approx([-150.0] * 2, abs=0.5)        # one write of each polarity
+    assert f["footer_lead_ns"][0] == pytest.approx(0.16, abs=0.02)
+    assert f["t4_slack_ns"][0] > 0.15
+    assert "t3_slack_ns" not in f and "t1_slack_ns" not in f
+
+
+def test_kick_bench_early_kick_is_negative(tmp_path, capsys):
+    f = run_kick(tmp_path, capsys, kick_at=1.55e-9, fg_at=1.35e-9)      # before the wordline is at 90%
+    assert f["t4_slack_ns"][0] < 0
