@@ -324,3 +324,26 @@ they name another run.
      - fixed
 
 Findings F1 to F5 and G1 to G6 of the design review have no line here yet: revision 3 (issue 15) takes them.
+
+
+Findings filed as issues
+========================
+
+A finding filed as an issue after the reviews has one line here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 22 26 18 12
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - Issue 21 Hold fails at the model's Vmin
+     - not graded
+     - tt, 1.1 V: inputs changing at the 1.0 ns hold are taken wrong
+     - datasheet, sections 4 and 9.1: pin timing stated for 1.4 to 1.98 V
+     - documents only
+     - documented

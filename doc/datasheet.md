@@ -119,7 +119,8 @@ At fs, 1.4 V, 85 C (the same bench) the same events come at 3.96, 2.76, 3.85 and
 high holds the access open (wordline high): stop the clock low (T7).
 
 Input setup and hold at the pins. Times run from the CLK pin's crossing of VDD/2 to the input pin's crossing
-of VDD/2. The datasheet figure is the larger of the flow's OpenSTA figure and the SPICE sweep:
+of VDD/2. The datasheet figures hold from 1.4 to 1.98 V; each is the larger of the flow's OpenSTA figure and
+the SPICE sweep:
 
 | figure | OpenSTA (flow) | SPICE sweep, worst | datasheet |
 |---|---|---|---|
@@ -305,7 +306,9 @@ The whole macro's march at the model's Vmin, tt, 1.1 V, 25 C (`signoff sim signo
 --corner tt --at vdd=1.1 --at temp=25`, the second step of `make march-vmin`, on commit aa79ebd; 16
 extracted columns, 50 MHz) wrote and read back 512 of 512 bits. Its worst read access was 7.70 ns and its
 power 200.5 uW; the split at SAE was at least 1043 mV. The march confirms the model's Vmin at tt for function
-at 50 MHz; below 1.4 V the read access is outside the specification's 5 ns, which binds at 1.4 V only.
+at 50 MHz; below 1.4 V the read access is outside the specification's 5 ns, which binds at 1.4 V only. The
+march changes its inputs only at the setup time: at 1.1 V an input that changes at the 1.0 ns hold of
+section 4 is taken wrong, since the input latches close later there.
 
 At 1.05 V the march (on commit 8509412, whose march deck then took device bypass and 1 ns steps, since
 withdrawn) also read 512 of 512 bits, but WLEN rose 7.5 ns after CLK and every write's wordline passed 90% of
